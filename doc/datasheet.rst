@@ -202,8 +202,8 @@ Magic's own contact arrays use the kit spacing. For each slice and for the route
 connections with a single cut are counted, together with those among them that
 could have held two, and the second count must be zero. The routing between
 slices follows the same table, with signal nets under a non-default rule of
-the table's spacings and two-cut via1 and via2, and any shortfall that the
-router leaves is listed as unmet.
+the table's spacings and two-cut via2, and any shortfall that the router
+leaves is listed as unmet (Section 5).
 
 The rules are listed in the following table, which ``tclsh tech/rules.tcl``
 prints and the build writes to ``doc/rules_table.rst``.
@@ -428,4 +428,216 @@ following table, with the areas reported by the same sign-off run.
      - 3
      - 5.63
      - each row end, with two columns of cuts in each tie
+
+5. Routed Test Block
+====================
+
+The routed test block proves the row slices in a real block, and sign-off's
+routed check runs on it. It is a four-bit dp_carry column, one bit a row, with
+its carry chain running from row to row. The tiler (``macro/tiler.tcl``)
+builds it in OpenROAD from the floorplan ``macro/testblock.fp`` and the netlist
+``macro/testblock.v``, and ``macro/stream.py`` streams the GDS in KLayout with
+each slice's own GDS in place of its LEF abstract. ``make block`` runs both.
+The tiler will grow into the tiler of adder8, so the floorplan stays a
+description that it reads.
+
+5.1 Floorplan
+-------------
+
+A floorplan names the design, its netlist, the die margin around the rows and
+the rows from the bottom up, each as its slices from left to right. A slice
+written NAME:MASTER is an instance of the netlist, and a bare MASTER is a tap
+or end that the tiler adds. Rows alternate N and FS, so that neighbouring rows
+share a rail, and each slice lies at a location computed from the drawn widths
+in the LEF. The rows of the test block are given in the following table.
+
+.. list-table:: Rows of the test block
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Row
+     - Orientation
+     - Slices from left to right
+   * - 3
+     - FS
+     - dp_end, dp_carry (carry3), dp_tap, dp_end
+   * - 2
+     - N
+     - dp_end, dp_carry (carry2), dp_tap, dp_end
+   * - 1
+     - FS
+     - dp_end, dp_carry (carry1), dp_tap, dp_end
+   * - 0
+     - N
+     - dp_end, dp_carry (carry0), dp_tap, dp_end
+
+The tiler measures the tie distance of every row before it places anything.
+The ties are the slices of class CORE WELLTAP, which are dp_tap and dp_end.
+Neighbouring tie centres may stand at most 28 um apart, and each row end at
+most 14 um from the nearest tie centre, so that every device lies within
+15 um of a tie (LU.2, LU.3). A floorplan that breaks either limit is refused
+with the row and the gap. On the 0.46 um site grid the widest legal tap
+spacing is 27.60 um, and the next, 28.06 um, is refused, as the tests
+floorplan-ties-1 and floorplan-ties-2 show. In the test block the widest gap
+is 15.87 um, between the left dp_end and the dp_tap.
+
+5.2 Power, Pins and Routing
+---------------------------
+
+The met1 rails of the slices are the power grid's bottom layer. VPWR and
+VGND straps on met4, 1.6 um wide at a 9.2 um pitch, reach the die edge and are
+the block's supply pins, and each strap crossing a rail carries a stack of
+via, via2 and via3 whose cut pitch keeps the table's spacing of the largest
+cut (0.42 um). Signal pins are placed on met2 and met3 at the die edge.
+
+Signal nets are routed on met2 and met3 under non-default rules that carry
+the table's spacings (m1.2, m2.2 and m3.2) and the two-cut vias of
+``lef/dp_vias.lef``, which ``tech/vias.tcl`` writes from the table. Every net
+gets the two-cut via2 definitions. The nets that the floorplan names on its
+``twocut`` line also get a two-cut via1 with its cuts along x, which lands on
+a met1 pin bar or pad and reaches past a pad where the space allows. In the
+test block these are CK and the carry nets. The MF inputs of dp_carry keep a
+single via1, because their pads stand 0.77 um apart and two neighbouring
+two-cut via1 need 0.815 um (0.66 um of met1 and the m1.2 spacing of the
+table). When the two-cut via1 was given to every net, the router left 10
+spacing violations between neighbouring MF pads, and a two-cut via1 with its
+cuts along y stalled the router in pin access, so neither is used. The router
+runs on two threads with a fixed seed, so that every machine routes the block
+alike.
+
+5.3 Sign-off of the Block
+-------------------------
+
+The routed check of ``signoff run signoff/datapath.toml`` passes on the block.
+Every slice is used as now drawn, Magic's full rules and the KLayout deck of
+the PDK find no violation, and LVS matches 88 devices. The block holds 16
+instances (figure ``routed_instances``) on a die of 22.08 um by 19.04 um.
+
+5.4 Single Cuts
+---------------
+
+``tech/cuts.py`` counts the connections of each cut layer, and among those
+with a single cut the ones that could have held two. A connection is the set
+of cuts that join one bottom shape to one top shape. A single cut could have
+held two when an array of two cuts at the table's spacing, along x or along y,
+fits inside both shapes with their enclosures and keeps the table's spacing
+from every other cut and from the gate or diffusion it must avoid. The build
+writes ``reports/cuts.csv``, and ``make check-cuts``, which ``make test``
+runs, fails when any slice or the block has a single cut with room for two.
+The counts of the report are given in the following table.
+
+.. list-table:: Single cuts (``reports/cuts.csv``)
+   :header-rows: 1
+   :widths: 16 12 18 18 18
+
+   * - Design
+     - Layer
+     - Connections
+     - Single
+     - Could hold two
+   * - dp_carry
+     - licon
+     - 49
+     - 33
+     - 0
+   * - dp_carry
+     - mcon
+     - 32
+     - 30
+     - 0
+   * - dp_tap
+     - licon, mcon
+     - 2, 2
+     - 0, 0
+     - 0, 0
+   * - dp_end
+     - licon, mcon
+     - 2, 2
+     - 0, 0
+     - 0, 0
+   * - testblock
+     - licon
+     - 220
+     - 132
+     - 0
+   * - testblock
+     - mcon
+     - 125
+     - 120
+     - 0
+   * - testblock
+     - via
+     - 48
+     - 16
+     - 0
+   * - testblock
+     - via2
+     - 26
+     - 0
+     - 0
+
+The licon count of dp_carry agrees with a count from its description. The 16
+diffusion nodes of the 0.84 um devices have two cuts each, and the 14 nodes of
+the 0.42 um devices and the 19 gate contacts have one each, which makes 49
+connections of which 33 are single. The single mcons of dp_carry sit on li1
+pads one cut wide. The 16 single vias of the block lie on the MF input pads,
+one for each pad, and count as unable to hold two because the pad and the
+router's landing are one cut wide. They are the shortfall that the router
+leaves (Section 5.2), and they stand in ``signoff/pending`` as
+``brief:two_cut_via1_inputs`` until the input pins are respaced. Rails that
+run across abutting slices merge their mcons into one connection for each
+rail, which is why the block has fewer mcon connections than its slices added
+up.
+
+The count is also judged by a planted fault (DR-8). The patch
+``tests/faults/one_cut_removed.patch`` removes the upper of the two licon cuts
+of net NB at MN_MFYN in dp_carry and leaves the diffusion, li1 and met1 as
+drawn. Sign-off lists it as a fault of ``make check-cuts``, which must then
+report the remaining cut as having room for two. The test
+``tests/test_fault_cut.tcl`` signs off a clean and a patched copy of the
+project and compares every verdict of the two reports, which must be equal.
+The LEF, schematic and Verilog model of dp_carry must be unchanged, and the
+single licon count must rise by one in dp_carry and by four in the block.
+
+5.5 Transient of the Extracted Block
+------------------------------------
+
+One transient of the extracted block is timed, so that the CI budget of the
+macro (DR-7) can be set from run counts. ``macro/extract.tcl`` extracts the
+block GDS flat in Magic with capacitance only, as the macro will be judged,
+and ``benches/testblock_tt.spice`` clocks it at 200 MHz at tt, 1.80 V and
+25 C, with the combined models of the PDK and one thread. Every bit
+propagates, so the carry ripples through all four rows, on CO in the first
+and third cycles and on CO_N in the second and fourth. ``make time-block``
+(``benches/time_testblock.tcl``) runs both, fails when an output level or a
+delay is wrong, and prints the figures. Three runs of ``make time-block`` on
+2026-12-20, on an 8-core machine, on the block as committed, gave the figures
+in the following table.
+
+.. list-table:: Timed transient of the test block (tt)
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Devices, extracted capacitors
+     - 88, 581
+   * - Simulated time, time step, largest step
+     - 22.5 ns, 2 ps, 10 ps
+   * - Extraction
+     - 0.5 s to 0.7 s
+   * - ngspice, wall
+     - 6.6 s to 6.8 s
+   * - of which the transient analysis
+     - 1.4 s to 1.5 s
+   * - CK to CO, four-bit ripple
+     - 720.0 ps
+   * - CK to CO_N, four-bit ripple
+     - 724.3 ps
+   * - CO and CO_N high at the end of evaluation
+     - 1.7966 V, 1.7936 V
+
+About 5 s of each ngspice run, the time outside the transient analysis, loads
+the models, which every process pays once. The delays include the 100 ps by
+which the inputs follow CK in the bench, and each output drives 2 fF.
 

@@ -15,10 +15,13 @@ its severity, the fix that the plan now carries, and what covers the finding.
 Where the covering test or run is not built, the row gives the key in
 ``signoff/pending`` that holds the finding open until it is.
 
-The slice template (site dp12t), the rule table, the Magic generator procedures
-and the slices dp_carry, dp_tap and dp_end are built. Of the project's
-simulations only sign-off's logic check of dp_carry has run. No bench or
-characterisation has run yet, so no finding is closed by a result.
+The slice template (site dp12t), the rule table, the Magic generator
+procedures, the slices dp_carry, dp_tap and dp_end, the tiler with its routed
+test block, and the single-cut count are built. Of the project's simulations
+only sign-off's logic check of dp_carry has run. No bench or characterisation
+has run yet. DR-2, DR-4 and DR-8 are covered by the routed check, the
+floorplan tests, the single-cut report and the planted fault named in their
+rows.
 
 The findings on ordinary operation, limits and budgets are listed in the
 following table.
@@ -48,9 +51,14 @@ following table.
      - high
      - dp_end carries well and substrate ties. Tap columns stand at most 28 um
        apart in every row, and the tiler refuses a floorplan that breaks this.
-     - The routed check of the datapath configuration and a tiler test with a
-       floorplan just past 28 um. Held by ``datapath:routed`` and
-       ``brief:tiler``.
+     - The routed check of ``signoff run signoff/datapath.toml``, which passes
+       on the four-row test block with a dp_tap and two dp_end in every row
+       (LVS of 88 devices, both DRC decks clean). The floorplan tests
+       floorplan-ties-1 and floorplan-ties-2 take ties 27.60 um apart and
+       refuse them at 28.06 um, floorplan-ties-3 to floorplan-ties-5 do the
+       same for a row end at 13.80 um and 14.26 um on either side, and
+       floorplan-tiler-1 shows that the tiler in OpenROAD stops on such a
+       floorplan before it places anything.
    * - DR-3
      - dp_mf and dp_dualrail need static complements of A, B and D. An input
        that rises late during evaluation leaves both output rails high, and a
@@ -71,8 +79,15 @@ following table.
      - Signal nets are routed under a non-default rule with the rule table's
        spacings and two-cut via1 and via2. The routed macro gets its own
        single-cut count, and a shortfall is listed as unmet.
-     - The single-cut report of the routed macro, with a test that plants one
-       single via. Held by ``brief:single_cut_report`` and ``brief:tiler``.
+     - ``reports/cuts.csv``, which counts the routed test block beside the
+       slices, and ``make check-cuts`` in ``make test``. Its tests
+       cuts-check-1 and cuts-check-2 plant one single via with room for two
+       among good connections. The block is routed under the table's spacings
+       with two-cut via2 on every net and two-cut via1 on the clock and carry
+       nets. The 16 single via1 on the MF input pads of dp_carry, which stand
+       too close for two-cut vias, are held open by
+       ``brief:two_cut_via1_inputs``. The macro itself is held by
+       ``brief:adder8_macro``.
    * - DR-5
      - ``signoff extract`` serves only drawn kinds, so the synthesised adder,
        signed off as a block, could not be extracted for the shared energy
@@ -102,7 +117,11 @@ following table.
      - The macro is judged at tt and ss with C-only extraction, one
        representative bit a pin group and bisection to 10 %. One macro
        transient is timed first and the budget is set from run counts.
-     - The step times that CI prints, and a budget of measured figures. Held by ``brief:ci_budget`` and ``brief:adder8_macro``.
+     - The step times that CI prints, and a budget of measured figures. One
+       transient of the extracted test block at tt is timed by
+       ``make time-block`` (88 devices, 6.6 s to 6.8 s of ngspice on 8
+       cores, datasheet Section 5.5). Held by ``brief:ci_budget`` and
+       ``brief:adder8_macro`` until adder8 is timed.
    * - DR-8
      - A planted fault only shows that something fails, so nothing showed that
        one removed cut changes no verdict. A removed mcon on a pin could also
@@ -111,7 +130,11 @@ following table.
      - The removed cut is a licon on an internal net. A project test runs one
        slice's sign-off on the patched copy and compares every verdict with
        the clean run.
-     - That project test. Held by ``brief:fault_one_cut_removed``.
+     - The fault ``one_cut_removed`` of ``signoff/datapath.toml``, which
+       removes one licon of net NB and must make ``make check-cuts`` fail, and
+       the test ``tests/test_fault_cut.tcl``, which signs off a clean and a
+       patched copy and finds every verdict equal and only the single licon
+       counts of dp_carry (one) and the test block (four) risen.
    * - DR-9
      - At ss a stage of five domino gates, with the keeper contention and the
        clock driver, needs about 2.05 ns by the plan's budget, against the

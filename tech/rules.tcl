@@ -197,6 +197,26 @@ dp::define m2.4       enclosure  0.055   "met2 around via"
 dp::define m2.5       enclosure  0.085   "met2 around via, one direction"
 dp::define m2.6       area       0.0676  "met2 area"
 
+# Via2 and metal 3
+dp::define via2.1a    width      0.200   "via2 size"
+dp::define via2.2     spacing    0.200   "via2 to via2"
+dp::define via2.4     enclosure  0.040   "met2 around via2"
+dp::define via2.4a    enclosure  0.085   "met2 around via2, one direction"
+dp::define m3.1       width      0.300   "met3 width"
+dp::define m3.2       spacing    0.300   "met3 to met3"
+dp::define m3.4       enclosure  0.065   "met3 around via2"
+dp::define m3.6       area       0.240   "met3 area"
+
+# Via3 and metal 4
+dp::define via3.1     width      0.200   "via3 size"
+dp::define via3.2     spacing    0.200   "via3 to via3"
+dp::define via3.4     enclosure  0.060   "met3 around via3"
+dp::define via3.5     enclosure  0.090   "met3 around via3, one direction"
+dp::define m4.1       width      0.300   "met4 width"
+dp::define m4.2       spacing    0.300   "met4 to met4"
+dp::define m4.3       enclosure  0.065   "met4 around via3"
+dp::define m4.4a      area       0.240   "met4 area"
+
 # ---------------------------------------------------------------------------
 # Datasheet table
 # ---------------------------------------------------------------------------
@@ -238,7 +258,21 @@ proc dp::print_table {} {
     puts $rule
 }
 
+proc dp::print_values {} {
+    foreach row [rule_rows] {
+        lassign $row name kind kit margin value
+        puts "$name $kind $value"
+    }
+}
+
 if {[info exists ::argv0]
         && [file normalize $::argv0] eq [file normalize [info script]]} {
-    dp::print_table
+    switch -- [lindex $::argv 0] {
+        ""      { dp::print_table }
+        values  { dp::print_values }
+        default {
+            puts stderr "usage: tclsh tech/rules.tcl ?values?"
+            exit 2
+        }
+    }
 }

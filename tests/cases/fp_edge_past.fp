@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# fp_edge_past.fp: tie-distance case of the floorplan tests
+# ---------------------------------------------------------------------------
+
+design  case
+netlist case.v
+margin  0.46 0.00
+
+row case_tie case_tie
+row case_edge29 case_tie case_edge30

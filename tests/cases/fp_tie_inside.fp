@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# fp_tie_inside.fp: tie-distance case of the floorplan tests
+# ---------------------------------------------------------------------------
+
+design  case
+netlist case.v
+margin  0.46 0.00
+
+row case_tie case_tie
+row case_tie case_gap58 case_tie

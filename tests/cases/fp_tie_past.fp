@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# fp_tie_past.fp: tie-distance case of the floorplan tests
+# ---------------------------------------------------------------------------
+
+design  case
+netlist case.v
+margin  0.46 0.00
+
+row case_tie case_tie
+row case_tie case_gap59 case_tie

@@ -13,6 +13,9 @@ The parts built so far are listed in the following table.
 | `dp_carry` | `cells/dp_carry.tcl` | carry slice in footless dual-rail domino                        |
 | `dp_tap`   | `cells/dp_tap.tcl`   | well and substrate ties                                         |
 | `dp_end`   | `cells/dp_end.tcl`   | row end, which closes the wells                                 |
+| tiler      | `macro/tiler.tcl`    | places and routes a floorplan of slices in OpenROAD             |
+| test block | `macro/testblock.fp` | four-bit dp_carry column, the block of the routed check         |
+| cut count  | `tech/cuts.py`       | single cuts, and those with room for two, of slices and block   |
 
 The datasheet (`doc/datasheet.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
 
@@ -22,19 +25,21 @@ Two commands are used, as given in the following table. Both are run from the to
 
 | Command     | Action                                                                          |
 |-------------|---------------------------------------------------------------------------------|
-| `make`      | builds every view from source                                                   |
-| `make test` | runs the project's tests (`tclsh tests/run.tcl`), then `signoff run signoff/datapath.toml` |
+| `make`      | builds every view from source, the routed test block and `reports/cuts.csv`     |
+| `make test` | runs the project's tests (`tclsh tests/run.tcl`), `make check-cuts`, then `signoff run signoff/datapath.toml` |
 
 Sign-off is the installed `signoff` command, and the last line of its output is the verdict. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`. Its reports are written to `build/signoff/`.
 
 ## 3. Tools
 
-The tools needed are listed in the following table. The kit is found at `$PDK_ROOT/sky130A`, and `PDK_ROOT` defaults to `/opt/pdk`.
+The tools needed are listed in the following table. The kit is found at `$PDK_ROOT/sky130A`, and `PDK_ROOT` defaults to `/opt/pdk`. The sky130hd platform is read from `$FLOW_HOME/platforms/sky130hd` (default `/opt/orfs/flow`), and `PYTHON_EXE` defaults to `/opt/eda/bin/python3`.
 
 | Tool                       | Used for                                             |
 |----------------------------|------------------------------------------------------|
 | Magic with the sky130A kit | drawing the slices, GDS and LEF                      |
-| Tcl 8.6 with tcllib        | site LEF, rule table, unit tests                     |
+| Tcl 8.6 with tcllib        | site LEF, rule table, via LEF, unit tests            |
+| OpenROAD with the sky130hd platform of OpenROAD-flow-scripts | tiling and routing the test block |
+| Python with the klayout module (`PYTHON_EXE`) | streaming the block GDS, counting cuts |
 | Icarus Verilog             | unit tests of the Verilog writer                     |
 | GNU make                   | the build                                            |
 | netgen, ngspice, KLayout   | sign-off                                             |
@@ -55,6 +60,9 @@ Each view and the place it is written to are listed in the following table. A ge
 | Schematic        | `cells/NAME.spice`        | yes, as generated    |
 | Verilog model    | `cells/NAME.v`            | yes, as generated    |
 | Rule table       | `doc/rules_table.rst`     | yes, as generated    |
+| Two-cut vias     | `lef/dp_vias.lef`         | yes, as generated    |
+| Test block       | `build/testblock/`        | no                   |
+| Single cuts      | `reports/cuts.csv`        | yes, as generated    |
 
 ## 5. Locked Files and Open Items
 
@@ -64,4 +72,4 @@ Every check that is not met yet has a row in `signoff/pending`, with the reason.
 
 ## 6. Continuous Integration
 
-CI runs `bash .ci/run` in a fresh clone on Debian 13. The script installs Tcl, tcllib, make, git and patch from Debian, and stops with the name of any other tool or kit that is missing. It then removes `build/`, remakes every view, and fails if a view under `cells/`, `lef/`, `lib/` or `doc/` differs from the committed one or is not committed. Last, it runs `make test` with the output kept in `build/ci-test.log`, and exits with the status of that run. The time of each step is printed after `signoff/pending`, and a whole run must end within 60 minutes.
+CI runs `bash .ci/run` in a fresh clone on Debian 13. The script installs Tcl, tcllib, make, git and patch from Debian, and stops with the name of any other tool, kit, platform or Python module that is missing. It then removes `build/`, remakes every view, and fails if a view under `cells/`, `lef/`, `lib/`, `doc/` or `reports/` differs from the committed one or is not committed. Last, it runs `make test` with the output kept in `build/ci-test.log`, and exits with the status of that run. The time of each step is printed after `signoff/pending`, and a whole run must end within 60 minutes.
