@@ -129,7 +129,8 @@ proc timing::main {} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set magicrc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set magicrc $::env(PDK_ROOT)/$pdk/libs.tech/magic/$pdk.magicrc
 
     # Extraction
     set ::env(GDS) $gds

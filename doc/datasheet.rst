@@ -479,7 +479,8 @@ most 14 um from the nearest tie centre, so that every device lies within
 with the row and the gap. On the 0.46 um site grid the widest legal tap
 spacing is 27.60 um, and the next, 28.06 um, is refused, as the tests
 floorplan-ties-1 and floorplan-ties-2 show. In the test block the widest gap
-is 15.87 um, between the left dp_end and the dp_tap.
+is 15.87 um in every row, between the left dp_end and the dp_tap, as the
+test floorplan-ties-8 finds.
 
 5.2 Power, Pins and Routing
 ---------------------------
@@ -499,9 +500,11 @@ a met1 pin bar or pad and reaches past a pad where the space allows. In the
 test block these are CK and the carry nets. The MF inputs of dp_carry keep a
 single via1, because their pads stand 0.77 um apart and two neighbouring
 two-cut via1 need 0.815 um (0.66 um of met1 and the m1.2 spacing of the
-table). When the two-cut via1 was given to every net, the router left 10
-spacing violations between neighbouring MF pads, and a two-cut via1 with its
-cuts along y stalled the router in pin access, so neither is used. The router
+table). Two tiler runs of 2026-12-20 on the test block, with the rule changed
+and not committed, show why neither variant is used. With the two-cut via1
+along x on every net the router left 10 spacing violations between
+neighbouring MF pads, and with a two-cut via1 along y in the rule it had not
+finished pin access when the run was stopped after 150 s. The router
 runs on two threads with a fixed seed, so that every machine routes the block
 alike.
 
@@ -511,7 +514,8 @@ alike.
 The routed check of ``signoff run signoff/datapath.toml`` passes on the block.
 Every slice is used as now drawn, Magic's full rules and the KLayout deck of
 the PDK find no violation, and LVS matches 88 devices. The block holds 16
-instances (figure ``routed_instances``) on a die of 22.08 um by 19.04 um.
+instances (figure ``routed_instances``) on a die of 22.08 um by 19.04 um, the
+DIEAREA of the DEF that ``make block`` writes.
 
 5.4 Single Cuts
 ---------------
@@ -576,7 +580,8 @@ The counts of the report are given in the following table.
      - 0
      - 0
 
-The licon count of dp_carry agrees with a count from its description. The 16
+The licon count of dp_carry agrees with a count from its description, which
+the test cuts-slices-1 compares with the counter's output. The 16
 diffusion nodes of the 0.84 um devices have two cuts each, and the 14 nodes of
 the 0.42 um devices and the 19 gate contacts have one each, which makes 49
 connections of which 33 are single. The single mcons of dp_carry sit on li1

@@ -14,6 +14,7 @@ set clean   [file join $scratch clean]
 set planted [file join $scratch planted]
 set report  [file join build signoff datapath report.json]
 set counts  [file join build reports cuts.csv]
+set jobs    -j[exec nproc]
 
 proc slurp {path} {
     set channel [open $path]
@@ -304,7 +305,7 @@ test fault-cut-1 {the patch says first that it is a deliberate test bug} {
 test fault-cut-2 {the clean copy builds} -body {
     copy_repository $clean
     drop_own_fault $clean
-    lassign [run $clean make -j8] status output
+    lassign [run $clean make $jobs] status output
     if {$status} {
         error "make exited with $status:\n[last_lines $output]"
     }
@@ -332,7 +333,7 @@ test fault-cut-5 {the patch applies and the planted copy builds} -body {
     if {$status} {
         error "patch exited with $status:\n$output"
     }
-    lassign [run $planted make -j8] status output
+    lassign [run $planted make $jobs] status output
     if {$status} {
         error "make exited with $status:\n[last_lines $output]"
     }

@@ -60,8 +60,10 @@ test floorplan-ties-7 {a row with no tie is refused} -body {
 test floorplan-ties-8 {the test block keeps every row within the tie distance} {
     set plan [fp::read_plan macro/testblock.fp]
     set lefs [lmap cell {dp_carry dp_tap dp_end} { file join lef $cell.lef }]
-    llength [dict get [fp::place $plan [fp::read_lef $lefs]] placements]
-} 16
+    set slices [fp::read_lef $lefs]
+    list [llength [dict get [fp::place $plan $slices] placements]] \
+        [lmap row [dict get $plan rows] { fp::check_ties $slices $row row }]
+} {16 {15.870 15.870 15.870 15.870}}
 
 # ---------------------------------------------------------------------------
 # Placement
