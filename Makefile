@@ -14,29 +14,66 @@ TECH_LEF   := $(PLATFORM)/lef/sky130_fd_sc_hd.tlef
 CELLS    := dp_carry dp_tap dp_end
 LAYOUT   := layout/slice.tcl layout/netlist.tcl layout/build.tcl tech/rules.tcl
 
+CORNERS  := tt ss ff
+CHAR     := char/char.tcl char/setup.tcl char/decks.tcl char/jobs.tcl \
+            char/tables.tcl char/liberty.tcl char/cells.tcl
+
+# Views are built under build/; the committed copies in lef/, cells/ and
+# lib/ are what the tiler and sign-off read, and sign-off's rebuilt check
+# holds them equal. 'make views' copies the built ones over them.
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=lef/%.lef) lef/dp12t.lef lef/dp_vias.lef
+BUILT    := $(CELLS:%=build/lef/%.lef) build/lef/dp12t.lef build/lef/dp_vias.lef \
+            $(CELLS:%=build/schematic/%.spice) $(CELLS:%=build/verilog/%.v)
+LIBERTY  := $(CORNERS:%=build/lib/datapath_%.lib)
 BLOCK    := build/testblock/testblock
 TILER    := macro/tiler.tcl macro/floorplan.tcl tech/rules.tcl
 
 export PDK_ROOT PDK PYTHON_EXE FLOW_HOME
 
 # Targets
-.PHONY: all block cuts check-cuts time-block test unit signoff clean
+.PHONY: all drawn liberty views block cuts check-cuts time-block test unit signoff clean
 
-all: $(GDS) $(LEF) doc/rules_table.rst block reports/cuts.csv
+all: drawn liberty
 
-build/gds/%.gds lef/%.lef cells/%.spice cells/%.v &: cells/%.tcl $(LAYOUT)
-	@mkdir -p build/gds build/mag build/log lef
+drawn: $(GDS) $(BUILT) doc/rules_table.rst block reports/cuts.csv
+
+build/gds/%.gds build/lef/%.lef build/schematic/%.spice build/model/%.tcl &: cells/%.tcl $(LAYOUT)
+	@mkdir -p build/gds build/mag build/log
 	CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/log/$*.log 2>&1 \
 	    || { tail -n 40 build/log/$*.log; exit 1; }
 	@grep -q "^built $*$$" build/log/$*.log || { tail -n 40 build/log/$*.log; exit 1; }
 
-lef/dp12t.lef: tech/site.tcl
+build/lef/dp12t.lef: tech/site.tcl
+	@mkdir -p build/lef
 	tclsh tech/site.tcl > $@
 
-lef/dp_vias.lef: tech/vias.tcl tech/rules.tcl
+build/lef/dp_vias.lef: tech/vias.tcl tech/rules.tcl
+	@mkdir -p build/lef
 	tclsh tech/vias.tcl > $@
+
+# The model's delays come from the committed tt Liberty, so that the model
+# is the same on every machine
+build/verilog/%.v: build/model/%.tcl lib/datapath_tt.lib char/verilog.tcl char/liberty.tcl layout/netlist.tcl
+	@mkdir -p build/verilog
+	tclsh char/verilog.tcl $* build/model/$*.tcl lib/datapath_tt.lib $@
+
+# Liberty of every corner from the extracted slices, one run for all
+liberty: $(LIBERTY)
+
+$(LIBERTY) &: $(GDS) $(CHAR) signoff/datapath.toml signoff/datapath.limits.toml
+	@mkdir -p build/log
+	tclsh char/char.tcl >build/log/char.log 2>&1 || { tail -n 40 build/log/char.log; exit 1; }
+	@grep "^characterised" build/log/char.log
+
+# Committed copies of the built views
+views: $(BUILT) $(LIBERTY)
+	@mkdir -p lib
+	cp $(filter build/lef/%,$(BUILT)) lef/
+	cp $(filter build/schematic/%,$(BUILT)) $(filter build/verilog/%,$(BUILT)) cells/
+	cp $(LIBERTY) lib/
+	$(MAKE) $(CELLS:%=build/verilog/%.v)
+	cp $(CELLS:%=build/verilog/%.v) cells/
 
 doc/rules_table.rst: tech/rules.tcl
 	tclsh tech/rules.tcl > $@

@@ -15,7 +15,7 @@ if {[catch {source cells/$cell.tcl} message]} {
 }
 
 # layout
-file mkdir build/mag build/gds lef
+file mkdir build/mag build/gds build/lef build/schematic build/model
 load $cell
 select top cell
 gds write build/gds/$cell.gds
@@ -25,16 +25,17 @@ lef write build/mag/$cell.lef
 set in [open build/mag/$cell.lef]
 set body [read $in]
 close $in
-set out [open lef/$cell.lef w]
+set out [open build/lef/$cell.lef w]
 puts $out [dp::banner # "$cell.lef: abstract written by Magic's lef write"]
 puts -nonewline $out $body
 close $out
 file delete build/mag/$cell.lef
 save build/mag/$cell
 
-# schematic and model from the device list
-dp::write_spice cells/$cell.spice
-dp::write_verilog cells/$cell.v
+# schematic from the device list; ports and functions for the Verilog
+# model, which waits for the Liberty delays
+dp::write_spice build/schematic/$cell.spice
+dp::write_model build/model/$cell.tcl
 
 puts "built $cell"
 quit -noprompt

@@ -339,8 +339,8 @@ test fault-cut-5 {the patch applies and the planted copy builds} -body {
     }
 } -result {}
 
-test fault-cut-6 {the abstract, schematic and model of dp_carry are unchanged} -body {
-    lmap path {lef/dp_carry.lef cells/dp_carry.spice cells/dp_carry.v} {
+test fault-cut-6 {the built abstract, schematic and model of dp_carry are unchanged} -body {
+    lmap path {build/lef/dp_carry.lef build/schematic/dp_carry.spice build/verilog/dp_carry.v} {
         expr {[slurp [file join $clean $path]] eq [slurp [file join $planted $path]]}
     }
 } -result {1 1 1}

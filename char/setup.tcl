@@ -1,0 +1,312 @@
+# ===========================================================================
+# setup.tcl: corners, index grid, cell descriptions and extracted netlists
+# ===========================================================================
+
+namespace eval char {
+    # Index grid of every delay, slew and energy table: input slews in ns
+    # and loads in pF, the kit's own grid up to 60 fF
+    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    variable loads {0.0005 0.00130294 0.0033953 0.00884774 0.0230561 0.0600815}
+
+    # Thresholds in fractions of VDD
+    variable delay_level 0.5
+    variable slew_low    0.2
+    variable slew_high   0.8
+
+    # Edge of every input that is not the related pin, 20 % to 80 %
+    variable side_slew 0.05
+
+    # Time between steps of a sequence, in ns
+    variable settle 1.0
+
+    variable kit_lib  "libs.tech/combined/sky130.lib.spice"
+    variable cell     ""
+    variable cells    [dict create]
+}
+
+# ---------------------------------------------------------------------------
+# Corners of the locked limits file
+# ---------------------------------------------------------------------------
+
+# Every [[corner]] table of a TOML file, as a list of dicts with name,
+# process, vdd and temp. Any other line inside a corner table is refused.
+proc char::read_corners {path} {
+    if {![file isfile $path]} {
+        error "no corner file $path"
+    }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+
+    set corners {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {$text eq ""} {
+            continue
+        }
+        if {[string match {\[*} $text]} {
+            if {$current ne ""} {
+                lappend corners [char::finish_corner $path $current]
+            }
+            set current [expr {$text eq {[[corner]]} ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $text -> key value]} {
+            error "$path:$number: unparsed line in a corner: $text"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> inner]} {
+            set value $inner
+        } elseif {![string is double -strict $value]} {
+            error "$path:$number: $key is neither a string nor a number: $value"
+        }
+        dict set current $key $value
+    }
+    if {$current ne ""} {
+        lappend corners [char::finish_corner $path $current]
+    }
+    if {![llength $corners]} {
+        error "$path holds no \[\[corner\]\]"
+    }
+    return $corners
+}
+
+proc char::finish_corner {path corner} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "$path:[dict get $corner line]: corner has no $key"
+        }
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "$path:[dict get $corner line]: $key is not a number"
+        }
+    }
+    if {[dict get $corner process] ni {tt ss ff sf fs}} {
+        error "$path:[dict get $corner line]: process '[dict get $corner process]' is not a kit corner"
+    }
+    if {[dict get $corner vdd] <= 0} {
+        error "$path:[dict get $corner line]: vdd is not positive"
+    }
+    dict remove $corner line
+}
+
+# ---------------------------------------------------------------------------
+# Cell descriptions
+# ---------------------------------------------------------------------------
+
+proc char::describe {name body} {
+    variable cells
+    variable cell $name
+    dict set cells $name [dict create clock "" outputs {} arcs {} clock_arcs {} \
+        leakage {} inputs {}]
+    uplevel #0 $body
+    set cell ""
+    char::check_cell $name
+}
+
+# physical NAME: a slice with no signal pin, which gets area only
+proc char::physical {name} {
+    variable cells
+    dict set cells $name [dict create physical 1]
+}
+
+proc char::is_physical {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "no description of cell $name"
+    }
+    dict exists $cells $name physical
+}
+
+proc char::cell_set {key value} {
+    variable cells
+    variable cell
+    dict set cells $cell $key $value
+}
+
+proc char::cell_get {name key} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "no description of cell $name"
+    }
+    dict get $cells $name $key
+}
+
+proc char::cell_append {key value} {
+    variable cells
+    variable cell
+    set list [dict get $cells $cell $key]
+    lappend list $value
+    dict set cells $cell $key $list
+}
+
+# input NAME ...: the signal inputs, in port order
+proc char::inputs {args} {
+    char::cell_set inputs $args
+}
+
+# clock_input NAME: evaluation while high, precharge while low
+proc char::clock_input {pin} {
+    char::cell_set clock $pin
+}
+
+proc char::output {pin function} {
+    char::cell_append outputs [list $pin $function]
+}
+
+# arc OUTPUT RELATED SIDES: RELATED rising makes OUTPUT rise during
+# evaluation; each side state lists the inputs that are already high
+proc char::arc {output related sides} {
+    char::cell_append arcs [list $output $related $sides]
+}
+
+# clock_arc OUTPUT SIDES: CK rising with each side state's inputs makes
+# OUTPUT rise; CK falling after they fell makes it fall
+proc char::clock_arc {output sides} {
+    char::cell_append clock_arcs [list $output $sides]
+}
+
+# leakage HIGH: a static state, the inputs that are high
+proc char::leakage {high} {
+    char::cell_append leakage $high
+}
+
+proc char::check_cell {name} {
+    set inputs [char::cell_get $name inputs]
+    set clock  [char::cell_get $name clock]
+    set outputs {}
+    foreach entry [char::cell_get $name outputs] {
+        lappend outputs [lindex $entry 0]
+    }
+    if {[llength $outputs] && $clock ni $inputs} {
+        error "$name: clock '$clock' is not an input"
+    }
+    foreach arc [char::cell_get $name arcs] {
+        lassign $arc output related sides
+        if {$output ni $outputs} {
+            error "$name: arc to '$output', which is not an output"
+        }
+        if {$related ni $inputs || $related eq $clock} {
+            error "$name: arc from '$related', which is not a data input"
+        }
+        if {![llength $sides]} {
+            error "$name: arc $related to $output has no side state"
+        }
+        foreach side $sides {
+            foreach pin $side {
+                if {$pin ni $inputs || $pin eq $clock || $pin eq $related} {
+                    error "$name: side input '$pin' of arc $related to $output"
+                }
+            }
+        }
+    }
+    foreach arc [char::cell_get $name clock_arcs] {
+        lassign $arc output sides
+        if {$output ni $outputs} {
+            error "$name: clock arc to '$output', which is not an output"
+        }
+        foreach side $sides {
+            if {![llength $side]} {
+                error "$name: clock arc to $output with no input to evaluate"
+            }
+            foreach pin $side {
+                if {$pin ni $inputs || $pin eq $clock} {
+                    error "$name: side input '$pin' of the clock arc to $output"
+                }
+            }
+        }
+    }
+    foreach state [char::cell_get $name leakage] {
+        foreach pin $state {
+            if {$pin ni $inputs} {
+                error "$name: leakage state names '$pin', which is not an input"
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Extracted netlists
+# ---------------------------------------------------------------------------
+
+# Port list of the subcircuit NAME in an extracted netlist. The netlist
+# must hold that subcircuit whole, with devices, and nothing unread.
+proc char::read_netlist {path name} {
+    if {![file isfile $path]} {
+        error "no extracted netlist $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+
+    set ports ""
+    set open 0
+    set closed 0
+    set devices 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set word [string tolower [lindex $line 0]]
+        if {$word eq ".subckt"} {
+            if {$open || $closed} {
+                error "$path:$number: a second .subckt"
+            }
+            if {[lindex $line 1] ne $name} {
+                error "$path:$number: subcircuit [lindex $line 1], not $name"
+            }
+            set ports [lrange $line 2 end]
+            set open 1
+        } elseif {$word eq ".ends"} {
+            if {!$open} {
+                error "$path:$number: .ends with no .subckt"
+            }
+            set open 0
+            set closed 1
+        } elseif {!$open} {
+            error "$path:$number: line outside the subcircuit: $line"
+        } elseif {[string match {x*} $word]} {
+            if {[llength $line] < 6 || ![string match sky130_fd_pr__* [lindex $line 5]]} {
+                error "$path:$number: unparsed device: $line"
+            }
+            incr devices
+        } elseif {[string match {c*} $word]} {
+            if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+                error "$path:$number: unparsed capacitor: $line"
+            }
+        } else {
+            error "$path:$number: unparsed line: $line"
+        }
+    }
+    if {!$closed} {
+        error "$path: subcircuit $name is not closed"
+    }
+    if {$devices == 0} {
+        error "$path: subcircuit $name holds no device"
+    }
+    return $ports
+}
+
+# Cell area from the SIZE statement of its LEF, in um2
+proc char::lef_area {path} {
+    if {![file isfile $path]} {
+        error "no LEF $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "$path has no SIZE"
+    }
+    format %.4f [expr {$width * $height}]
+}
