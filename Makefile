@@ -32,7 +32,7 @@ TILER    := macro/tiler.tcl macro/floorplan.tcl tech/rules.tcl
 export PDK_ROOT PDK PYTHON_EXE FLOW_HOME
 
 # Targets
-.PHONY: all drawn liberty views block cuts check-cuts time-block test unit signoff clean
+.PHONY: all drawn liberty views summary block cuts check-cuts time-block test unit signoff clean
 
 all: drawn liberty
 
@@ -65,6 +65,10 @@ $(LIBERTY) &: $(GDS) $(CHAR) signoff/datapath.toml signoff/datapath.limits.toml
 	@mkdir -p build/log
 	tclsh char/char.tcl >build/log/char.log 2>&1 || { tail -n 40 build/log/char.log; exit 1; }
 	@grep "^characterised" build/log/char.log
+
+# Datasheet tables of the committed Liberty
+summary:
+	tclsh char/summary.tcl
 
 # Committed copies of the built views
 views: $(BUILT) $(LIBERTY)

@@ -210,6 +210,9 @@ proc char::parse_liberty {text} {
     regsub -all {/\*.*?\*/} $text { } text
     regsub -all {\\\n} $text { } text
     set tokens [regexp -all -inline {"[^"]*"|[A-Za-z0-9_.+\-!&|^*']+|[(){}:;,]} $text]
+    if {[regsub -all {\s+} [join $tokens ""] ""] ne [regsub -all {\s+} $text ""]} {
+        error "Liberty: a character outside every token"
+    }
     set position 0
     set root [char::parse_group tokens position {} {}]
     if {$position != [llength $tokens]} {
@@ -236,19 +239,18 @@ proc char::parse_group {tokens_name position_name type arguments} {
             incr position
             return [list $type $arguments $attributes $children]
         }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]} {
+            error "Liberty: '$word' where a name was due"
+        }
         set next [lindex $tokens [expr {$position + 1}]]
         if {$next eq ":"} {
-            set value {}
-            set position [expr {$position + 2}]
-            while {$position < $count && [lindex $tokens $position] ne ";"} {
-                lappend value [string trim [lindex $tokens $position] \"]
-                incr position
+            set value [lindex $tokens [expr {$position + 2}]]
+            if {[lindex $tokens [expr {$position + 3}]] ne ";"
+                    || $value eq "" || $value in {( ) \{ \} : ; ,}} {
+                error "Liberty: attribute $word: unparsed value"
             }
-            if {$position >= $count} {
-                error "Liberty: attribute $word has no ;"
-            }
-            incr position
-            dict set attributes $word [join $value " "]
+            set position [expr {$position + 4}]
+            dict set attributes $word [string trim $value \"]
         } elseif {$next eq "("} {
             set args {}
             set position [expr {$position + 2}]

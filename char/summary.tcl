@@ -81,8 +81,9 @@ proc char::summary {root corners} {
         close $in
     }
 
-    puts "Arcs of dp_carry at [expr {$model_slew * 1000}] ns input slew and [expr {$model_load * 1000}] fF, in ps"
-    puts [format "  %-14s %-6s %-6s %8s %8s %8s %8s" arc corner edge delay slew "" ""]
+    puts [format "Arcs of dp_carry at %.0f ps input slew and %.1f fF, in ps" \
+        [expr {$model_slew * 1000}] [expr {$model_load * 1000}]]
+    puts [format "  %-14s %-6s %-6s %8s %8s" arc corner edge delay slew]
     foreach {output related} {CO CK CO MFZ CO CI CO MFY CO_N CK CO_N MFZ_N CO_N CI_N CO_N MFY_N} {
         foreach corner $corners {
             set library [dict get $libraries $corner]
@@ -97,6 +98,25 @@ proc char::summary {root corners} {
                     [expr {1000 * $delay}] [expr {1000 * $slew}]]
             }
         }
+    }
+
+    foreach corner $corners {
+        set largest 0.0
+        set pins [char::children [char::find_group [dict get $libraries $corner] cell dp_carry] pin]
+        foreach pin $pins {
+            foreach timing [char::children $pin timing] {
+                foreach kind {rise_transition fall_transition} {
+                    foreach table [char::children $timing $kind] {
+                        foreach row [lindex [char::table_values [dict get $libraries $corner] $table] 2] {
+                            foreach value $row {
+                                set largest [expr {max($largest, $value)}]
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        puts [format "Largest output slew of dp_carry at %s: %.0f ps" $corner [expr {1000 * $largest}]]
     }
 
     puts "Input capacitance of dp_carry, in fF"

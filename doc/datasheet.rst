@@ -396,12 +396,191 @@ top cell, so that benches can probe them.
 ------------------
 
 The logic check of sign-off drives dp_carry through the vectors given in its
-entry of ``signoff/datapath.toml``. Each of the six legal input states is
-applied in turn: CK rises with every input low, one rail of each pair rises,
-the inputs fall again, and CK falls. The step in which the inputs fall is not
-compared with the Verilog model, because the output then holds its evaluated
-level, which a combinational model can't state. The inputs fall before CK, as
-the late fall of CKD ensures in the macro.
+entry of ``signoff/datapath.toml``. In each cycle CK rises with every input
+low, one input rail rises at a time, the inputs fall again, and CK falls.
+Each input that can switch an output is shown rising last, after every side
+input that its arc needs, and in the orders that give the slowest side
+states of Section 3.5. The step in which the inputs fall is not compared
+with the Verilog model, because the output then holds its evaluated level,
+which a combinational model can't state. The inputs fall before CK, as the
+late fall of CKD ensures in the macro.
+
+3.5 Timing
+----------
+
+Each output rises during evaluation through a timing arc from a data input,
+and falls at precharge through the arc from CK. A data input never makes an
+output fall, so its arcs carry rise tables only (``combinational_rise``). The
+arc from CK rises when CK and the inputs that evaluate the gate rise
+together, which is how CI_N of bit 0 is driven from CKD in the macro. The
+arc falls when CK falls after the inputs have fallen. Where more than one
+state of the side inputs is legal, the slowest is characterised.
+
+The delays at the kit's grid point of 53 ps input slew and 3.4 fF load are
+given in the following table, beside the carry arc of the kit's full adder
+sky130_fd_sc_hd__fa_1 at the same point of its tt_025C_1v80 Liberty. The
+figures were printed by ``make summary`` (``char/summary.tcl``) on 2026-12-20
+from the Liberty that ``make liberty`` wrote that day and that is committed
+in ``lib/``. Delays are from 50 % to 50 %, slews from 20 % to 80 %.
+
+.. list-table:: dp_carry delays at 53 ps and 3.4 fF (ps)
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Arc
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+     - ff rise
+     - ff fall
+   * - CK to CO
+     - 152.7
+     - 128.6
+     - 219.9
+     - 179.4
+     - 117.1
+     - 101.1
+   * - MFZ to CO
+     - 125.1
+     - 
+     - 172.0
+     - 
+     - 99.2
+     - 
+   * - CI to CO
+     - 145.9
+     - 
+     - 211.5
+     - 
+     - 111.3
+     - 
+   * - MFY to CO
+     - 148.5
+     - 
+     - 217.4
+     - 
+     - 112.4
+     - 
+   * - CK to CO_N
+     - 155.4
+     - 131.0
+     - 223.2
+     - 182.1
+     - 119.6
+     - 102.9
+   * - MFZ_N to CO_N
+     - 147.5
+     - 
+     - 212.5
+     - 
+     - 113.2
+     - 
+   * - CI_N to CO_N
+     - 152.9
+     - 
+     - 223.0
+     - 
+     - 116.5
+     - 
+   * - MFY_N to CO_N
+     - 153.2
+     - 
+     - 222.7
+     - 
+     - 116.4
+     - 
+   * - sky130_fd_sc_hd__fa_1, CIN to COUT
+     - 157.5
+     - 361.3
+     - 
+     - 
+     - 
+     - 
+
+At tt the carry arc of dp_carry (CI to CO, 145.9 ps) is 11.6 ps faster than
+the rising carry of fa_1. The falling carry of fa_1 (361.3 ps) has no
+counterpart, because the complement rail of dp_carry rises instead, in
+152.9 ps. The output slews at the same point are 83 ps to 90 ps at tt.
+
+3.6 Loads and Leakage
+---------------------
+
+Pin capacitances are charge over swing at 53 ps input slew. Each data input
+is measured rising and falling alone while CK is high, and again with the
+side inputs of its first arc high, where its rise switches the output, and
+the larger charge of each edge is kept. The figures in the following table
+come from the same ``make summary`` run as Section 3.5.
+
+.. list-table:: dp_carry input capacitance (fF)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pin
+     - tt
+     - ss
+     - ff
+   * - MFZ
+     - 1.42
+     - 1.38
+     - 1.45
+   * - MFZ_N
+     - 1.44
+     - 1.41
+     - 1.49
+   * - MFY
+     - 1.37
+     - 1.33
+     - 1.40
+   * - MFY_N
+     - 1.38
+     - 1.34
+     - 1.42
+   * - CI
+     - 1.44
+     - 1.40
+     - 1.48
+   * - CI_N
+     - 1.37
+     - 1.33
+     - 1.41
+   * - CK
+     - 6.64
+     - 6.58
+     - 6.68
+
+Each output may drive up to 60 fF, the largest load of the grid. The
+largest output slew of any table is 821 ps, at ss with 1.5 ns input slew and
+60 fF, so every output slew stays within the grid's input slews, as the
+characteriser requires. Leakage is given for four static states, each
+a DC operating point of the extracted netlist, in the following table from
+the same run. The ss corner is the leakiest because it is characterised at
+100 C.
+
+.. list-table:: dp_carry leakage (nW)
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - State
+     - tt
+     - ss
+     - ff
+   * - precharge, every input low
+     - 0.780
+     - 4.491
+     - 0.180
+   * - evaluation, every input low
+     - 0.852
+     - 5.026
+     - 0.208
+   * - evaluated, CO high (MFZ, MFY_N, CI_N)
+     - 0.864
+     - 5.107
+     - 0.222
+   * - evaluated, CO_N high (MFZ_N, MFY_N, CI)
+     - 0.873
+     - 5.121
+     - 0.232
 
 4. Tap and End Slices
 =====================
@@ -646,3 +825,130 @@ About 5 s of each ngspice run, the time outside the transient analysis, loads
 the models, which every process pays once. The delays include the 100 ps by
 which the inputs follow CK in the bench, and each output drives 2 fF.
 
+
+6. Characterisation
+===================
+
+The Liberty views ``lib/datapath_tt.lib``, ``lib/datapath_ss.lib`` and
+``lib/datapath_ff.lib`` are characterised by ``char/char.tcl``, which
+``make liberty`` runs. It first runs ``signoff extract
+signoff/datapath.toml``, so that every figure comes from the same extracted
+netlist (``build/extracted/``) that sign-off simulates again. It then writes
+one ngspice deck for each output of each cell at each corner, holding every
+arc to that output over the whole grid, and one deck for the pin
+capacitances and leakage. Each deck loads the combined models of the PDK
+once and steps through its points with ``alter`` and ``tran`` in a control
+block. The decks run with one thread each, a fixed seed and their own run
+folder under ``build/char/``, as many at once as the machine has cores. A
+measure that fails, an ngspice error, a missing point, an output that does
+not reach its rail, or an output slew past the grid's largest input slew
+stops the run with no Liberty written.
+
+6.1 Corners and Grid
+--------------------
+
+The corners are read from the locked limits file
+(``signoff/datapath.limits.toml``), and are listed in the following table
+with the operating-condition name that each Liberty carries.
+
+.. list-table:: Characterisation corners
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Operating conditions
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - tt_025C_1v80
+   * - ss
+     - ss
+     - 1.60
+     - 100
+     - ss_100C_1v60
+   * - ff
+     - ff
+     - 1.95
+     - -40
+     - ff_n40C_1v95
+
+Every table uses the kit's own grid, seven input slews from 10 ps to 1.5 ns
+and six loads from 0.5 fF to 60 fF, so that the grid point of Section 3.5 is
+one of its points. An input edge is a straight ramp whose 20 % to 80 % time
+is the index slew. The inputs that are not the related pin switch with a
+50 ps slew, 1 ns apart, and the measured edge follows the last of them by
+1 ns.
+
+6.2 Energy and Leakage
+----------------------
+
+Energies are taken from the supplies (VPWR and VPB) over the edge, less the
+current that flowed just before it, and less the load's C times VDD squared
+where the output rises. An input pin carries the energy of its own edges
+with every other input low and CK high, which switch no output. MFZ is the
+exception, because its rise alone makes CO rise, so that energy stays in the
+arc to CO and MFZ's rise energy is zero. Each arc carries the energy of its
+event less the related pin's own energy for that edge. Small negative pin
+energies at some inputs are charge that the input's coupling returns to the
+supply. Leakage is the supply current of a DC operating point with the
+inputs at their levels, times VDD. The characteriser checks that each
+output sits at the rail that its function gives in that state, because a
+dynamic node could settle on the wrong side.
+
+6.3 Sign-off Settings
+---------------------
+
+The entry of dp_carry in ``signoff/datapath.toml`` carries three settings
+for its dynamic logic, each given in the following table with its reason.
+
+.. list-table:: Sign-off settings of dp_carry
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``precharge``
+     - ``!CK``
+     - The inputs may only rise while CK is high. An input that falls in
+       evaluation leaves the output high, which no combinational function
+       states.
+   * - ``legal``
+     - no pair with both rails high, and never MFZ with MFY
+     - Both rails of a pair are never high together, and MFZ and MFY come
+       from one dp_mf (A and B, A xor B). Without it, states that the macro
+       never makes would stand as side states of the arcs.
+   * - ``vectors``
+     - one input rising at a time, in the orders of the arcs
+     - A footless gate must see every input low while CK is low (DR-3), and
+       each arc must be simulated with its side inputs already high, as
+       the characteriser measures it.
+
+Sign-off simulates again the data arcs, the pin capacitances, three of the
+four leakage states and the energies of the input pins but MFZ. It does not
+simulate the arcs from CK, whose sequences its vectors can't show, nor the
+energies of MFZ, CK and the output arcs. Section 6.6 compares those figures
+with a hand calculation or a second simulation.
+
+6.4 Verilog Delays
+------------------
+
+The Verilog model of each slice is written by ``char/verilog.tcl`` from the
+slice description and the committed tt Liberty. Each arc gets one delay in
+its ``specify`` block, the table value at 53 ps and 3.4 fF rounded to 1 ps.
+An arc that only rises gets one value for both edges. The model is read from
+the committed Liberty rather than the one just built, so that it is the same
+on every machine, and sign-off's rebuilt check holds the committed Liberty
+within 1 % of the rebuilt one.
+
+6.5 Run Time
+------------
+
+``make liberty`` on 2026-12-20, on the 8-core machine of Section 5.5, ran the
+9 ngspice decks of dp_carry at three corners in 32 s to 36 s wall and 2.8
+to 3.2 minutes of processor time over four runs. CI prints the time of its
+own run after the step minutes, and the whole build step includes it.

@@ -17,11 +17,11 @@ Where the covering test or run is not built, the row gives the key in
 
 The slice template (site dp12t), the rule table, the Magic generator
 procedures, the slices dp_carry, dp_tap and dp_end, the tiler with its routed
-test block, and the single-cut count are built. Of the project's simulations
-only sign-off's logic check of dp_carry has run. No bench or characterisation
-has run yet. DR-2, DR-4 and DR-8 are covered by the routed check, the
-floorplan tests, the single-cut report and the planted fault named in their
-rows.
+test block, the single-cut count and the characterisation of the slices at
+tt, ss and ff are built. Sign-off's logic, liberty and arcs checks pass on
+dp_carry. No bench of the specification rows has run yet. DR-2, DR-4 and
+DR-8 are covered by the routed check, the floorplan tests, the single-cut
+report and the planted fault named in their rows.
 
 The findings on ordinary operation, limits and budgets are listed in the
 following table.
@@ -68,9 +68,11 @@ following table.
        evaluation. The macro's logic check uses explicit vectors that move A
        and B only while CLK is high.
      - The logic check of dp_mf, dp_dualrail and adder8, and the hazard bench.
-       dp_carry's logic check already runs on explicit vectors that keep every
-       input low while CK is low. Held by ``brief:dp_mf``, ``brief:dp_dualrail``,
-       ``adder8:*`` and ``brief:hazard_study``.
+       dp_carry's logic check and the arcs check already run on explicit
+       vectors that keep every input low while CK is low and raise one input
+       at a time during evaluation, and its Liberty has arcs for rising inputs
+       only (datasheet Sections 3.5 and 6.3). Held by ``brief:dp_mf``,
+       ``brief:dp_dualrail``, ``adder8:*`` and ``brief:hazard_study``.
    * - DR-4
      - The slices kept the yield rules, but the routing between them used the
        single-cut vias and minimum spacing of the technology LEF, while the
@@ -120,7 +122,9 @@ following table.
      - The step times that CI prints, and a budget of measured figures. One
        transient of the extracted test block at tt is timed by
        ``make time-block`` (88 devices, 6.6 s to 6.8 s of ngspice on 8
-       cores, datasheet Section 5.5). Held by ``brief:ci_budget`` and
+       cores, datasheet Section 5.5). The characterisation of the slices at
+       three corners is timed in every CI run (32 s to 36 s on 8 cores,
+       datasheet Section 6.5). Held by ``brief:ci_budget`` and
        ``brief:adder8_macro`` until adder8 is timed.
    * - DR-8
      - A planted fault only shows that something fails, so nothing showed that

@@ -1,0 +1,7 @@
+VERSION 5.7 ;
+MACRO dp_pair
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SITE unithd ;
+END dp_pair
+END LIBRARY

@@ -16,17 +16,21 @@ The parts built so far are listed in the following table.
 | tiler      | `macro/tiler.tcl`    | places and routes a floorplan of slices in OpenROAD             |
 | test block | `macro/testblock.fp` | four-bit dp_carry column, the block of the routed check         |
 | cut count  | `tech/cuts.py`       | single cuts, and those with room for two, of slices and block   |
+| characteriser | `char/char.tcl`   | Liberty of the slices at tt, ss and ff from ngspice runs        |
 
 The datasheet (`doc/datasheet.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
 
 ## 2. Building and Testing
 
-Two commands are used, as given in the following table. Both are run from the top of the repository.
+The commands are given in the following table. Each is run from the top of the repository.
 
-| Command     | Action                                                                          |
-|-------------|---------------------------------------------------------------------------------|
-| `make`      | builds every view from source, the routed test block and `reports/cuts.csv`     |
-| `make test` | runs the project's tests (`tclsh tests/run.tcl`), `make check-cuts`, then `signoff run signoff/datapath.toml` |
+| Command        | Action                                                                          |
+|----------------|---------------------------------------------------------------------------------|
+| `make`         | builds every view under `build/`, the routed test block, `reports/cuts.csv` and the Liberty |
+| `make liberty` | extracts the slices with `signoff extract` and characterises them (`char/char.tcl`) into `build/lib/` |
+| `make views`   | copies the built LEF, schematics, Liberty and Verilog models over the committed ones |
+| `make summary` | prints the datasheet's delay, capacitance and leakage tables from the committed Liberty |
+| `make test`    | runs the project's tests (`tclsh tests/run.tcl`), `make check-cuts`, then `signoff run signoff/datapath.toml` |
 
 Sign-off is the installed `signoff` command, and the last line of its output is the verdict. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`. Its reports are written to `build/signoff/`.
 
@@ -42,27 +46,32 @@ The tools needed are listed in the following table. The kit is found at `$PDK_RO
 | Python with the klayout module (`PYTHON_EXE`) | streaming the block GDS, counting cuts |
 | Icarus Verilog             | unit tests of the Verilog writer                     |
 | GNU make                   | the build                                            |
-| netgen, ngspice, KLayout   | sign-off                                             |
+| ngspice                    | characterisation, the timed block transient, sign-off |
+| netgen, KLayout            | sign-off                                             |
 | OpenROAD, OpenSTA, Yosys   | sign-off, which calls them itself                    |
 | `signoff`                  | the project's sign-off command                       |
 
 ## 4. Views
 
-Each view and the place it is written to are listed in the following table. A generated view that is committed must equal the one that the build writes.
+Each view and the place it is written to are listed in the following table. The build writes its views under `build/`. The committed copies are the ones that the tiler and sign-off read, and sign-off's rebuilt check holds each equal to the one just built (Liberty figures within 1 %).
 
-| View             | Location                  | Committed            |
-|------------------|---------------------------|----------------------|
-| Layout (.mag)    | `build/mag/`              | no                   |
-| GDS              | `build/gds/NAME.gds`      | no                   |
-| Build log        | `build/log/NAME.log`      | no                   |
-| Slice LEF        | `lef/NAME.lef`            | yes                  |
-| Site LEF         | `lef/dp12t.lef`           | yes                  |
-| Schematic        | `cells/NAME.spice`        | yes, as generated    |
-| Verilog model    | `cells/NAME.v`            | yes, as generated    |
-| Rule table       | `doc/rules_table.rst`     | yes, as generated    |
-| Two-cut vias     | `lef/dp_vias.lef`         | yes, as generated    |
-| Test block       | `build/testblock/`        | no                   |
-| Single cuts      | `reports/cuts.csv`        | yes, as generated    |
+| View             | Built                        | Committed                 |
+|------------------|------------------------------|---------------------------|
+| Layout (.mag)    | `build/mag/`                 | no                        |
+| GDS              | `build/gds/NAME.gds`         | no                        |
+| Build log        | `build/log/NAME.log`         | no                        |
+| Slice LEF        | `build/lef/NAME.lef`         | `lef/NAME.lef`            |
+| Site LEF         | `build/lef/dp12t.lef`        | `lef/dp12t.lef`           |
+| Two-cut vias     | `build/lef/dp_vias.lef`      | `lef/dp_vias.lef`         |
+| Schematic        | `build/schematic/NAME.spice` | `cells/NAME.spice`        |
+| Verilog model    | `build/verilog/NAME.v`       | `cells/NAME.v`            |
+| Extracted netlist| `build/extracted/NAME.spice` | no                        |
+| Liberty          | `build/lib/datapath_CORNER.lib` | `lib/datapath_CORNER.lib` |
+| Rule table       | `doc/rules_table.rst`        | yes, written in place     |
+| Single cuts      | `reports/cuts.csv`           | yes, written in place     |
+| Test block       | `build/testblock/`           | no                        |
+
+The Verilog model takes its delays from the committed tt Liberty. After a change to a slice, `make liberty` and then `make views` renew the committed views.
 
 ## 5. Locked Files and Open Items
 
@@ -72,4 +81,4 @@ Every check that is not met yet has a row in `signoff/pending`, with the reason.
 
 ## 6. Continuous Integration
 
-CI runs `bash .ci/run` in a fresh clone on Debian 13. The script installs Tcl, tcllib, make, git and patch from Debian, and stops with the name of any other tool, kit, platform or Python module that is missing. It then removes `build/`, remakes every view, and fails if a view under `cells/`, `lef/`, `lib/`, `doc/` or `reports/` differs from the committed one or is not committed. Last, it runs `make test` with the output kept in `build/ci-test.log`, and exits with the status of that run. The time of each step is printed after `signoff/pending`, and a whole run must end within 60 minutes.
+CI runs `bash .ci/run` in a fresh clone on Debian 13. The script installs Tcl, tcllib, make, git and patch from Debian, and stops with the name of any other tool, kit, platform or Python module that is missing. It then removes `build/`, remakes every view and the Liberty, prints the characterisation time, and fails if the build changed a file under `cells/`, `lef/`, `lib/`, `doc/` or `reports/` or left one there that is not committed. Last, it runs `make test` with the output kept in `build/ci-test.log`, and exits with the status of that run. The time of each step is printed after `signoff/pending`, and a whole run must end within 60 minutes.
