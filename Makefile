@@ -32,7 +32,7 @@ TILER    := macro/tiler.tcl macro/floorplan.tcl tech/rules.tcl
 export PDK_ROOT PDK PYTHON_EXE FLOW_HOME
 
 # Targets
-.PHONY: all drawn liberty views summary block cuts check-cuts time-block test unit signoff clean
+.PHONY: all drawn liberty views summary compare block cuts check-cuts time-block test unit signoff clean
 
 all: drawn liberty
 
@@ -118,8 +118,13 @@ check-cuts: $(GDS) $(BLOCK).gds
 time-block: $(BLOCK).gds
 	tclsh benches/time_testblock.tcl
 
+# Figures of the tt Liberty that sign-off does not simulate again, against
+# a hand calculation or a second simulation
+compare: $(LIBERTY)
+	tclsh char/compare.tcl
+
 # Tests
-test: unit check-cuts time-block signoff
+test: unit check-cuts time-block compare signoff
 
 unit:
 	tclsh tests/run.tcl

@@ -30,12 +30,12 @@ module dp_carry (
     specify
         (CI => CO) = 0.146;
         (CI_N => CO_N) = 0.153;
-        (CK => CO) = (0.153, 0.129);
+        (CK => CO) = (0.152, 0.129);
         (CK => CO_N) = (0.155, 0.131);
         (MFY => CO) = 0.148;
         (MFY_N => CO_N) = 0.153;
         (MFZ => CO) = 0.125;
-        (MFZ_N => CO_N) = 0.148;
+        (MFZ_N => CO_N) = 0.147;
     endspecify
 
 endmodule

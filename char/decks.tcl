@@ -91,16 +91,17 @@ proc char::set_waveforms {inputs edges vdd} {
     return $lines
 }
 
-# Supply energy in joules from FROM to TO ns, less the current flowing at
-# BASE ns, which is the leakage of the state before the edge
+# Supply energy in joules from FROM to TO ns, less the mean current of the
+# 250 ps before BASE ns, which is the leakage of the state before the edge
 proc char::energy_measures {name from to base vdd} {
     set lines {}
     set t0 [format %.6g [expr {$from * 1e-9}]]
     set t1 [format %.6g [expr {$to * 1e-9}]]
+    set ta [format %.6g [expr {($base - 0.25) * 1e-9}]]
     set tb [format %.6g [expr {$base * 1e-9}]]
     lappend lines "let isupply = -i(vvpwr) - i(vvpb)"
     lappend lines "meas tran ${name}_q integ isupply from=$t0 to=$t1"
-    lappend lines "meas tran ${name}_i find isupply at=$tb"
+    lappend lines "meas tran ${name}_i avg isupply from=$ta to=$tb"
     lappend lines "let ${name} = $vdd * (${name}_q - ${name}_i * ($t1 - $t0))"
     return $lines
 }
@@ -115,10 +116,13 @@ proc char::tail_ns {load} {
     expr {1.0 + 60.0 * $load}
 }
 
-# Transient to STOP ns with steps of at most 20 ps, which moves no delay
-# of the grid by more than 1 ps against steps of a tenth of the ramp
-proc char::tran_line {stop} {
-    return "tran 1p [format %.6g [expr {$stop * 1e-9}]] 0 20p"
+# Transient to STOP ns. Against 0.5 ps steps, steps of at most 5 ps moved
+# no delay by more than 0.6 ps and no slew by more than 1 %, where 20 ps
+# steps put the fastest slews 4 % high. Loads above 10 fF give output
+# slews of 150 ps and more, where 20 ps steps serve.
+proc char::tran_line {stop {load 0}} {
+    set step [expr {$load > 0.01 ? "20p" : "5p"}]
+    return "tran 1p [format %.6g [expr {$stop * 1e-9}]] 0 $step"
 }
 
 # Deck lines over the whole grid for one arc and one side state, with
@@ -178,9 +182,11 @@ proc char::delay_lines {tag kind cell corner output related side} {
                     set edge rise
                 }
                 clock_fall {
+                    # the output must have settled from its rise into the
+                    # load before the precharge energy is taken
                     set t1 $settle
                     set t2 [expr {$t1 + $settle}]
-                    set t4 [expr {$t2 + $settle}]
+                    set t4 [expr {$t2 + $settle + [char::tail_ns $load]}]
                     set t3 [expr {$t4 + $settle}]
                     foreach pin $side {
                         dict set edges $pin [list [list $t2 1 $short] [list $t4 0 $short]]
@@ -201,7 +207,7 @@ proc char::delay_lines {tag kind cell corner output related side} {
             foreach pin $outputs {
                 lappend lines "alter cload_[string tolower $pin] = ${load}e-12"
             }
-            lappend lines [char::tran_line $stop]
+            lappend lines [char::tran_line $stop $load]
             set first [expr {$sense eq "rise" ? $low : $high}]
             set last  [expr {$sense eq "rise" ? $high : $low}]
             lappend lines "meas tran d trig v($rel) val=$half td=$td $edge=1 targ v($out) val=$half td=$td $sense=1"

@@ -435,58 +435,58 @@ in ``lib/``. Delays are from 50 % to 50 %, slews from 20 % to 80 %.
      - ff rise
      - ff fall
    * - CK to CO
-     - 152.7
-     - 128.6
-     - 219.9
-     - 179.4
-     - 117.1
-     - 101.1
+     - 152.3
+     - 129.1
+     - 219.7
+     - 180.2
+     - 116.9
+     - 101.2
    * - MFZ to CO
-     - 125.1
+     - 125.3
      - 
-     - 172.0
+     - 172.3
      - 
-     - 99.2
+     - 99.3
      - 
    * - CI to CO
-     - 145.9
+     - 145.6
      - 
      - 211.5
      - 
      - 111.3
      - 
    * - MFY to CO
-     - 148.5
+     - 148.4
      - 
-     - 217.4
+     - 217.7
      - 
-     - 112.4
+     - 112.5
      - 
    * - CK to CO_N
-     - 155.4
-     - 131.0
-     - 223.2
-     - 182.1
-     - 119.6
-     - 102.9
+     - 155.3
+     - 131.2
+     - 223.4
+     - 182.7
+     - 119.5
+     - 103.0
    * - MFZ_N to CO_N
-     - 147.5
+     - 147.3
      - 
-     - 212.5
+     - 212.6
      - 
      - 113.2
      - 
    * - CI_N to CO_N
-     - 152.9
+     - 153.1
      - 
-     - 223.0
+     - 223.4
      - 
-     - 116.5
+     - 116.4
      - 
    * - MFY_N to CO_N
-     - 153.2
+     - 153.1
      - 
-     - 222.7
+     - 223.4
      - 
      - 116.4
      - 
@@ -498,10 +498,10 @@ in ``lib/``. Delays are from 50 % to 50 %, slews from 20 % to 80 %.
      - 
      - 
 
-At tt the carry arc of dp_carry (CI to CO, 145.9 ps) is 11.6 ps faster than
+At tt the carry arc of dp_carry (CI to CO, 145.6 ps) is 11.9 ps faster than
 the rising carry of fa_1. The falling carry of fa_1 (361.3 ps) has no
 counterpart, because the complement rail of dp_carry rises instead, in
-152.9 ps. The output slews at the same point are 83 ps to 90 ps at tt.
+153.1 ps. The output slews at the same point are 82 ps to 89 ps at tt.
 
 3.6 Loads and Leakage
 ---------------------
@@ -523,31 +523,31 @@ come from the same ``make summary`` run as Section 3.5.
    * - MFZ
      - 1.42
      - 1.38
-     - 1.45
+     - 1.46
    * - MFZ_N
-     - 1.44
+     - 1.45
      - 1.41
      - 1.49
    * - MFY
      - 1.37
      - 1.33
-     - 1.40
-   * - MFY_N
-     - 1.38
-     - 1.34
-     - 1.42
-   * - CI
-     - 1.44
-     - 1.40
-     - 1.48
-   * - CI_N
-     - 1.37
-     - 1.33
      - 1.41
+   * - MFY_N
+     - 1.39
+     - 1.35
+     - 1.43
+   * - CI
+     - 1.45
+     - 1.41
+     - 1.49
+   * - CI_N
+     - 1.38
+     - 1.33
+     - 1.42
    * - CK
-     - 6.64
-     - 6.58
-     - 6.68
+     - 6.65
+     - 6.59
+     - 6.70
 
 Each output may drive up to 60 fF, the largest load of the grid. The
 largest output slew of any table is 821 ps, at ss with 1.5 ns input slew and
@@ -949,6 +949,88 @@ within 1 % of the rebuilt one.
 ------------
 
 ``make liberty`` on 2026-12-20, on the 8-core machine of Section 5.5, ran the
-9 ngspice decks of dp_carry at three corners in 32 s to 36 s wall and 2.8
-to 3.2 minutes of processor time over four runs. CI prints the time of its
-own run after the step minutes, and the whole build step includes it.
+9 ngspice decks of dp_carry at three corners in 66 s wall and 6.6 minutes of
+processor time. Most of it is the 5 ps step limit of the tables with loads
+up to 8.8 fF. CI prints the time of its own run after the step minutes, and
+the whole build step includes it.
+
+6.6 Comparisons
+---------------
+
+Each kind of figure in the Liberty that sign-off does not simulate again is
+compared at the grid point of 53 ps and 3.4 fF at tt with a hand calculation
+or a second simulation. ``make compare`` (``char/compare.tcl`` with
+``char/handcalc.tcl``) runs the comparisons, which ``make test`` includes, and
+fails on any figure outside its band. The run of 2026-12-20 10:22 on the
+committed Liberty gave the figures in the following table.
+
+.. list-table:: Liberty figures against a second method (tt)
+   :header-rows: 1
+   :widths: 36 14 14 12 24
+
+   * - Figure
+     - Liberty
+     - Comparison
+     - Ratio
+     - Band
+   * - Energy of one cycle (pJ)
+     - 0.0795
+     - 0.0676
+     - 0.851
+     - 0.7 to 1.4
+   * - CK pin fall energy (pJ)
+     - 0.0187
+     - 0.0148
+     - 0.792
+     - 0.7 to 1.4
+   * - CK pin rise energy, share of its fall
+     - -0.0019
+     - 
+     - -0.104
+     - below 0.2
+   * - Leakage, CO high (nW)
+     - 0.8645
+     - 0.8645
+     - 1.000
+     - 10 %
+   * - CK rise to CO, delay (ps)
+     - 152.3
+     - 152.3
+     - 1.000
+     - 5 % or 2 ps
+   * - CK fall to CO, delay (ps)
+     - 129.1
+     - 129.1
+     - 1.000
+     - 5 % or 2 ps
+   * - CK rise to CO_N, delay (ps)
+     - 155.3
+     - 155.3
+     - 1.000
+     - 5 % or 2 ps
+   * - CK fall to CO_N, delay (ps)
+     - 131.2
+     - 131.2
+     - 1.000
+     - 5 % or 2 ps
+
+The cycle is CK rising, MFZ rising so that CO rises into the load, MFZ
+falling and CK falling. Its Liberty energy is the sum of the pin and arc
+energies of those edges and the load's C times VDD squared. The hand
+calculation charges each node that swings once from VDD over its swing:
+XA, CO with the load, Y, and ZA and ZB, which the pass devices pull down to
+about 0.7 V only. Each node's capacitance is the extracted wire
+capacitance, the gate capacitance (Cox times W times L from the oxide
+thickness of the kit's models) and the junction capacitance of the drains
+and sources on it, from the kit's junction parameters for that device bin,
+averaged over the swing. The hand figure leaves out short-circuit current,
+the keeper's fight while XA falls and the gate overlap capacitance, which
+all add to the simulated energy, so it reads low. CK falling alone charges
+Y and lifts ZA and ZB, while CK rising draws nothing from the supply, so the
+rising edge must stay below a fifth of the falling one and the two edges
+can't stand exchanged. The leakage state with CO high, which sign-off does
+not simulate again, is compared with a plain ``.op`` deck. The arcs from CK
+are compared with a plain transient deck of their own, with both side states
+of each arc, and the output slews are compared the same way (within 0.5 %).
+Exchanging cell_rise and cell_fall, or the two transitions, of the arcs from
+CK fails the comparison (tests real-clock-2 and real-clock-3).

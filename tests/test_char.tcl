@@ -382,6 +382,63 @@ test char-corners-6 {a missing corner file fails} -body {
 } -returnCodes error -result {no corner file tests/cases/char_corners_absent.toml}
 
 # ---------------------------------------------------------------------------
+# Pin capacitance and energy
+# ---------------------------------------------------------------------------
+
+# Pin lines of dp_pair at 1.8 V, A rising alone with 1.8 fC and falling
+# with 1.62 fC, and the lines of SIDE after them
+proc pins_folder {name side} {
+    log_folder $name [join [list \
+        "pin pins A -1.8E-15 1.62E-15 2E-15 -1E-16" \
+        "pin pins B -1.44E-15 1.44E-15 1E-15 1E-15" \
+        "pin pins CK -9E-15 9E-15 -2E-15 1.8E-14" \
+        {*}$side ""] \n]
+}
+
+proc pin_figures {folder} {
+    set result [char::pin_table $folder pins {A B CK} 1.8]
+    lmap key {rise_capacitance fall_capacitance capacitance rise_energy fall_energy} {
+        format %.4g [expr {[dict get $result A $key] * 1e3}]
+    }
+}
+
+test char-pins-1 {pin lines give charge over swing in fF and energy in fJ} -body {
+    pin_figures [pins_folder pins_plain {}]
+} -result {1 0.9 0.95 2 -0.1}
+
+test char-pins-2 {a larger side charge on the rise wins over the pin line} -body {
+    pin_figures [pins_folder pins_side_rise {"side pins A -2.7E-15 1.26E-15"}]
+} -result {1.5 0.9 1.2 2 -0.1}
+
+test char-pins-3 {a smaller side charge leaves the pin line's, with the fall side larger} -body {
+    pin_figures [pins_folder pins_side_fall {"side pins A -0.9E-15 2.7E-15"}]
+} -result {1 1.5 1.25 2 -0.1}
+
+test char-pins-4 {a side line of a pin with no pin line fails} -body {
+    pin_figures [pins_folder pins_side_orphan {"side pins Q -1E-15 1E-15"}]
+} -returnCodes error -match glob -result "*side line for pin Q, which has no pin line"
+
+test char-pins-5 {a side line with an empty value fails} -body {
+    pin_figures [pins_folder pins_side_empty {"side pins A -1E-15 "}]
+} -returnCodes error -match glob -result "*unparsed side line: A -1E-15"
+
+test char-pins-6 {a pin whose source gives charge the wrong way fails} -body {
+    log_folder pins_sign [join [list "pin pins A 1.8E-15 1.62E-15 0 0" \
+        "pin pins B -1E-15 1E-15 0 0" "pin pins CK -1E-15 1E-15 0 0" ""] \n]
+    char::pin_table [file join $scratch pins_sign] pins {A B CK} 1.8
+} -returnCodes error -match glob -result "*pin A: charge has the wrong sign*"
+
+test char-pins-7 {an input with no pin line fails} -body {
+    log_folder pins_short [join [list "pin pins A -1E-15 1E-15 0 0" \
+        "pin pins CK -1E-15 1E-15 0 0" ""] \n]
+    char::pin_table [file join $scratch pins_short] pins {A B CK} 1.8
+} -returnCodes error -match glob -result "*no result for pin B"
+
+test char-pins-8 {greater picks the larger value in either order} -body {
+    list [char::greater 1.2 1.3] [char::greater 1.3 1.2] [char::greater -1 -2]
+} -result {1.3 1.3 -1}
+
+# ---------------------------------------------------------------------------
 # Leakage states
 # ---------------------------------------------------------------------------
 
