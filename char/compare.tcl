@@ -1,5 +1,5 @@
 # ===========================================================================
-# compare.tcl: Liberty figures that sign-off skips, checked again
+# compare.tcl: Liberty figures that sign-off does not simulate
 # ===========================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]

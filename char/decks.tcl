@@ -118,8 +118,9 @@ proc char::tail_ns {load} {
 
 # Transient to STOP ns. Against 0.5 ps steps, steps of at most 5 ps moved
 # no delay by more than 0.6 ps and no slew by more than 1 %, where 20 ps
-# steps put the fastest slews 4 % high. Loads above 10 fF give output
-# slews of 150 ps and more, where 20 ps steps serve.
+# steps put the fastest slews 4 % high. Above 10 fF the fastest output
+# slew is 76 ps (ff, 23 fF), which 20 ps steps put 2 % high against 1 ps
+# steps, with no delay moved by more than 0.5 ps.
 proc char::tran_line {stop {load 0}} {
     set step [expr {$load > 0.01 ? "20p" : "5p"}]
     return "tran 1p [format %.6g [expr {$stop * 1e-9}]] 0 $step"

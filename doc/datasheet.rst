@@ -881,7 +881,9 @@ and six loads from 0.5 fF to 60 fF, so that the grid point of Section 3.5 is
 one of its points. An input edge is a straight ramp whose 20 % to 80 % time
 is the index slew. The inputs that are not the related pin switch with a
 50 ps slew, 1 ns apart, and the measured edge follows the last of them by
-1 ns.
+1 ns. For the precharge arc the inputs fall only once the output has
+settled into its load, so that the energy of the rise stays out of the
+precharge energy.
 
 6.2 Energy and Leakage
 ----------------------

@@ -354,7 +354,7 @@ test char-netlist-9 {a missing netlist fails} -body {
 # Corners
 # ---------------------------------------------------------------------------
 
-test char-corners-1 {a good file gives its three corners and skips other tables} {
+test char-corners-1 {a good file gives its three corners and reads only the corner tables} {
     lmap corner [char::read_corners tests/cases/char_corners_good.toml] {
         list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] \
             [dict get $corner temp] [dict size $corner]
