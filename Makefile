@@ -123,8 +123,9 @@ time-block: $(BLOCK).gds
 compare: $(LIBERTY)
 	tclsh char/compare.tcl
 
-# Tests
-test: unit check-cuts time-block compare signoff
+# Tests. tests/test_compare.tcl runs the comparisons and prints their
+# table, so make test does not run them a second time.
+test: unit check-cuts time-block signoff
 
 unit:
 	tclsh tests/run.tcl

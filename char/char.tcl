@@ -208,13 +208,6 @@ proc char::main {argv} {
         [llength $cells] [llength $corners] [dict size $tasks] $jobs $seconds]
 }
 
-proc char::core_count {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        error "can't count the cores: $count"
-    }
-    return $count
-}
-
 if {[info script] eq $::argv0} {
     if {[catch {char::main $argv} message]} {
         puts stderr "char: $message"

@@ -6,14 +6,17 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info commands handcalc::run] eq ""} {
     source [file join $root char handcalc.tcl]
 }
+if {[info commands char::run_decks] eq ""} {
+    source [file join $root char jobs.tcl]
+}
 
 namespace eval compare {
     variable cell dp_carry
     variable clock CK
 
     # Grid point of every comparison, the one of the energy cycle
-    variable slew $handcalc::slew
-    variable load $handcalc::load
+    variable slew $char::model_slew
+    variable load $char::model_load
 
     # Leakage state with CO high, the one that sign-off does not simulate
     variable leakage_state {CK MFZ MFY_N CI_N}
@@ -211,35 +214,6 @@ proc compare::clock_deck {corner netlist ports output states slew load} {
 # Runs
 # ---------------------------------------------------------------------------
 
-# Starts ngspice on DECK in its own FOLDER, one thread, log in deck.log.
-# The pipe is opened for writing only, so that a full log never stalls
-# the run while the hand calculation goes on.
-proc compare::start_deck {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set out [open [file join $folder deck.sp] w]
-    puts $out $deck
-    close $out
-    set out [open [file join $folder .spiceinit] w]
-    puts $out "set ng_nomodcheck"
-    puts $out "set num_threads=1"
-    close $out
-    set here [pwd]
-    cd $folder
-    set pipe [open "|ngspice -b deck.sp >& deck.log" w]
-    cd $here
-    return $pipe
-}
-
-# Waits for the run and returns its exit status
-proc compare::finish_deck {pipe} {
-    if {[catch {close $pipe} message options]} {
-        set detail [dict get $options -errorcode]
-        return [expr {[lindex $detail 0] eq "CHILDSTATUS" ? [lindex $detail 2] : 1}]
-    }
-    return 0
-}
-
 # Text of an ngspice log; any error, failed measure or fatal line fails
 proc compare::read_log {path} {
     if {![file isfile $path]} {
@@ -248,11 +222,7 @@ proc compare::read_log {path} {
     set in [open $path]
     set text [read $in]
     close $in
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y|\yfailed!?\s*$|^\s*fatal|\ytimestep too small} $line]} {
-            error "$path: [string trim $line]"
-        }
-    }
+    char::check_log $text $path
     return $text
 }
 
@@ -436,21 +406,15 @@ proc compare::main {argv} {
     }
     dict with options {}
     cd $root
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
+    foreach name {PDK_ROOT PDK} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
     }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    set corner ""
-    foreach entry [char::read_corners ${-limits}] {
-        if {[dict get $entry name] eq ${-corner}} {
-            set corner $entry
-        }
-    }
-    if {$corner eq ""} {
-        error "${-limits} has no corner ${-corner}"
-    }
+    set corner [char::find_corner ${-limits} ${-corner}]
 
     set library [handcalc::read_liberty ${-liberty}]
     if {abs([handcalc::liberty_vdd $library] - [dict get $corner vdd]) > 1e-6
@@ -459,17 +423,15 @@ proc compare::main {argv} {
     }
     set ports [dict get [handcalc::read_netlist ${-netlist} $cell] ports]
 
-    # Decks first, so that ngspice runs while the hand calculation does
     set started [clock seconds]
-    set pipes [dict create]
     set folders [dict create leakage [file join ${-work} leakage]]
-    dict set pipes leakage [compare::start_deck [dict get $folders leakage] \
-        [compare::leakage_deck $corner ${-netlist} $ports $leakage_state]]
+    set tasks [dict create leakage [list [dict get $folders leakage] \
+        [compare::leakage_deck $corner ${-netlist} $ports $leakage_state]]]
     dict for {output states} $clock_states {
         set name clock_[string tolower $output]
         dict set folders $name [file join ${-work} $name]
         lassign [compare::clock_deck $corner ${-netlist} $ports $output $states $slew $load] deck
-        dict set pipes $name [compare::start_deck [dict get $folders $name] $deck]
+        dict set tasks $name [list [dict get $folders $name] $deck]
     }
 
     set rows {}
@@ -482,11 +444,9 @@ proc compare::main {argv} {
         lappend rows {*}[compare::energy_rows $result]
     }
 
-    set codes [dict create]
-    dict for {name pipe} $pipes {
-        dict set codes $name [compare::finish_deck $pipe]
-    }
-    dict for {name code} $codes {
+    file delete -force {*}[dict values $folders]
+    set jobs [expr {min([dict size $tasks], [char::core_count])}]
+    dict for {name code} [char::run_decks $tasks $jobs] {
         if {$code != 0} {
             lappend problems "$name: ngspice exited with $code"
         }

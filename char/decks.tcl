@@ -65,10 +65,7 @@ proc char::deck_head {title corner netlist cell ports inputs outputs} {
 # A whole deck for CELL at CORNER from the lines of several sections
 proc char::deck {title cell corner netlist ports sections} {
     set inputs [char::cell_get $cell inputs]
-    set outputs {}
-    foreach entry [char::cell_get $cell outputs] {
-        lappend outputs [lindex $entry 0]
-    }
+    set outputs [char::output_pins $cell]
     set lines [char::deck_head $title $corner $netlist $cell $ports $inputs $outputs]
     foreach section $sections {
         lappend lines {*}$section
@@ -141,10 +138,7 @@ proc char::delay_lines {tag kind cell corner output related side} {
 
     set inputs  [char::cell_get $cell inputs]
     set clock   [char::cell_get $cell clock]
-    set outputs {}
-    foreach entry [char::cell_get $cell outputs] {
-        lappend outputs [lindex $entry 0]
-    }
+    set outputs [char::output_pins $cell]
     set vdd [dict get $corner vdd]
     set lines [list "* $tag: $kind $related to $output, high: [join $side]"]
 
@@ -241,10 +235,7 @@ proc char::pin_lines {tag cell corner} {
 
     set inputs  [char::cell_get $cell inputs]
     set clock   [char::cell_get $cell clock]
-    set outputs {}
-    foreach entry [char::cell_get $cell outputs] {
-        lappend outputs [lindex $entry 0]
-    }
+    set outputs [char::output_pins $cell]
     set vdd [dict get $corner vdd]
     set lines [list "* $tag: pin capacitance and energy"]
     set slew [lindex $slews [expr {[llength $slews] / 2}]]
@@ -317,10 +308,7 @@ proc char::pin_lines {tag cell corner} {
 # which must show the state that the functions give.
 proc char::leakage_lines {tag cell corner} {
     set inputs  [char::cell_get $cell inputs]
-    set outputs {}
-    foreach entry [char::cell_get $cell outputs] {
-        lappend outputs [lindex $entry 0]
-    }
+    set outputs [char::output_pins $cell]
     set vdd [dict get $corner vdd]
     set lines [list "* $tag: leakage states"]
 

@@ -6,10 +6,6 @@ namespace eval handcalc {
     variable kit_lib "libs.tech/combined/sky130.lib.spice"
     variable eps0    8.8541878128e-12
 
-    # Point of the cycle: input slew in ns and load in pF, on the grid
-    variable slew 0.0531329
-    variable load 0.0033953
-
     # ZA and ZB are pulled low through a p-channel pass device only, so
     # they stop about one body-biased threshold above ground. 0.7 V is the
     # level that a transient of the extracted cell shows at tt (ZB at
@@ -525,52 +521,14 @@ proc handcalc::power_group {library cell pin related} {
     lindex $found 0
 }
 
-# One number of a table group: the value at SLEW and LOAD on a grid
-# template, or the single value of a scalar group
+# One number of the KIND table of an internal_power group, at SLEW and
+# LOAD on its grid, or its single value when it is scalar
 proc handcalc::table_value {library group kind slew load} {
     set tables [char::children $group $kind]
     if {[llength $tables] != 1} {
         error "Liberty: [lindex $group 0] has [llength $tables] $kind groups, not one"
     }
-    set table [lindex $tables 0]
-    set rows {}
-    foreach row [lindex [char::attribute $table values] 0] {
-        lappend rows [split [string map {" " ""} $row] ,]
-    }
-    set template [lindex $table 1 0]
-    if {$template eq "scalar"} {
-        set value [lindex $rows 0 0]
-        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
-            error "Liberty: scalar $kind holds [llength [join $rows]] values"
-        }
-    } else {
-        set found {}
-        foreach type {lu_table_template power_lut_template} {
-            foreach child [char::children $library $type] {
-                if {[lindex $child 1 0] eq $template} {
-                    lappend found $child
-                }
-            }
-        }
-        if {[llength $found] != 1} {
-            error "Liberty: template $template is defined [llength $found] times"
-        }
-        set index_1 [split [string map {" " ""} [lindex [char::attribute [lindex $found 0] index_1] 0 0]] ,]
-        set index_2 [split [string map {" " ""} [lindex [char::attribute [lindex $found 0] index_2] 0 0]] ,]
-        set i [lsearch -real $index_1 $slew]
-        set j [lsearch -real $index_2 $load]
-        if {$i < 0 || $j < 0} {
-            error "Liberty: slew $slew or load $load is not on the grid of $template"
-        }
-        if {[llength $rows] != [llength $index_1] || [llength [lindex $rows $i]] != [llength $index_2]} {
-            error "Liberty: $kind table does not fit template $template"
-        }
-        set value [lindex $rows $i $j]
-    }
-    if {![handcalc::is_number $value]} {
-        error "Liberty: $kind value '$value' is not a number"
-    }
-    return $value
+    char::table_lookup $library [lindex $tables 0] $slew $load
 }
 
 # Liberty energy of one cycle in pJ, term by term: CK rises, MFZ rises
@@ -623,8 +581,8 @@ proc handcalc::judge {hand liberty} {
 # extracted netlist and the kit models at CORNER, and the Liberty sum.
 # Returns a dict with rows, hand, terms, liberty, ratio and verdict.
 proc handcalc::run {cell liberty_path netlist_path corner vdd} {
-    variable slew
-    variable load
+    set slew $char::model_slew
+    set load $char::model_load
     set library [handcalc::read_liberty $liberty_path]
     set liberty_vdd [handcalc::liberty_vdd $library]
     if {abs($liberty_vdd - $vdd) > 1e-6} {
@@ -651,6 +609,11 @@ proc handcalc::run {cell liberty_path netlist_path corner vdd} {
         clock_fall_ratio $clock_ratio clock_fall_verdict $clock_verdict \
         clock_rise_liberty $clock_rise clock_rise_share $rise_share \
         clock_rise_verdict $rise_verdict verdict $verdict models $models
+}
+
+# A ratio with three decimals, or as it is when it is no number ("-")
+proc handcalc::three_places {value} {
+    expr {[handcalc::is_number $value] ? [format %.3f $value] : $value}
 }
 
 proc handcalc::report {result} {
@@ -681,25 +644,16 @@ proc handcalc::report {result} {
     }
     lappend lines [format "%-24s %10.6f pJ" "Liberty cycle" [dict get $result liberty]]
     lappend lines [format "%-24s %10.6f pJ" "hand calculation" [dict get $result hand]]
-    set ratio [dict get $result ratio]
-    if {[handcalc::is_number $ratio]} {
-        set ratio [format %.3f $ratio]
-    }
+    set ratio [handcalc::three_places [dict get $result ratio]]
     lappend lines [format "%-24s %10s    band %s, %s" "ratio" $ratio \
         [join $handcalc::band " to "] [dict get $result cycle_verdict]]
     lappend lines ""
     lappend lines [format "%-24s %10.6f pJ" "CK pin fall, Liberty" [dict get $result clock_fall_liberty]]
     lappend lines [format "%-24s %10.6f pJ" "CK pin fall, hand" [dict get $result clock_fall_hand]]
-    set ratio [dict get $result clock_fall_ratio]
-    if {[handcalc::is_number $ratio]} {
-        set ratio [format %.3f $ratio]
-    }
+    set ratio [handcalc::three_places [dict get $result clock_fall_ratio]]
     lappend lines [format "%-24s %10s    band %s, %s" "ratio" $ratio \
         [join $handcalc::band " to "] [dict get $result clock_fall_verdict]]
-    set share [dict get $result clock_rise_share]
-    if {[handcalc::is_number $share]} {
-        set share [format %.3f $share]
-    }
+    set share [handcalc::three_places [dict get $result clock_rise_share]]
     lappend lines [format "%-24s %10.6f pJ, %s of the fall, below %s: %s" "CK pin rise, Liberty" \
         [dict get $result clock_rise_liberty] $share $handcalc::rise_share \
         [dict get $result clock_rise_verdict]]
@@ -730,15 +684,7 @@ proc handcalc::main {argv} {
         }
     }
     cd $root
-    set corner ""
-    foreach entry [char::read_corners ${-limits}] {
-        if {[dict get $entry name] eq ${-corner}} {
-            set corner $entry
-        }
-    }
-    if {$corner eq ""} {
-        error "${-limits} has no corner ${-corner}"
-    }
+    set corner [char::find_corner ${-limits} ${-corner}]
     set result [handcalc::run dp_carry ${-liberty} ${-netlist} \
         [dict get $corner process] [dict get $corner vdd]]
     puts [handcalc::report $result]
@@ -752,10 +698,6 @@ if {![namespace exists char]} {
 if {[info commands char::parse_liberty] eq ""} {
     source [file join $root char liberty.tcl]
 }
-if {![info exists ::env(PDK)]} {
-    set ::env(PDK) sky130A
-}
-
 if {[info script] eq $::argv0} {
     if {[catch {handcalc::main $argv} verdict]} {
         puts stderr "handcalc: $verdict"

@@ -8,6 +8,14 @@ namespace eval char {
     variable status  [dict create]
 }
 
+# Cores of the machine, the count of runs at once
+proc char::core_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "can't count the cores: $count"
+    }
+    return $count
+}
+
 # Runs every deck of TASKS, a dict of name to {folder deck}, with at most
 # JOBS ngspice processes at once. Each runs in its own folder, where all
 # that it prints goes to deck.log. Returns a dict of name to exit status.
@@ -76,6 +84,16 @@ proc char::deck_output {name pipe log} {
     incr running -1
 }
 
+# Fails on any line of an ngspice log that tells of an error, a failed
+# measure, a fatal stop or a step that became too small
+proc char::check_log {text where} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y|\yfailed!?\s*$|^\s*fatal|\ytimestep too small} $line]} {
+            error "$where: ngspice: [string trim $line]"
+        }
+    }
+}
+
 # Result lines "KEY TAG ..." of a finished deck's log, split into words
 # after the tag. A log with an ngspice error, a failed measure or no such
 # line fails.
@@ -87,11 +105,7 @@ proc char::log_lines {folder key tag} {
     set in [open $path]
     set text [read $in]
     close $in
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y|\yfailed!?\s*$|^\s*fatal} $line]} {
-            error "$folder: ngspice: [string trim $line]"
-        }
-    }
+    char::check_log $text $folder
     set rows {}
     foreach line [split $text \n] {
         if {[lindex $line 0] eq $key && [lindex $line 1] eq $tag} {

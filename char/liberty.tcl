@@ -312,11 +312,27 @@ proc char::find_group {group type name} {
     error "Liberty: no $type ($name) in [lindex $group 0] ([join [lindex $group 1]])"
 }
 
+# Template group NAME of a library, of delay or of power tables
+proc char::template {library name} {
+    set found {}
+    foreach type {lu_table_template power_lut_template} {
+        foreach child [char::children $library $type] {
+            if {[lindex $child 1 0] eq $name} {
+                lappend found $child
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "Liberty: template $name is defined [llength $found] times"
+    }
+    lindex $found 0
+}
+
 # Numbers of a table group: index_1, index_2 and the rows of values
 proc char::table_values {library table} {
     # a table's own indices override its template's
     set indices [dict create]
-    foreach group [list [char::find_group $library lu_table_template [lindex $table 1 0]] $table] {
+    foreach group [list [char::template $library [lindex $table 1 0]] $table] {
         foreach key {index_1 index_2} {
             if {[dict exists [lindex $group 2] $key]} {
                 dict set indices $key [split [string map {" " ""} \
@@ -344,7 +360,7 @@ proc char::table_values {library table} {
         }
         foreach value $row {
             if {![string is double -strict $value]} {
-                error "Liberty: table value '$value' is not a number"
+                error "Liberty: [lindex $table 0] value '$value' is not a number"
             }
         }
     }
@@ -364,13 +380,32 @@ proc char::table_point {library cell output related kind slew load} {
         if {![llength $tables]} {
             error "Liberty: $cell $related to $output has no $kind"
         }
-        lassign [char::table_values $library [lindex $tables 0]] index_1 index_2 rows
-        set i [lsearch -exact -real $index_1 $slew]
-        set j [lsearch -exact -real $index_2 $load]
-        if {$i < 0 || $j < 0} {
-            error "Liberty: slew $slew or load $load is not on the grid of $cell $related to $output"
-        }
-        return [lindex $rows $i $j]
+        return [char::table_lookup $library [lindex $tables 0] $slew $load \
+            "$cell $related to $output"]
     }
     error "Liberty: $cell has no arc from $related to $output"
+}
+
+# Value of one table group at grid point SLEW LOAD, which must be on its
+# grid, or the single value of a scalar table. WHAT names the table in an
+# error, by default its template.
+proc char::table_lookup {library table slew load {what ""}} {
+    if {$what eq ""} {
+        set what [lindex $table 1 0]
+    }
+    if {[lindex $table 1 0] eq "scalar"} {
+        set values [lindex [char::attribute $table values] 0]
+        if {[llength $values] != 1 || [llength [split [lindex $values 0] ,]] != 1
+                || ![string is double -strict [string trim [lindex $values 0]]]} {
+            error "Liberty: scalar [lindex $table 0] is not one number"
+        }
+        return [string trim [lindex $values 0]]
+    }
+    lassign [char::table_values $library $table] index_1 index_2 rows
+    set i [lsearch -exact -real $index_1 $slew]
+    set j [lsearch -exact -real $index_2 $load]
+    if {$i < 0 || $j < 0} {
+        error "Liberty: slew $slew or load $load is not on the grid of $what"
+    }
+    lindex $rows $i $j
 }

@@ -13,6 +13,10 @@ namespace eval char {
     variable slew_low    0.2
     variable slew_high   0.8
 
+    # Grid point of the Verilog delays, the datasheet and the comparisons
+    variable model_slew 0.0531329
+    variable model_load 0.0033953
+
     # Edge of every input that is not the related pin, 20 % to 80 %
     variable side_slew 0.05
 
@@ -76,6 +80,16 @@ proc char::read_corners {path} {
     return $corners
 }
 
+# The corner NAME of a limits file
+proc char::find_corner {path name} {
+    foreach corner [char::read_corners $path] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "$path has no corner $name"
+}
+
 proc char::finish_corner {path corner} {
     foreach key {name process vdd temp} {
         if {![dict exists $corner $key]} {
@@ -136,6 +150,11 @@ proc char::cell_get {name key} {
         error "no description of cell $name"
     }
     dict get $cells $name $key
+}
+
+# Output pins of a described cell, in order
+proc char::output_pins {name} {
+    lmap entry [char::cell_get $name outputs] {lindex $entry 0}
 }
 
 proc char::cell_append {key value} {

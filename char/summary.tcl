@@ -58,11 +58,6 @@ proc char::point_ps {path cell output related kind} {
         $model_slew $model_load]}]
 }
 
-namespace eval char {
-    variable model_slew 0.0531329
-    variable model_load 0.0033953
-}
-
 # Delays and slews at the model point, pin capacitances and leakage of
 # every corner, and the kit's full adder at its own tt point
 proc char::summary {root corners} {

@@ -7,13 +7,6 @@ source [file join $root layout netlist.tcl]
 source [file join $root char setup.tcl]
 source [file join $root char liberty.tcl]
 
-namespace eval char {
-    # Point of the delays in the model: the grid's 53 ps input slew and
-    # its 3.4 fF load
-    variable model_slew 0.0531329
-    variable model_load 0.0033953
-}
-
 # {input output rise fall} of every timing arc of CELL in the Liberty
 # text, in ns with three decimals at the model point; fall is "" for an
 # arc that only rises

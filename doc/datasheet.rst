@@ -962,8 +962,9 @@ the whole build step includes it.
 Each kind of figure in the Liberty that sign-off does not simulate again is
 compared at the grid point of 53 ps and 3.4 fF at tt with a hand calculation
 or a second simulation. ``make compare`` (``char/compare.tcl`` with
-``char/handcalc.tcl``) runs the comparisons, which ``make test`` includes, and
-fails on any figure outside its band. The run of 2026-12-20 10:22 on the
+``char/handcalc.tcl``) runs the comparisons and fails on any figure outside
+its band. The tests of ``tests/test_compare.tcl``, which ``make test`` runs,
+make the same run and print its table. The run of 2026-12-20 10:22 on the
 committed Liberty gave the figures in the following table.
 
 .. list-table:: Liberty figures against a second method (tt)

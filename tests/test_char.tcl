@@ -6,8 +6,9 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
 
-if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
-if {![info exists ::env(PDK)]} {set ::env(PDK) sky130A}
+# The deck writers only name the kit; no test here loads its models
+set ::env(PDK_ROOT) kit_root
+set ::env(PDK) sky130A
 
 source char/char.tcl
 source char/verilog.tcl
@@ -57,7 +58,7 @@ proc log_folder {name text} {
 # The good delay log with line FROM replaced by TO, or removed when TO is
 # empty
 proc edited_log {name from to} {
-    set text [read_text tests/cases/char_log_good.log]
+    set text [read_text tests/cases/char_points.txt]
     if {[string first "$from\n" $text] < 0} {
         error "no line '$from' in the good log"
     }
@@ -190,7 +191,7 @@ test char-run-7 {a missing ngspice fails the run} -setup {
 # ---------------------------------------------------------------------------
 
 test char-log-1 {a good log gives the whole grid in ns and pJ, less the load charge} -body {
-    set table [char::delay_table [log_folder log_good [read_text tests/cases/char_log_good.log]] \
+    set table [char::delay_table [log_folder log_good [read_text tests/cases/char_points.txt]] \
         A_Y.0 rise 1.8]
     list [llength [dict get $table delay]] [llength [lindex [dict get $table delay] 6]] \
         [format %.6g [lindex [dict get $table delay] 2 3]] \
@@ -237,7 +238,7 @@ test char-log-8 {a rising output that ends 0.17 V under its rail passes} -body {
 } -result 0.19
 
 test char-log-9 {a rising log read as a falling output fails on the rail} -body {
-    char::delay_table [log_folder log_sense [read_text tests/cases/char_log_good.log]] \
+    char::delay_table [log_folder log_sense [read_text tests/cases/char_points.txt]] \
         A_Y.0 fall 1.8
 } -returnCodes error -match glob -result "*A_Y.0: point 0 0: output ends at 1.8 V, not at the rail"
 
@@ -251,7 +252,7 @@ test char-log-11 {a folder with no log fails} -body {
 } -returnCodes error -match glob -result "*char_no_log: ngspice wrote no log"
 
 test char-log-12 {a log with no line of the tag fails} -body {
-    char::delay_table [log_folder log_other_tag [read_text tests/cases/char_log_good.log]] \
+    char::delay_table [log_folder log_other_tag [read_text tests/cases/char_points.txt]] \
         B_Y.0 rise 1.8
 } -returnCodes error -match glob -result "*: no 'point B_Y.0' line in the log"
 
@@ -443,7 +444,7 @@ test char-pins-8 {greater picks the larger value in either order} -body {
 # ---------------------------------------------------------------------------
 
 proc states_folder {name from to} {
-    set text [read_text tests/cases/char_log_states.log]
+    set text [read_text tests/cases/char_states.txt]
     if {$from ne "" && [string first $from $text] < 0} {
         error "no '$from' in the state log"
     }
@@ -601,7 +602,7 @@ test char-liberty-12 {a table row one value short fails} -body {
 test char-liberty-13 {a table value that is not a number fails} -body {
     set text [edited_liberty "values (\"0.02276, " "values (\"0.02.276, "]
     char::table_point [char::parse_liberty $text] dp_pair Y CK cell_rise 0.01 0.0005
-} -returnCodes error -result {Liberty: table value '0.02.276' is not a number}
+} -returnCodes error -result {Liberty: cell_rise value '0.02.276' is not a number}
 
 # ---------------------------------------------------------------------------
 # Grid points of a table
@@ -630,6 +631,30 @@ test char-point-5 {a load just past the last grid load fails} -body {
 test char-point-6 {an arc that the cell does not have fails} -body {
     char::table_point $library dp_pair Y CI cell_rise 0.01 0.0005
 } -returnCodes error -result {Liberty: dp_pair has no arc from CI to Y}
+
+# the first internal_power group of input A of dp_pair
+proc pin_power {library} {
+    lindex [char::children [char::find_group [char::find_group $library cell dp_pair] pin A] \
+        internal_power] 0
+}
+
+test char-point-7 {a scalar pin energy reads back at any point} -body {
+    set group [lindex [char::children [pin_power $library] fall_power] 0]
+    char::table_lookup $library $group 0.0531329 0.0033953
+} -result 0.0011
+
+test char-point-8 {a scalar table with two values fails} -body {
+    set text [string map {"fall_power (scalar) \{ values (\"" "fall_power (scalar) \{ values (\"1, "} \
+        $liberty_text]
+    set broken [char::parse_liberty $text]
+    char::table_lookup $broken [lindex [char::children [pin_power $broken] fall_power] 0] 0.01 0.0005
+} -returnCodes error -result {Liberty: scalar fall_power is not one number}
+
+test char-point-9 {an energy table off its grid names its template} -body {
+    set pin [char::find_group [char::find_group $library cell dp_pair] pin Y]
+    set group [lindex [char::children [lindex [char::children $pin internal_power] 0] rise_power] 0]
+    char::table_lookup $library $group 0.05 0.0005
+} -returnCodes error -result {Liberty: slew 0.05 or load 0.0005 is not on the grid of energy_grid}
 
 # ---------------------------------------------------------------------------
 # Verilog model
@@ -719,7 +744,8 @@ test char-deck-6 {an unknown task kind fails} -body {
 test char-deck-7 {a deck loads the corner's process and the netlist} {
     set deck [split [char::deck "* dp_pair at tt" dp_pair $tt tests/cases/char_netlist_good.spice \
         {A B CK Y VPWR VGND VPB VNB} {}] \n]
-    list [lindex $deck 0] [string match "*/sky130.lib.spice\" tt" [lindex $deck 1]] \
+    list [lindex $deck 0] [string equal [lindex $deck 1] \
+        ".lib \"kit_root/sky130A/libs.tech/combined/sky130.lib.spice\" tt"] \
         [lsearch -inline -glob $deck xdut*] [lindex $deck end]
 } {{* dp_pair at tt} 1 {xdut a b ck y vpwr vgnd vpb vnb dp_pair} .end}
 

@@ -301,8 +301,8 @@ test clock-swap-1 {rise delay and slew exchanged with fall fail} {
 
 test clock-log-1 {a log with a failed measure fails} -body {
     compare::clock_rows [handcalc::read_liberty $cell_lib] \
-        [log_folder failed_measure [slurp tests/cases/compare_failed_measure.log]] $tt CO {{MFZ} {CI MFY}}
-} -returnCodes error -match glob -result {*deck.log: Error: measure  fall_2  trig(TARG) : out of interval}
+        [log_folder failed_measure [slurp tests/cases/compare_failed_measure.txt]] $tt CO {{MFZ} {CI MFY}}
+} -returnCodes error -match glob -result {*deck.log: ngspice: Error: measure  fall_2  trig(TARG) : out of interval}
 
 test clock-log-2 {a log without one measure fails} -body {
     set text [clock_log 0.1229 0.0825 0.1261 0.0426 0.1523 0.0859 0.1291 0.0425]

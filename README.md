@@ -31,7 +31,7 @@ The commands are given in the following table. Each is run from the top of the r
 | `make views`   | copies the built LEF, schematics, Liberty and Verilog models over the committed ones |
 | `make summary` | prints the datasheet's delay, capacitance and leakage tables from the committed Liberty |
 | `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again with a hand calculation or a second simulation |
-| `make test`    | runs the project's tests (`tclsh tests/run.tcl`), `make check-cuts`, `make time-block`, `make compare`, then `signoff run signoff/datapath.toml` |
+| `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, then `signoff run signoff/datapath.toml` |
 
 Sign-off is the installed `signoff` command, and the last line of its output is the verdict. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`. Its reports are written to `build/signoff/`.
 
