@@ -953,8 +953,9 @@ within 1 % of the rebuilt one.
 ``make liberty`` on 2026-12-20, on the 8-core machine of Section 5.5, ran the
 9 ngspice decks of dp_carry at three corners in 66 s wall and 6.6 minutes of
 processor time. Most of it is the 5 ps step limit of the tables with loads
-up to 8.8 fF. CI prints the time of its own run after the step minutes, and
-the whole build step includes it.
+up to 8.8 fF. The two CI runs of that day on clean clones of main (commits
+646cf05 and 7c99967) printed 58.8 s and 60.2 s. CI prints the time of its
+own run after the step minutes, and the whole build step includes it.
 
 6.6 Comparisons
 ---------------

@@ -123,7 +123,7 @@ following table.
        transient of the extracted test block at tt is timed by
        ``make time-block`` (88 devices, 6.6 s to 6.8 s of ngspice on 8
        cores, datasheet Section 5.5). The characterisation of the slices at
-       three corners is timed in every CI run (32 s to 36 s on 8 cores,
+       three corners is timed in every CI run (about a minute on 8 cores,
        datasheet Section 6.5). Held by ``brief:ci_budget`` and
        ``brief:adder8_macro`` until adder8 is timed.
    * - DR-8
