@@ -32,7 +32,7 @@ TILER    := macro/tiler.tcl macro/floorplan.tcl tech/rules.tcl
 export PDK_ROOT PDK PYTHON_EXE FLOW_HOME
 
 # Targets
-.PHONY: all drawn liberty views summary compare block cuts check-cuts time-block test unit signoff clean
+.PHONY: all drawn liberty views summary compare benches study block cuts check-cuts time-block test unit signoff clean
 
 all: drawn liberty
 
@@ -65,6 +65,14 @@ $(LIBERTY) &: $(GDS) $(CHAR) signoff/datapath.toml signoff/datapath.limits.toml
 	@mkdir -p build/log
 	tclsh char/char.tcl >build/log/char.log 2>&1 || { tail -n 40 build/log/char.log; exit 1; }
 	@grep "^characterised" build/log/char.log
+
+# Domino bench decks of sign-off
+benches:
+	tclsh benches/decks.tcl benches
+
+# Keeper sweeps of the extracted dp_carry
+study: build/gds/dp_carry.gds
+	tclsh benches/keeper_study.tcl
 
 # Datasheet tables of the committed Liberty
 summary:

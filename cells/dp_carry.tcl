@@ -27,8 +27,8 @@ dp::function CO_N {CK & (MFZ_N & (CI_N | MFY_N))}
 # Devices
 # ---------------------------------------------------------------------------
 
-# Keeper sizes are provisional until the keeper study: weak K = 0.1, strong
-# K = 0.4 against one evaluation device of 0.84/0.15.
+# Keeper sizes as the keeper study settled them: weak K = 0.10 in hvt,
+# strong K = 0.39, against one evaluation device of 0.84/0.15.
 set weak_w   0.42
 set weak_l   0.75
 set strong_w 0.42

@@ -150,8 +150,8 @@ following table.
    * - sky130_fd_pr__pfet_01v8
      - PMOS devices
    * - sky130_fd_pr__pfet_01v8_hvt
-     - long keepers, where the keeper study shows lower leakage at no loss of
-       hold margin
+     - the weak keepers, which fight a late input less than pfet_01v8 of
+       the same size at the same leakage and hold margin
 
 The least device is W = 0.42 um and L = 0.15 um, because no standard-cell
 marker (areaid.sc) is drawn.
@@ -343,13 +343,13 @@ evaluation device (0.84/0.15).
      - 0.42
      - 0.75
      - 0.100
-     - weak keeper (P5), provisional
+     - weak keeper (P5)
    * - MP_KSA, MP_KSB
      - pfet_01v8
      - 0.42
      - 0.19
      - 0.395
-     - strong keeper (P2), provisional
+     - strong keeper (P2)
    * - MP_SA, MP_SB
      - pfet_01v8
      - 0.42
@@ -375,10 +375,10 @@ evaluation device (0.84/0.15).
      -
      - local clock inverter, makes Y
 
-The keeper sizes are provisional. They take the keeper paper's ratios, K = 0.1
-for the weak keeper and K = 0.4 for the strong keeper, and the weak keeper is
-drawn long in pfet_01v8_hvt. The keeper study on the extracted netlist sets
-them for SKY130. The ratios in the table are computed from the committed
+The keeper sizes follow the keeper study on the extracted netlist (Keeper
+Study for dp_carry, Sections 4 and 5), which kept the keeper paper's ratios of
+K = 0.1 for the weak keeper, drawn long in pfet_01v8_hvt, and K = 0.4 for the
+strong keeper. The ratios in the table are computed from the committed
 schematic by the test ``layout-carry-2``.
 
 3.3 Layout
@@ -581,6 +581,96 @@ the same run. The ss corner is the leakiest because it is characterised at
      - 0.873
      - 5.121
      - 0.232
+
+3.7 Noise Margins
+-----------------
+
+The domino benches run on the extracted dp_carry at tt, ss and ff, as
+``[[bench]]`` entries of ``signoff/datapath.toml``, and read their levels from
+the locked specification rows. ``benches/decks.tcl`` writes the four decks.
+Each bench steps through the six legal states of (MFZ, MFY, CI), because
+MFZ and MFY come from one dp_mf and are never high together. The benches are
+described in the following table.
+
+.. list-table:: Domino benches of dp_carry
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Stimulus and figure
+   * - cascade
+     - A driving dp_carry makes CI and CI_N and a loading dp_carry passes CO
+       and CO_N on. A vector is wrong when an output of the cell or of the
+       load is past 0.9 VDD or 0.1 VDD as the inputs start to fall or as CK
+       starts to fall, or above 0.1 VDD at the end of the next precharge.
+   * - hold
+     - Each state is held for 1 us at 125 C, with the on inputs at VDD and the
+       off inputs at ``noise`` times VDD. The figure is the least XA (XB) over
+       the evaluations in which CO (CO_N) must stay low.
+   * - glitch
+     - In each state a triangle of ``glitch_peak`` times VDD and
+       ``glitch_base_ps`` base is put on each off input of the gate that must
+       stay low, one at a time, 100 ps after CK is high. The figure is the
+       highest output.
+   * - sharing
+     - One evaluation discharges NA (NB), and the next raises only CI
+       (MFZ_N) above it. The figure is the highest output in the second
+       evaluation.
+
+The results of ``signoff run signoff/datapath.toml`` on 2026-12-20 at 11:12
+UTC, on the tree of this release, are given in the following table. Every
+row is met at every corner.
+
+.. list-table:: dp_carry specification rows
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - cascade_dp_carry (vectors)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - hold_dp_carry_co (VDD)
+     - at least 0.9
+     - 0.971
+     - 0.982
+     - 0.942
+   * - hold_dp_carry_co_n (VDD)
+     - at least 0.9
+     - 0.917
+     - 0.914
+     - 0.923
+   * - glitch_dp_carry_co (VDD)
+     - at most 0.1
+     - 0.008
+     - 0.019
+     - 0.004
+   * - glitch_dp_carry_co_n (VDD)
+     - at most 0.1
+     - 0.009
+     - 0.022
+     - 0.003
+   * - sharing_dp_carry_co (VDD)
+     - at most 0.1
+     - 0.006
+     - 0.018
+     - 0.001
+   * - sharing_dp_carry_co_n (VDD)
+     - at most 0.1
+     - 0.009
+     - 0.022
+     - 0.003
+
+The mismatch row hold_mismatch_dp_carry_co ran 30 samples at tt and 125 C.
+The least was 0.956 VDD. The least X of CO_N is set by charge sharing at NB at
+the start of an evaluation, not by the keepers, and the keepers were sized by
+the keeper study, which also gives their delay penalty (Keeper Study for
+dp_carry, Sections 5, 7 and 9).
 
 4. Tap and End Slices
 =====================

@@ -19,9 +19,11 @@ The slice template (site dp12t), the rule table, the Magic generator
 procedures, the slices dp_carry, dp_tap and dp_end, the tiler with its routed
 test block, the single-cut count and the characterisation of the slices at
 tt, ss and ff are built. Sign-off's logic, liberty and arcs checks pass on
-dp_carry. No bench of the specification rows has run yet. DR-2, DR-4 and
-DR-8 are covered by the routed check, the floorplan tests, the single-cut
-report and the planted fault named in their rows.
+dp_carry, and so do its cascade, hold, glitch and charge-sharing rows at
+every corner, with the keeper study behind its keeper sizes. DR-2, DR-4,
+DR-6, DR-8, DR-10, DR-11 and DR-12 are covered by the runs, tests and planted
+faults named in their rows, for dp_carry. The other domino slices are not
+drawn yet, and their rows stay open.
 
 The findings on ordinary operation, limits and budgets are listed in the
 following table.
@@ -107,10 +109,12 @@ following table.
      - high
      - The fault cuts P2's gate from P3's drain in both views of dp_carry, so
        the gate stays on P4's drain and is held off.
-     - A planted fault that must fail the hold rows of dp_carry. Held by
-       ``brief:fault_strong_keeper_gate_cut``,
-       ``datapath:spec:hold_dp_carry_co`` and
-       ``datapath:spec:hold_dp_carry_co_n``.
+     - The faults ``strong_keeper_gate_cut_co`` and
+       ``strong_keeper_gate_cut_co_n`` of ``signoff/datapath.toml``. Each
+       patch cuts one rail's switch drain from P2's gate in the description
+       and the schematic of dp_carry, and sign-off's faults check finds the
+       hold row of that rail missed at ff (0.811 VDD on CO and 0.857 VDD on
+       CO_N, against 0.9), in the run of datasheet Section 3.7.
    * - DR-7
      - Bisecting every macro constraint to 1 ps at three corners needs about
        1,900 transients of a 1,300-device netlist, far over the planned CI
@@ -160,9 +164,13 @@ following table.
      - P2 is sized on the worst branch at ff and 125 C, with the gate level
        that P3 really passes. The keeper study settles the ratio on extracted
        netlists, and its delay penalty enters the timing budget.
-     - The hold rows of every domino output and the keeper study table. Held
-       by ``datapath:spec:hold_dp_carry_co``, the other datapath hold rows
-       and ``brief:keeper_study``.
+     - For dp_carry, the keeper study on the extracted cell (Keeper Study for
+       dp_carry, Sections 3 and 5). Z falls to 0.52 V to 0.66 V 1 ns into the
+       evaluation. P2 at K = 0.395, swept against K = 0.3 to 1.0 on the worst
+       branch at ff and 125 C, keeps the mean less three mismatch sigmas at
+       0.907 VDD, and costs 8.9 ps at ss against a late input. The hold rows
+       of dp_carry pass at every corner (datasheet Section 3.7). The hold rows
+       of the other domino outputs stay open with their cells.
 
 2. Findings on the Bench Levels
 ===============================
@@ -189,9 +197,12 @@ their own. They are listed in the following table.
      - high
      - The off-input level is 0.33 VDD, given as the parameter ``noise`` of
        the locked hold rows.
-     - The hold rows and the DR-6 fault. Held by
-       ``datapath:spec:hold_dp_carry_co``, the other datapath hold rows,
-       ``brief:bench_hold`` and ``brief:fault_strong_keeper_gate_cut``.
+     - For dp_carry, the hold bench and the DR-6 faults. On the extracted
+       cell at ff and 125 C, at 0.33 VDD, both keepers hold 0.942 VDD (CO) and
+       0.923 VDD (CO_N), and the weak keeper alone falls to 0.811 VDD and
+       0.857 VDD, so the faults are caught (Keeper Study for dp_carry,
+       Section 6). At 0.30 VDD the weak keeper alone still held 0.913 VDD on
+       CO, as this finding said.
    * - DR-12
      - A glitch of 0.5 VDD peak and 100 ps base barely moved Q in that sweep,
        with or without the strong keeper, so the glitch rows could pass a gate
@@ -199,8 +210,14 @@ their own. They are listed in the following table.
      - medium
      - The glitch is 0.6 VDD peak and 200 ps base, given as the parameters
        ``glitch_peak`` and ``glitch_base_ps`` of the locked glitch rows.
-     - The glitch rows. Held by ``datapath:spec:glitch_dp_carry_co``, the
-       other datapath glitch rows and ``brief:bench_glitch``.
+     - The glitch rows, met by dp_carry at every corner with at most
+       0.022 VDD (datasheet Section 3.7). At the rows' level the weak keeper
+       alone also gave at most 0.020 VDD, so the rows do not tell the keepers
+       apart on dp_carry. The margin is small all the same: at ff both
+       keepers give 0.095 VDD at 0.6 VDD and 400 ps and 0.216 VDD at 0.7 VDD
+       and 200 ps, where the weak keeper alone gives 0.349 VDD and 0.457 VDD
+       (Keeper Study for dp_carry, Section 8). The glitch rows of the other
+       outputs stay open with their cells.
 
 3. Findings of the Second Review
 ================================
@@ -233,3 +250,30 @@ of it could be simulated here, because the macro is not built. Its fix is stated
      - The arcs check of the adder8 configuration, which simulates each pulse
        width and disturbs it 30 % short, and OpenSTA on the macro Liberty.
        Held by ``brief:adder8_clock_pulse_width`` and ``adder8:*``.
+
+4. Findings of the Keeper Study
+===============================
+
+The keeper study of dp_carry raised the finding in the following table.
+
+.. list-table:: Finding DR-14
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - In the CO_N gate, NB lies between MFZ_N and the parallel pair and is
+       not precharged. An evaluation that discharges XB leaves NB low, and
+       when MFZ_N rises alone in the next one XB shares its charge with NB
+       before Z has fallen. The least XB is then 0.914 VDD at ss and 125 C,
+       a margin of 0.014 VDD to the hold row, whatever the keepers.
+     - medium
+     - Not fixed in this release. A small precharge device on NB, or MFZ_N
+       placed below the parallel pair, would remove the dip.
+     - The hold row hold_dp_carry_co_n, which the hold bench meets with this
+       margin because it runs the sharing sequence before the state that
+       holds CO_N (Keeper Study for dp_carry, Section 9).

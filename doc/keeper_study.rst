@@ -1,0 +1,659 @@
+.. ---------------------------------------------------------------------------
+.. keeper_study.rst: keeper sizing of dp_carry on extracted netlists
+.. ---------------------------------------------------------------------------
+
+=========================
+Keeper Study for dp_carry
+=========================
+
+1. Keeper Circuit
+=================
+
+Each rail of dp_carry is a footless domino gate with the differential-controlled
+keeper of the keeper paper ("A Differential-Controlled Keeper for Domino
+Logic", Section III, Fig. 6). The weak keeper P5 is gated by the output and
+holds X from the end of precharge. The strong keeper P2 is gated by node Z.
+While the output stays low, the switch P3 passes the local inverted clock Y to
+Z, so P2 turns on during the evaluation. When X falls, P4 pulls Z to VPWR and
+turns P2 off. The devices of the two rails are given in the following table.
+
+.. list-table:: Keeper devices of dp_carry
+   :header-rows: 1
+   :widths: 14 18 18 14 36
+
+   * - Device
+     - CO rail
+     - CO_N rail
+     - W/L (um)
+     - Type
+   * - P1 precharge
+     - MP_PA
+     - MP_PB
+     - 0.84/0.15
+     - pfet_01v8
+   * - P5 weak keeper
+     - MP_KWA
+     - MP_KWB
+     - 0.42/0.75
+     - pfet_01v8_hvt
+   * - P2 strong keeper
+     - MP_KSA
+     - MP_KSB
+     - 0.42/0.19
+     - pfet_01v8
+   * - P3 switch
+     - MP_SA
+     - MP_SB
+     - 0.42/0.15
+     - pfet_01v8
+   * - P4 release
+     - MP_DA
+     - MP_DB
+     - 0.42/0.15
+     - pfet_01v8
+   * - Evaluation
+     - MN_MFZ, MN_CI, MN_MFY
+     - MN_MFZN, MN_CIN, MN_MFYN
+     - 0.84/0.15
+     - nfet_01v8
+
+The keeper ratio is K = (W/L) of the keeper over (W/L) of one evaluation
+device (keeper paper, Section IV). The drawn keepers give K = 0.100 for P5 and
+K = 0.395 for P2. The paper uses 0.1 and 0.4.
+
+2. Method
+=========
+
+Every figure of this study comes from one run of ``make study``
+(``benches/keeper_study.tcl``) on 2026-12-20 at 11:31 UTC, 300 ngspice runs
+in 320 s on 8 cores. The run extracts dp_carry with ``signoff extract``, as
+sign-off does, and makes variants of the extracted netlist by editing the
+keeper devices. A resized keeper keeps the parasitic capacitance of the drawn
+one, so the sweeps away from the drawn size are estimates. A cut strong keeper
+is the DR-6 fault: P3's drain moves to a net of its own and P2's gate stays on
+P4's drain. The hold and glitch figures are those of the sign-off benches
+(datasheet Section 3.7), run at each corner's process and supply. The hold
+bench runs at 125 C and the glitch bench at the corner's own temperature.
+The levels are read from the locked specification rows: an off-input noise of
+0.33 VDD, and a glitch of 0.6 VDD peak and 200 ps base.
+
+The hold bench steps through the six legal states of the carry inputs, each
+for 1 us of evaluation. An input that is on sits at VDD and one that is off at
+the noise level. X is the least voltage of the dynamic node of the output that
+must stay low, as a share of VDD.
+
+Two figures that sign-off does not simulate again are checked against a
+second simulation by the tests of the study. The late-input delay of the
+drawn cell at tt, 120.3 ps, lies 2.4 % from the CI to CO arc of the tt
+Liberty at the same slew and load, 123.2 ps (test study-late-1). The level of
+Z 1 ns into the evaluation at ss, 0.662 V, lies within 0.003 V of a single
+pfet_01v8 switch passing 0 V into 2 fF (test study-gate-1).
+
+3. Gate Level of the Strong Keeper
+==================================
+
+P3 is a PMOS, so Z falls only slowly towards \|Vtp\| and P2 is weak early in
+the evaluation (DR-10). The level of Z over a CO-holding evaluation with
+inputs at 0 V and 125 C is given in the following table.
+
+.. list-table:: Z after CK is high, drawn keepers, 125 C
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - 100 ps
+     - 1 ns
+     - 100 ns
+     - 1 us
+   * - tt
+     - 0.872 V
+     - 0.599 V
+     - 0.327 V
+     - 0.317 V
+   * - ss
+     - 0.971 V
+     - 0.662 V
+     - 0.358 V
+     - 0.291 V
+   * - ff
+     - 0.769 V
+     - 0.519 V
+     - 0.341 V
+     - 0.341 V
+
+At ss the design review's simulation of one pfet_01v8 switch gave 1.09 V,
+0.70 V, 0.38 V and 0.29 V at the same times. The extracted cell agrees within
+0.04 V from 1 ns on, and is lower at 100 ps because its Y is driven by the
+cell's own inverter.
+
+4. Weak Keeper
+==============
+
+The weak keeper alone must hold X against leakage at 125 C with every input at
+0 V, at every corner. P5 was swept in length at W = 0.42 um with P2 cut. X at
+the end of each 1 us evaluation is given in the following table.
+
+.. list-table:: Weak keeper alone, inputs at 0 V, 125 C
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - W/L (um)
+     - K
+     - End of evaluation, every corner
+     - Least X, CO
+     - Least X, CO_N
+   * - 0.42/0.5
+     - 0.150
+     - 1.000
+     - 0.990 (tt)
+     - 0.901 (ss)
+   * - 0.42/0.75
+     - 0.100
+     - 1.000
+     - 0.995 (ss)
+     - 0.907 (ss)
+   * - 0.42/1.0
+     - 0.075
+     - 1.000
+     - 0.997 (ss)
+     - 0.911 (ss)
+   * - 0.42/1.5
+     - 0.050
+     - 1.000
+     - 0.998 (ss)
+     - 0.919 (ss)
+
+Every length holds X at VDD against leakage. The least X of CO_N is set by
+charge sharing, not by leakage (Section 9). The length was then chosen with
+P2 in place, from the least X at the noise level and the late-input delay of
+Section 7, which are given in the following table.
+
+.. list-table:: Weak keeper with the drawn P2, noise 0.33 VDD, 125 C
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - W/L (um)
+     - K
+     - Least X, every row and corner
+     - Late CI to CO at ss
+     - Penalty at ss
+   * - 0.42/0.5
+     - 0.150
+     - 0.909 (CO_N, ss)
+     - 175.6 ps
+     - 5.5 ps
+   * - 0.42/0.75
+     - 0.100
+     - 0.914 (CO_N, ss)
+     - 178.9 ps
+     - 8.9 ps
+   * - 0.42/1.0
+     - 0.075
+     - 0.918 (CO_N, ss)
+     - 184.2 ps
+     - 14.1 ps
+   * - 0.42/1.5
+     - 0.050
+     - 0.926 (CO_N, ss)
+     - 198.8 ps
+     - 28.7 ps
+
+A longer P5 loads CO with more gate, so it slows the evaluation, while it adds
+capacitance to X and so raises the least X a little. The study finds no
+length that is better in both. The drawn 0.42/0.75 um (K = 0.100) is kept. A
+shorter keeper saves 3.3 ps at ss for 0.0046 VDD less margin, and a longer one
+gains 0.0045 VDD for 5.3 ps more.
+
+P5 is drawn in pfet_01v8_hvt. The same size in pfet_01v8 was run beside it,
+with the results given in the following table. The leakage is that of the
+cell held evaluated with CO high, where P5 of the fallen gate is off across
+VPWR and XA.
+
+.. list-table:: P5 in pfet_01v8_hvt and in pfet_01v8, 0.42/0.75 um
+   :header-rows: 1
+   :widths: 10 14 19 19 19 19
+
+   * - Corner
+     - P5
+     - Leakage, corner temperature
+     - Leakage, 125 C
+     - Least X at 0.33 VDD, CO
+     - Late CI to CO
+   * - tt
+     - hvt
+     - 0.864 nW
+     - 94.59 nW
+     - 0.971
+     - 120.3 ps
+   * - tt
+     - standard
+     - 0.865 nW
+     - 94.59 nW
+     - 0.972
+     - 121.4 ps
+   * - ss
+     - hvt
+     - 5.107 nW
+     - 15.64 nW
+     - 0.982
+     - 178.9 ps
+   * - ss
+     - standard
+     - 5.107 nW
+     - 15.64 nW
+     - 0.982
+     - 181.5 ps
+   * - ff
+     - hvt
+     - 0.222 nW
+     - 624.06 nW
+     - 0.942
+     - 89.8 ps
+   * - ff
+     - standard
+     - 0.221 nW
+     - 624.06 nW
+     - 0.944
+     - 90.3 ps
+
+The threshold of P5 leaves the cell's leakage unchanged to within 0.001 nW,
+because a 0.75 um keeper leaks far less than the rest of the cell. The hold
+margins differ by at most 0.002 VDD. The hvt keeper fights a late input less
+and is 2.6 ps faster at ss, so it is kept. The tt leakage with CO high,
+0.864 nW, agrees with the Liberty's 0.8645 nW for the same state (test
+study-leak-1).
+
+5. Strong Keeper
+================
+
+P2 is sized on the worst branch at ff and 125 C. In dp_carry this is the CO
+gate with CI on and MFZ and MFY off: two off devices in parallel, as in the
+MFZ_N gate of dp_mf. P2 was swept with the drawn P5 and the noise level of
+0.33 VDD. The least X of each output is given in the following table.
+
+.. list-table:: Strong keeper sweep, noise 0.33 VDD, 125 C
+   :header-rows: 1
+   :widths: 16 10 12 12 12 12 12 14
+
+   * - W/L (um)
+     - K
+     - CO tt
+     - CO_N tt
+     - CO ss
+     - CO_N ss
+     - CO ff
+     - CO_N ff
+   * - 0.42/0.25
+     - 0.300
+     - 0.968
+     - 0.915
+     - 0.980
+     - 0.912
+     - 0.930
+     - 0.919
+   * - 0.42/0.19
+     - 0.395
+     - 0.971
+     - 0.917
+     - 0.982
+     - 0.914
+     - 0.942
+     - 0.923
+   * - 0.42/0.15
+     - 0.500
+     - 0.974
+     - 0.919
+     - 0.983
+     - 0.915
+     - 0.950
+     - 0.927
+   * - 0.55/0.15
+     - 0.655
+     - 0.974
+     - 0.921
+     - 0.982
+     - 0.916
+     - 0.958
+     - 0.930
+   * - 0.84/0.15
+     - 1.000
+     - 0.975
+     - 0.925
+     - 0.981
+     - 0.918
+     - 0.968
+     - 0.935
+
+Every size meets the 0.9 VDD row at nominal. The size was chosen against
+device mismatch at ff, the corner where the CO gate has the least margin.
+Thirty mismatch samples (seeds 1 to 30) of the three smallest sizes gave the
+following figures.
+
+.. list-table:: Mismatch at ff, noise 0.33 VDD, 125 C, 30 samples
+   :header-rows: 1
+   :widths: 16 10 12 12 12 12 12 14
+
+   * - W/L (um)
+     - K
+     - CO mean
+     - CO sigma
+     - CO least
+     - CO_N mean
+     - CO_N sigma
+     - CO_N least
+   * - 0.42/0.25
+     - 0.300
+     - 0.922
+     - 0.0114
+     - 0.896
+     - 0.919
+     - 0.0022
+     - 0.913
+   * - 0.42/0.19
+     - 0.395
+     - 0.935
+     - 0.0094
+     - 0.913
+     - 0.923
+     - 0.0018
+     - 0.918
+   * - 0.42/0.15
+     - 0.500
+     - 0.945
+     - 0.0080
+     - 0.926
+     - 0.927
+     - 0.0017
+     - 0.922
+
+The rule is the smallest P2 whose mean less three sigmas stays at or above
+0.9 VDD. At K = 0.300 one sample fell to 0.896 VDD and the mean less three
+sigmas is 0.888 VDD. At K = 0.395 the mean less three sigmas is 0.907 VDD, so
+the drawn 0.42/0.19 um is kept. The reviewer's estimate of a ratio near 1 is
+not needed on the extracted cell.
+
+6. Hold Against Noise
+=====================
+
+The weak keeper alone must fail the hold row at the fast corner, while both
+keepers hold it (DR-11), so that a lost strong keeper can be seen. The least X
+of both keepers and of the weak keeper alone, at four noise levels, is given
+in the following table. A negative value means that X was discharged and the
+gate evaluated falsely.
+
+.. list-table:: X against the off-input level, 125 C
+   :header-rows: 1
+   :widths: 10 16 10 16 16 16 16
+
+   * - Corner
+     - Keepers
+     - Output
+     - 0 V
+     - 0.30 VDD
+     - 0.33 VDD
+     - 0.36 VDD
+   * - tt
+     - both
+     - CO
+     - 0.978
+     - 0.978
+     - 0.971
+     - 0.943
+   * - tt
+     - both
+     - CO_N
+     - 0.905
+     - 0.917
+     - 0.917
+     - 0.915
+   * - tt
+     - weak alone
+     - CO
+     - 0.995
+     - 0.969
+     - 0.928
+     - 0.842
+   * - tt
+     - weak alone
+     - CO_N
+     - 0.915
+     - 0.920
+     - 0.918
+     - 0.886
+   * - ss
+     - both
+     - CO
+     - 0.980
+     - 0.984
+     - 0.982
+     - 0.976
+   * - ss
+     - both
+     - CO_N
+     - 0.9005
+     - 0.913
+     - 0.914
+     - 0.914
+   * - ss
+     - weak alone
+     - CO
+     - 0.995
+     - 0.992
+     - 0.981
+     - 0.957
+   * - ss
+     - weak alone
+     - CO_N
+     - 0.907
+     - 0.919
+     - 0.920
+     - 0.919
+   * - ff
+     - both
+     - CO
+     - 0.980
+     - 0.972
+     - 0.942
+     - 0.887
+   * - ff
+     - both
+     - CO_N
+     - 0.916
+     - 0.927
+     - 0.923
+     - 0.910
+   * - ff
+     - weak alone
+     - CO
+     - 0.997
+     - 0.913
+     - 0.811
+     - -0.009
+   * - ff
+     - weak alone
+     - CO_N
+     - 0.917
+     - 0.924
+     - 0.857
+     - -0.006
+
+At 0.33 VDD and ff both keepers hold 0.942 VDD (CO) and 0.923 VDD (CO_N),
+and the weak keeper alone falls to 0.811 VDD and 0.857 VDD. The DR-6 fault is
+therefore caught at ff on both rails. At tt and ss the weak keeper alone
+still meets the row. At 0.36 VDD the weak keeper alone lets both gates
+evaluate at ff, and both keepers fall below the row on CO (0.887 VDD).
+
+7. Delay Penalty
+================
+
+The strong keeper fights an input that arrives after Z has fallen. CI (CI_N)
+was raised 1 ns after CK, with MFY (MFZ_N) already high, and the delay from
+CI to CO was measured at each corner's own temperature, into the CI pin of a
+second dp_carry. The penalty is taken against the same cell with P2 removed.
+The results are given in the following table.
+
+.. list-table:: Late input, 1 ns after CK
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - CI to CO, no P2
+     - CI to CO, drawn
+     - Penalty CO
+     - Penalty CO_N
+   * - tt
+     - 115.2 ps
+     - 120.3 ps
+     - 5.1 ps
+     - 4.3 ps
+   * - ss
+     - 170.1 ps
+     - 178.9 ps
+     - 8.9 ps
+     - 8.1 ps
+   * - ff
+     - 86.5 ps
+     - 89.8 ps
+     - 3.3 ps
+     - 2.7 ps
+
+At ss the penalty is 8.9 ps a gate, 45 ps over the five gates of a stage,
+which the 2.5 ns half period of the 200 MHz comparison clock holds with room.
+K = 1.0 would cost 21.3 ps a gate at ss. The topology of the keeper paper
+meets the hold rows with this penalty, so the transmission-gate variant of P3
+was not built or measured.
+
+8. Glitch Margin
+================
+
+The glitch rows put a triangle of 0.6 VDD and 200 ps base on each off input,
+100 ps after CK is high. At that level the output of dp_carry rises by at most
+0.022 VDD with either keeper set, because its output inverter switches well
+below VDD/2 and X recovers before the output moves. The level at which the
+gate first fails was found by raising the peak and the base. The highest of
+CO and CO_N, as a share of VDD, is given in the following table.
+
+.. list-table:: Highest output against glitch peak and base
+   :header-rows: 1
+   :widths: 8 14 10 10 10 10 10 10 10 10
+
+   * - Corner
+     - Keepers
+     - 0.6/200
+     - 0.6/400
+     - 0.7/200
+     - 0.7/400
+     - 0.8/200
+     - 0.8/400
+     - 0.9/200
+     - 0.9/400
+   * - tt
+     - both
+     - 0.009
+     - 0.009
+     - 0.009
+     - 0.566
+     - 0.269
+     - 1.000
+     - 1.000
+     - 1.000
+   * - tt
+     - weak alone
+     - 0.007
+     - 0.007
+     - 0.007
+     - 0.941
+     - 0.439
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ss
+     - both
+     - 0.022
+     - 0.022
+     - 0.022
+     - 0.022
+     - 0.022
+     - 0.565
+     - 0.115
+     - 1.000
+   * - ss
+     - weak alone
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.878
+     - 0.130
+     - 1.000
+   * - ff
+     - both
+     - 0.004
+     - 0.095
+     - 0.216
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ff
+     - weak alone
+     - 0.004
+     - 0.349
+     - 0.457
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+
+The fast corner at -40 C is the most sensitive. Both keepers hold the output
+at 0.095 VDD for 0.6 VDD and 400 ps, just inside the 0.1 VDD row, and the
+output passes the row at 0.7 VDD and 200 ps. The strong keeper matters there:
+the weak keeper alone gives 0.349 VDD and 0.457 VDD at the same two points.
+Moving the start of the row's glitch from 0 ps to 1 ns after CK changed the
+highest output by less than 0.002 VDD at every corner, so the bench's start
+of 100 ps is as severe as any.
+
+9. Charge Sharing at NB
+========================
+
+The least X of CO_N sits between 0.90 VDD and 0.93 VDD in every run, with or
+without noise, and hardly moves with either keeper. It is set at the start of
+the evaluation of state (MFZ, MFY, CI) = (0, 1, 1), which the hold bench runs
+after state (0, 1, 0). The earlier evaluation discharges NB through CI_N, and
+NB is not precharged, so when MFZ_N rises XB shares its charge with NB before
+Z has fallen. X recovers to between 0.96 VDD and 1.00 VDD by the end of
+the evaluation. The margin to the row is 0.014 VDD at ss. A precharge device on NB,
+or MFZ_N placed below the parallel pair, would remove the dip. Neither is in
+this release of dp_carry. The charge-sharing row judges the output, which
+rises to at most 0.022 VDD, so it does not show this dip.
+
+10. Result
+==========
+
+The keeper ratios of dp_carry on SKY130, as drawn and as settled by this
+study, are given in the following table beside those of the keeper paper.
+
+.. list-table:: Keeper ratios
+   :header-rows: 1
+   :widths: 24 20 18 38
+
+   * - Keeper
+     - Drawn W/L (um)
+     - K
+     - Keeper paper
+   * - P5 weak
+     - 0.42/0.75 hvt
+     - 0.100
+     - 0.1
+   * - P2 strong
+     - 0.42/0.19
+     - 0.395
+     - 0.4
+
+The sizes were drawn before the study from the paper's ratios, and the study
+keeps them, so the views and the Liberty of dp_carry are unchanged. dp_mf,
+dp_sum and dp_dualrail are to scale the same ratios to their own evaluation
+devices.

@@ -17,8 +17,10 @@ The parts built so far are listed in the following table.
 | test block | `macro/testblock.fp` | four-bit dp_carry column, the block of the routed check         |
 | cut count  | `tech/cuts.py`       | single cuts, and those with room for two, of slices and block   |
 | characteriser | `char/char.tcl`   | Liberty of the slices at tt, ss and ff from ngspice runs        |
+| domino benches | `benches/decks.tcl` | cascade, hold, glitch and charge-sharing decks of dp_carry, run by sign-off |
+| keeper study | `benches/keeper_study.tcl` | keeper sweeps of the extracted dp_carry, written to `reports/keeper_study.txt` |
 
-The datasheet (`doc/datasheet.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
+The datasheet (`doc/datasheet.rst`), the keeper study (`doc/keeper_study.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
 
 ## 2. Building and Testing
 
@@ -30,6 +32,8 @@ The commands are given in the following table. Each is run from the top of the r
 | `make liberty` | extracts the slices with `signoff extract` and characterises them (`char/char.tcl`) into `build/lib/` |
 | `make views`   | copies the built LEF, schematics, Liberty and Verilog models over the committed ones |
 | `make summary` | prints the datasheet's delay, capacitance and leakage tables from the committed Liberty |
+| `make benches` | rewrites the four domino bench decks under `benches/` from `benches/decks.tcl` |
+| `make study`   | runs the keeper study on the extracted dp_carry (300 ngspice runs, about 5 minutes on 8 cores) and rewrites `reports/keeper_study.txt` |
 | `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again with a hand calculation or a second simulation |
 | `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, then `signoff run signoff/datapath.toml` |
 
@@ -70,6 +74,8 @@ Each view and the place it is written to are listed in the following table. The 
 | Liberty          | `build/lib/datapath_CORNER.lib` | `lib/datapath_CORNER.lib` |
 | Rule table       | `doc/rules_table.rst`        | yes, written in place     |
 | Single cuts      | `reports/cuts.csv`           | yes, written in place     |
+| Bench decks      | `benches/NAME.spice`         | yes, written in place by `make benches` |
+| Keeper study     | `reports/keeper_study.txt`   | yes, written in place by `make study` |
 | Test block       | `build/testblock/`           | no                        |
 
 The Verilog model takes its delays from the committed tt Liberty. After a change to a slice, `make liberty` and then `make views` renew the committed views.
