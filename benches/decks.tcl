@@ -103,7 +103,6 @@ proc bench::time {seconds} {
 
 # PWL of the clock over CYCLES evaluations of LENGTH
 proc bench::clock_pwl {cycles length} {
-    variable ramp
     set points {0 0}
     for {set index 0} {$index < $cycles} {incr index} {
         set times [cycle $index $length]

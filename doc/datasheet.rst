@@ -617,9 +617,9 @@ described in the following table.
        (MFZ_N) above it. The figure is the highest output in the second
        evaluation.
 
-The results of ``signoff run signoff/datapath.toml`` on 2026-12-20 at 11:12
-UTC, on the tree of this release, are given in the following table. Every
-row is met at every corner.
+The results of ``signoff run signoff/datapath.toml`` in the CI run of commit
+d4859c2 on a clean clone (2026-12-20, 11:38 UTC) are given in the following
+table. Every row is met at every corner.
 
 .. list-table:: dp_carry specification rows
    :header-rows: 1
