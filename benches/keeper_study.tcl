@@ -308,6 +308,9 @@ proc study::measures {folder} {
 }
 
 proc study::value {results task name} {
+    if {![dict exists $results $task]} {
+        error "no run $task"
+    }
     set values [dict get $results $task]
     if {![dict exists $values $name]} {
         error "$task printed no $name"
@@ -327,6 +330,29 @@ proc study::spread {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     list $mean [expr {sqrt($sum / ($count - 1))}] [tcl::mathfunc::min {*}$values]
+}
+
+# Lines of a glitch table: a row for each corner and keeper set, a column
+# for each {title key} of COLUMNS, holding the higher of the two outputs of
+# the task KIND_keepers_corner_key
+proc study::highest_table {title results names kind columns} {
+    set header [format "%-6s %-12s" corner keepers]
+    foreach {heading key} $columns {
+        append header [format " %9s" $heading]
+    }
+    set lines [list $title $header]
+    foreach name $names {
+        foreach which {drawn weak_alone} {
+            set row [format "%-6s %-12s" $name $which]
+            foreach {heading key} $columns {
+                set task "${kind}_${which}_${name}_$key"
+                append row [format " %9.4f" [expr {max([value $results $task dp_carry_co],\
+                    [value $results $task dp_carry_co_n])}]]
+            }
+            lappend lines $row
+        }
+    }
+    return $lines
 }
 
 proc study::main {} {
@@ -561,48 +587,21 @@ proc study::main {} {
     }
     lappend lines ""
 
-    lappend lines "## Glitch peak and base, corner temperatures, highest of CO and CO_N / VDD"
-    set header [format "%-6s %-12s" corner keepers]
+    set columns {}
     foreach peak $peaks {
         foreach base $bases {
-            append header [format " %9s" $peak/$base]
+            lappend columns $peak/$base "${peak}_$base"
         }
     }
-    lappend lines $header
-    foreach name $names {
-        foreach which {drawn weak_alone} {
-            set row [format "%-6s %-12s" $name $which]
-            foreach peak $peaks {
-                foreach base $bases {
-                    set task "peak_${which}_${name}_${peak}_$base"
-                    append row [format " %9.4f" [expr {max([value $results $task dp_carry_co],\
-                        [value $results $task dp_carry_co_n])}]]
-                }
-            }
-            lappend lines $row
-        }
-    }
-    lappend lines ""
+    lappend lines {*}[highest_table "## Glitch peak and base, corner temperatures, highest of CO and CO_N / VDD" \
+        $results $names peak $columns] ""
 
-    lappend lines "## Glitch start after CK is high, [dict get $glitch glitch_peak] VDD and\
-        [dict get $glitch glitch_base_ps] ps, highest of CO and CO_N / VDD"
-    set header [format "%-6s %-12s" corner keepers]
+    set columns {}
     foreach start $starts {
-        append header [format " %9s" "[format %.0f [expr {$start * 1e12}]]ps"]
+        lappend columns "[format %.0f [expr {$start * 1e12}]]ps" $start
     }
-    lappend lines $header
-    foreach name $names {
-        foreach which {drawn weak_alone} {
-            set row [format "%-6s %-12s" $name $which]
-            foreach start $starts {
-                set task "start_${which}_${name}_$start"
-                append row [format " %9.4f" [expr {max([value $results $task dp_carry_co],\
-                    [value $results $task dp_carry_co_n])}]]
-            }
-            lappend lines $row
-        }
-    }
-    lappend lines ""
+    lappend lines {*}[highest_table "## Glitch start after CK is high, [dict get $glitch glitch_peak] VDD and\
+        [dict get $glitch glitch_base_ps] ps, highest of CO and CO_N / VDD" $results $names start $columns] ""
 
     lappend lines "## Weak keeper threshold: hvt (drawn) against pfet_01v8 of the same size"
     lappend lines [format "%-6s %-10s %9s %9s %9s %9s %9s %9s %9s" corner weak leak_co leak_co_n \

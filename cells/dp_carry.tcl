@@ -28,7 +28,7 @@ dp::function CO_N {CK & (MFZ_N & (CI_N | MFY_N))}
 # ---------------------------------------------------------------------------
 
 # Keeper sizes as the keeper study settled them: weak K = 0.10 in hvt,
-# strong K = 0.39, against one evaluation device of 0.84/0.15.
+# strong K = 0.395, against one evaluation device of 0.84/0.15.
 set weak_w   0.42
 set weak_l   0.75
 set strong_w 0.42

@@ -367,6 +367,20 @@ test study-size-3 {a netlist without the role fails} -body {
     study::drawn_size "" strong
 } -returnCodes error -result {the strong devices have 0 sizes: }
 
+test study-highest-1 {a glitch table takes the higher output, in either order} {
+    set results [dict create \
+        peak_drawn_tt_0.6_200      {dp_carry_co 0.1 dp_carry_co_n 0.2} \
+        peak_weak_alone_tt_0.6_200 {dp_carry_co 0.3 dp_carry_co_n 0.05}]
+    lmap line [lrange [study::highest_table "## glitch" $results tt peak {0.6/200 0.6_200}] 2 end] {
+        lindex $line end
+    }
+} {0.2000 0.3000}
+
+test study-highest-2 {a glitch table with a run missing fails} -body {
+    study::highest_table "## glitch" [dict create peak_drawn_tt_0.6_200 {dp_carry_co 0.1 dp_carry_co_n 0.2}] \
+        tt peak {0.6/200 0.6_200}
+} -returnCodes error -result {no run peak_weak_alone_tt_0.6_200}
+
 # ---------------------------------------------------------------------------
 # Leakage against the Liberty
 # ---------------------------------------------------------------------------
