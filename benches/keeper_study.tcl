@@ -164,14 +164,20 @@ proc study::variant {text changes} {
 # Decks
 # ---------------------------------------------------------------------------
 
+# Title, models, seed, temperature and supply of a study deck; a SEED of 1
+# or more draws that mismatch sample from the corner's _mm section
+proc study::header {title corner temp {seed 0}} {
+    variable ::char::kit_lib
+    set section [expr {$seed ? "[dict get $corner process]_mm" : [dict get $corner process]}]
+    list "* keeper study: $title" \
+        ".lib \"$::env(PDK_ROOT)/$::env(PDK)/$kit_lib\" $section" \
+        ".option seed=[expr {max($seed, 1)}]" ".temp $temp" ".param vdd=[dict get $corner vdd]"
+}
+
 # A bench deck of benches/decks.tcl at CORNER, with the netlist inline,
 # parameters PARAMS and more lines before .end
 proc study::bench_deck {name corner temp netlist params {extra {}} {seed 0}} {
-    variable ::char::kit_lib
-    set section [expr {$seed ? "[dict get $corner process]_mm" : [dict get $corner process]}]
-    set lines [list "* keeper study: $name at [dict get $corner name], $temp C"]
-    lappend lines ".lib \"$::env(PDK_ROOT)/$::env(PDK)/$kit_lib\" $section"
-    lappend lines ".option seed=[expr {max($seed, 1)}]" ".temp $temp" ".param vdd=[dict get $corner vdd]"
+    set lines [header "$name at [dict get $corner name], $temp C" $corner $temp $seed]
     dict for {key value} $params {
         lappend lines ".param $key=$value"
     }
@@ -226,10 +232,7 @@ proc study::end_values {results task vdd} {
 # CO high and one with CO_N high, so that each weak keeper of the gate that
 # fell is off across VPWR and X
 proc study::leakage_deck {corner temp netlist} {
-    variable ::char::kit_lib
-    set lines [list "* keeper study: leakage at [dict get $corner name], $temp C"]
-    lappend lines ".lib \"$::env(PDK_ROOT)/$::env(PDK)/$kit_lib\" [dict get $corner process]"
-    lappend lines ".option seed=1" ".temp $temp" ".param vdd=[dict get $corner vdd]"
+    set lines [header "leakage at [dict get $corner name], $temp C" $corner $temp]
     lappend lines $netlist "Vck ck 0 {vdd}" "Vgnd vgnd 0 0" "Vhigh high 0 {vdd}" "Vlow low 0 0"
     foreach {name state} {co {1 0 0} co_n {0 0 0}} {
         set rails [bench::rails $state]
@@ -249,11 +252,8 @@ proc study::leakage_deck {corner temp netlist} {
 # Late-input delay: MFY (then MFZ_N) with CK, CI (then CI_N) LATE after
 proc study::delay_deck {corner netlist} {
     variable late
-    variable ::char::kit_lib
     set ramp $bench::ramp
-    set lines [list "* keeper study: late input at [dict get $corner name]"]
-    lappend lines ".lib \"$::env(PDK_ROOT)/$::env(PDK)/$kit_lib\" [dict get $corner process]"
-    lappend lines ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    set lines [header "late input at [dict get $corner name]" $corner [dict get $corner temp]]
     lappend lines $netlist "Vpwr vpwr 0 {vdd}" "Vgnd vgnd 0 0"
     set first  [bench::cycle 0 3e-9]
     set second [bench::cycle 1 3e-9]

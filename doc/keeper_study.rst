@@ -65,8 +65,8 @@ K = 0.395 for P2. The paper uses 0.1 and 0.4.
 =========
 
 Every figure of this study comes from one run of ``make study``
-(``benches/keeper_study.tcl``) on 2026-12-20 at 11:47 UTC, 300 ngspice runs
-in 351 s on 8 cores. The run extracts dp_carry with ``signoff extract``, as
+(``benches/keeper_study.tcl``) on 2026-12-20 at 12:02 UTC, 300 ngspice runs
+in 350 s on 8 cores. The run extracts dp_carry with ``signoff extract``, as
 sign-off does, and makes variants of the extracted netlist by editing the
 keeper devices. A resized keeper keeps the parasitic capacitance of the drawn
 one, so the sweeps away from the drawn size are estimates. A cut strong keeper

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 source benches/decks.tcl
+source char/jobs.tcl
 
 set scratch [file normalize [makeDirectory bench_scratch]]
 set runs  0
@@ -31,12 +32,12 @@ proc spit {path text} {
 # Runs
 # ---------------------------------------------------------------------------
 
-# Log of benches/DECK.spice run with STUB as dp_carry. A nonzero exit or an
-# error or failed line in the log is an error.
+# Log of benches/DECK.spice run with STUB as dp_carry, through the
+# project's ngspice runner. A nonzero exit or a log line that tells of an
+# error or a failed measure is an error.
 proc run {deck stub} {
     global scratch runs
     set folder [file join $scratch run[incr runs]_$deck]
-    file mkdir $folder
 
     set lines [split [string trimright [slurp benches/$deck.spice] \n] \n]
     if {[lindex $lines end] ne ".end"} {
@@ -45,29 +46,12 @@ proc run {deck stub} {
     set text [join [list "* $deck bench on a stand-in of dp_carry" \
         ".param vdd=1.8 noise=0.33 glitch_peak=0.6 glitch_base_ps=200" ".temp 25" \
         {*}[lrange $lines 1 end-1] ".include [file normalize $stub]" ".end"] \n]
-    spit [file join $folder run.spice] $text\n
-    spit [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
-
-    # ngspice reads .spiceinit from its working folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.spice >& run.log} message options]
-    cd $here
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "$deck: ngspice exited [lindex $code 2]"
-        }
-        error "$deck: ngspice did not run: $message"
+    set status [char::run_decks [dict create $deck [list $folder $text]] 1]
+    if {[dict get $status $deck] != 0} {
+        error "$deck: ngspice exited [dict get $status $deck]"
     }
-
-    # Matched at a word start, because the figure dp_carry_errors holds the word
-    set log [slurp [file join $folder run.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {\m(error|fail)} $line]} {
-            error "$deck: [string trim $line]"
-        }
-    }
+    set log [slurp [file join $folder deck.log]]
+    char::check_log $log $deck
     return $log
 }
 
@@ -398,7 +382,7 @@ dict for {pin pair} [bench::sharing_pairs] {
 
 test bench-broken-1 {a stub without the node xa fails the hold run} -body {
     figures hold tests/cases/bench_no_xa.spice
-} -returnCodes error -result {hold: Error: measure  xa_1  min(TRIG) : no such vector as 'v(xdut.xa)'}
+} -returnCodes error -result {hold: ngspice: Error: measure  xa_1  min(TRIG) : no such vector as 'v(xdut.xa)'}
 
 test bench-broken-2 {a stub with one port too few fails} -body {
     figures cascade tests/cases/bench_ports.spice
@@ -406,7 +390,7 @@ test bench-broken-2 {a stub with one port too few fails} -body {
 
 test bench-broken-3 {a stub that never drives CO fails the glitch run} -body {
     figures glitch tests/cases/bench_no_co.spice
-} -returnCodes error -result {glitch: Error: measure  co_1  max(TRIG) : no such vector as 'v(co)'}
+} -returnCodes error -result {glitch: ngspice: Error: measure  co_1  max(TRIG) : no such vector as 'v(co)'}
 
 test bench-broken-4 {a log without the figure fails} -body {
     value "dp_carry_co_n       =  1.00000e+00\n" dp_carry_co

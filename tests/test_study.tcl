@@ -419,22 +419,14 @@ test study-leak-3 {a state the Liberty lacks fails} -body {
 # Gate level of P2 against one switch
 # ---------------------------------------------------------------------------
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Z of one pfet_01v8 switch of P3's size passing 0 V into 2 fF at ss and
 # 125 C, AFTER seconds from the fall of its source
 proc switch_level {after} {
     global scratch
     set folder [file join $scratch switch]
-    file mkdir $folder
     set corner [char::find_corner signoff/datapath.limits.toml ss]
     set vdd [dict get $corner vdd]
-    write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
-    write_file [file join $folder switch.spice] [join [list \
+    set deck [join [list \
         "* one keeper switch at ss" \
         ".lib \"$::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice\" [dict get $corner process]" \
         ".temp 125" \
@@ -442,14 +434,12 @@ proc switch_level {after} {
         "Xswitch z g y b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" \
         "Cz z 0 2f" ".ic v(z)=$vdd" \
         ".tran 1p [expr {$after + 1e-9}] 0 1n uic" \
-        ".meas tran level find v(z) at=[expr {$after + 50e-12}]" ".end"] \n]\n
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b switch.spice} log]
-    cd $here
-    if {$status} {
-        error "switch: ngspice failed: [string range $log end-300 end]"
+        ".meas tran level find v(z) at=[expr {$after + 50e-12}]" ".end"] \n]
+    set status [char::run_decks [dict create switch [list $folder $deck]] 1]
+    if {[dict get $status switch] != 0} {
+        error "switch: ngspice exited [dict get $status switch]"
     }
+    set log [slurp [file join $folder deck.log]]
     char::check_log $log switch
     if {![regexp -line {^level\s+=\s+(\S+)} $log -> level] || ![string is double -strict $level]} {
         error "switch: no level"
