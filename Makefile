@@ -12,7 +12,7 @@ PLATFORM   := $(FLOW_HOME)/platforms/sky130hd
 TECH_LEF   := $(PLATFORM)/lef/sky130_fd_sc_hd.tlef
 
 CELLS    := dp_carry dp_tap dp_end
-LAYOUT   := layout/slice.tcl layout/netlist.tcl layout/build.tcl tech/rules.tcl
+LAYOUT   := layout/slice.tcl layout/template.tcl layout/strips.tcl layout/wiring.tcl layout/pins.tcl layout/netlist.tcl layout/build.tcl tech/rules.tcl
 
 CORNERS  := tt ss ff
 CHAR     := char/char.tcl char/setup.tcl char/decks.tcl char/jobs.tcl \
@@ -94,9 +94,10 @@ doc/rules_table.rst: tech/rules.tcl
 # it alike
 block: $(BLOCK).odb $(BLOCK).gds
 
-$(BLOCK).odb $(BLOCK).def &: macro/testblock.fp macro/testblock.v $(LEF) $(TILER)
+$(BLOCK).odb $(BLOCK).def &: macro/testblock.fp macro/testblock.v $(LEF) $(TILER) \
+    $(CELLS:%=build/model/%.tcl)
 	@mkdir -p build/testblock
-	FLOORPLAN=macro/testblock.fp OUT=build/testblock TECH_LEF=$(TECH_LEF) \
+	FLOORPLAN=macro/testblock.fp OUT=build/testblock TECH_LEF=$(TECH_LEF) MODELS=build/model \
 	    TRACKS=$(PLATFORM)/make_tracks.tcl \
 	    openroad -exit -no_splash -threads 2 macro/tiler.tcl \
 	    </dev/null >build/testblock/tiler.log 2>&1 \

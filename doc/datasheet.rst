@@ -218,7 +218,7 @@ below VPWR, with the n-well edge at 2.04 um. Poly gates run vertically, and
 diffusion nodes and gates alternate on columns 0.385 um apart, which is a met1
 pad and the table's met1 spacing. li1 runs vertically on these columns and met1
 horizontally on the tracks in the following table. The heights are derived
-from the rule table by ``dp::track`` in ``layout/slice.tcl``.
+from the rule table by ``dp::track`` in ``layout/template.tcl``.
 
 .. list-table:: met1 tracks inside a logic slice (orientation N)
    :header-rows: 1

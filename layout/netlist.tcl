@@ -104,16 +104,40 @@ proc dp::banner {comment title {generator layout/build.tcl} {sources ""}} {
         "$comment $rule"] \n]
 }
 
-# Ports and functions of the slice, for the model writer that runs after
-# characterisation
+# Ports, functions and tie centres of the slice, for the model writer that
+# runs after characterisation and for the tiler, and the width that each row
+# of devices needs, for the datasheet
 proc dp::write_model {path} {
     variable cellname
     variable portlist
     variable portinfo
     variable functions
+    variable ties
+    variable strips
+    variable width
+    # a row's strips packed at the diffusion spacing, with the ties and
+    # the side clearances
+    set ties_width 0.0
+    dict for {centre tie} $ties {
+        set ties_width [expr {$ties_width + $tie + 2 * [dp::rule difftap.3]}]
+    }
+    set rows [dict create]
+    foreach row {p n} {
+        set length 0.0
+        set count 0
+        dict for {name info} $strips {
+            if {[dict get $info row] eq $row} {
+                set length [expr {$length + [dict get $info right] - [dict get $info left]}]
+                incr count
+            }
+        }
+        set packed [expr {$length + max($count - 1, 0) * [dp::rule difftap.3] \
+            + 2 * [dp::side_clearance] + $ties_width}]
+        dict set rows $row [dp::snap [expr {$count ? $packed : 0.0}]]
+    }
     set out [open $path w]
     puts $out [list cellname $cellname portlist $portlist portinfo $portinfo \
-        functions $functions]
+        functions $functions ties [dict keys $ties] width $width rows $rows]
     close $out
 }
 

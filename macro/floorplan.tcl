@@ -154,6 +154,55 @@ proc fp::read_lef {paths} {
 }
 
 # ---------------------------------------------------------------------------
+# Ties drawn inside logic slices, from the slice models of layout/build.tcl
+# ---------------------------------------------------------------------------
+
+# Returns a dict of master -> tie centres in grid steps from the slice's
+# left edge, for each model file that names ties
+proc fp::read_models {paths} {
+    set ties [dict create]
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "slice model $path can't be read"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[catch {dict size $text}] || ![dict exists $text cellname]} {
+            error "slice model $path is not a dict with a cellname"
+        }
+        if {![dict exists $text ties]} {
+            error "slice model $path has no ties"
+        }
+        set centres {}
+        foreach centre [dict get $text ties] {
+            lappend centres [steps $centre "$path tie"]
+        }
+        if {[llength $centres]} {
+            dict set ties [dict get $text cellname] $centres
+        }
+    }
+    return $ties
+}
+
+# Masters with the tie centres of TIES added to the logic slices among them
+proc fp::add_ties {masters ties} {
+    dict for {master centres} $ties {
+        if {![dict exists $masters $master] || [is_tie $masters $master]} {
+            continue
+        }
+        set width [dict get $masters $master width]
+        foreach centre $centres {
+            if {$centre <= 0 || $centre >= $width} {
+                error "$master: tie at [um $centre] um lies outside its [um $width] um"
+            }
+        }
+        dict set masters $master ties $centres
+    }
+    return $masters
+}
+
+# ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
 
@@ -161,8 +210,10 @@ proc fp::is_tie {masters master} {
     expr {[dict get $masters $master class] eq "CORE WELLTAP"}
 }
 
-# Checks the tie distances of one row, given as a list of {master width}
-# in grid steps. Returns the widest gap in um, or raises an error.
+# Checks the tie distances of one row, given as a list of {instance
+# master}. Tie slices count at their centre, and a logic slice with ties
+# drawn inside at each of them. Returns the widest gap in um, or raises an
+# error.
 proc fp::check_ties {masters row label} {
     variable tie_gap
     variable tie_edge
@@ -174,6 +225,10 @@ proc fp::check_ties {masters row label} {
         set width [dict get $masters $master width]
         if {[is_tie $masters $master]} {
             lappend ties [expr {$x * 2 + $width}]
+        } elseif {[dict exists $masters $master ties]} {
+            foreach centre [dict get $masters $master ties] {
+                lappend ties [expr {($x + $centre) * 2}]
+            }
         }
         incr x $width
     }

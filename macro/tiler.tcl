@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech rules.tcl]
 source [file join $root macro floorplan.tcl]
 
-foreach name {FLOORPLAN OUT TECH_LEF TRACKS} {
+foreach name {FLOORPLAN OUT TECH_LEF TRACKS MODELS} {
     if {![info exists ::env($name)]} {
         puts "tiler: $name is not set"
         exit 1
@@ -29,6 +29,11 @@ foreach path [lsort [glob -directory [file join $root lef] dp_*.lef]] {
     }
 }
 set masters [fp::read_lef $slice_lefs]
+set models {}
+foreach path $slice_lefs {
+    lappend models [file join $::env(MODELS) [file rootname [file tail $path]].tcl]
+}
+set masters [fp::add_ties $masters [fp::read_models $models]]
 set layout  [fp::place $plan $masters]
 
 read_lef $::env(TECH_LEF)

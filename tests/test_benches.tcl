@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_benches.tcl: tests of the measurements in the dp_carry benches
+# test_benches.tcl: tests of the measurements in the domino benches
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -12,6 +12,12 @@ source char/jobs.tcl
 set scratch [file normalize [makeDirectory bench_scratch]]
 set runs  0
 set stubs 0
+
+# Stand-in templates of each cell
+set templates [dict create \
+    dp_carry {logic bench_logic.spice    waves bench_waves.spice} \
+    dp_mf    {logic bench_mf_logic.spice  waves bench_mf_waves.spice} \
+    dp_sum   {logic bench_sum_logic.spice waves bench_sum_waves.spice}]
 
 proc slurp {path} {
     set channel [open $path]
@@ -32,20 +38,25 @@ proc spit {path text} {
 # Runs
 # ---------------------------------------------------------------------------
 
-# Log of benches/DECK.spice run with STUB as dp_carry, through the
-# project's ngspice runner. A nonzero exit or a log line that tells of an
-# error or a failed measure is an error.
-proc run {deck stub} {
-    global scratch runs
+# Log of benches/DECK.spice run with STUBS {cell path} in place of the
+# logic stand-ins, through the project's ngspice runner. A nonzero exit or
+# a log line that tells of an error or a failed measure is an error.
+proc run {deck {stubs {}}} {
+    global scratch runs defaults
     set folder [file join $scratch run[incr runs]_$deck]
 
     set lines [split [string trimright [slurp benches/$deck.spice] \n] \n]
     if {[lindex $lines end] ne ".end"} {
         error "$deck: the deck does not end in .end"
     }
-    set text [join [list "* $deck bench on a stand-in of dp_carry" \
+    set includes {}
+    foreach name $bench::order {
+        set path [dict get [dict merge $defaults $stubs] $name]
+        lappend includes ".include [file normalize $path]"
+    }
+    set text [join [list "* $deck bench on stand-ins of the domino slices" \
         ".param vdd=1.8 noise=0.33 glitch_peak=0.6 glitch_base_ps=200" ".temp 25" \
-        {*}[lrange $lines 1 end-1] ".include [file normalize $stub]" ".end"] \n]
+        {*}[lrange $lines 1 end-1] {*}$includes ".end"] \n]
     set status [char::run_decks [dict create $deck [list $folder $text]] 1]
     if {[dict get $status $deck] != 0} {
         error "$deck: ngspice exited [dict get $status $deck]"
@@ -57,7 +68,7 @@ proc run {deck stub} {
 
 # The value of the line NAME = number in LOG
 proc value {log name} {
-    set found [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)\\s*\$" $log]
+    set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log]
     if {[llength $found] != 2} {
         error "[expr {[llength $found] / 2}] lines of $name"
     }
@@ -68,10 +79,18 @@ proc value {log name} {
     return $text
 }
 
-# dp_carry_co and dp_carry_co_n of a run, to three places
-proc figures {deck stub} {
-    set log [run $deck $stub]
-    lmap name {dp_carry_co dp_carry_co_n} {format %.3f [value $log $name]}
+# Figures of cell NAME in a run of DECK with STUB as that cell, to three
+# places, in the order of its outputs
+proc figures {deck name stub} {
+    set log [run $deck [dict create $name $stub]]
+    lmap pin [dict keys [bench::cell $name dynamic]] {
+        format %.3f [value $log ${name}_[string tolower $pin]]
+    }
+}
+
+# <cell>_errors of a cascade run with STUB as cell NAME
+proc errors {name stub} {
+    format %g [value [run cascade [dict create $name $stub]] ${name}_errors]
 }
 
 # A copy of template tests/cases/NAME with FIELDS filled in
@@ -82,6 +101,23 @@ proc stub {name fields} {
         error "$name: field $field not filled in"
     }
     spit [file join $scratch stub[incr stubs].spice] $text
+}
+
+# A copy of stand-in PATH with the line of device DEVICE replaced by
+# REPLACEMENT, or dropped
+proc without {path device {replacement ""}} {
+    global scratch stubs
+    set lines [split [slurp $path] \n]
+    set at [lsearch -all -regexp $lines "^$device\\s"]
+    if {[llength $at] != 1} {
+        error "$path: [llength $at] lines of $device"
+    }
+    if {$replacement eq ""} {
+        set lines [lreplace $lines $at $at]
+    } else {
+        set lines [lreplace $lines $at $at $replacement]
+    }
+    spit [file join $scratch stub[incr stubs].spice] [join $lines \n]
 }
 
 # ---------------------------------------------------------------------------
@@ -113,12 +149,13 @@ proc bump {times share base {at 0.5}} {
     list [expr {$middle - 50e-12}] $base $middle $share [expr {$middle + 50e-12}] $base
 }
 
-# Cycles of STATES in which PIN must stay low, or with LOW 0 evaluates
-proc indices {states pin {low 1}} {
+# Cycles of STATES of cell NAME in which PIN must stay low, or with LOW 0
+# evaluates
+proc indices {name states pin {low 1}} {
     set result {}
     set index 0
     foreach state $states {
-        if {([bench::holding $state] eq $pin) == $low} {
+        if {($pin in [bench::low_outputs $name $state]) == $low} {
             lappend result $index
         }
         incr index
@@ -126,47 +163,61 @@ proc indices {states pin {low 1}} {
     return $result
 }
 
-# Waveform stub over STATES with evaluations of LENGTH: outputs high and
-# dynamic nodes low from the input rise to the CK fall wherever they
-# evaluate, plus BUMPS {node cycle share at}
-proc wave_stub {states length bumps} {
+# Waveform stub of cell NAME over STATES with evaluations of LENGTH:
+# outputs high and dynamic nodes low from the input rise to the CK fall
+# wherever they evaluate, plus BUMPS {node cycle share at}. TOP {pin share}
+# sets the evaluated level of an output.
+proc wave_stub {name states length bumps {top {}}} {
+    global templates
     set fields {}
-    foreach {node pin rest} {co CO 0 co_n CO_N 0 xa CO 1 xb CO_N 1} {
-        set features {}
-        foreach index [indices $states $pin 0] {
-            set times [bench::cycle $index $length]
-            lappend features [pulse [dict get $times input] [dict get $times end] [expr {1 - $rest}] $rest]
-        }
-        foreach bump $bumps {
-            lassign $bump where index share at
-            if {$where eq $node} {
-                lappend features [bump [bench::cycle $index $length] $share $rest $at]
+    dict for {pin dynamic} [bench::cell $name dynamic] {
+        set share [expr {[dict exists $top $pin] ? [dict get $top $pin] : 1}]
+        foreach {node rest level} [list [string tolower $pin] 0 $share \
+                [string tolower $dynamic] 1 [expr {1 - $share}]] {
+            set features {}
+            foreach index [indices $name $states $pin 0] {
+                set times [bench::cycle $index $length]
+                lappend features [pulse [dict get $times input] [dict get $times end] $level $rest]
             }
+            foreach bump $bumps {
+                lassign $bump where index height at
+                if {$where eq $node} {
+                    lappend features [bump [bench::cycle $index $length] $height $rest $at]
+                }
+            }
+            dict set fields @[string toupper $node]@ [pwl $rest $features]
         }
-        dict set fields @[string toupper $node]@ [pwl $rest $features]
     }
-    stub bench_waves.spice $fields
+    stub [dict get $templates $name waves] $fields
 }
 
-# Logic stub with FAULTS {pin scope share cycle phase}. PIN is forced to
-# SHARE of VDD in every instance, or with scope load in the load alone. The
+# Start and end of a forcing window of cycle INDEX of the cascade. The
 # evaluation phase runs from the input rise to the CK fall, the held phase
-# from the input fall to the CK fall, and the idle phase through the
-# precharge that follows the cycle, up to CK high.
+# from the input fall to the CK fall, the late phase from the CK fall to
+# the CKD_MF fall, and the idle phase through the precharge that follows
+# the cycle, up to CK high.
+proc window {index phase} {
+    set times [bench::cycle $index $bench::short]
+    set after [bench::cycle [expr {$index + 1}] $bench::short]
+    set end   [dict get $times end]
+    switch $phase {
+        evaluation {list [dict get $times input] $end}
+        held       {list [dict get $times fall] $end}
+        late       {list $end [expr {$end + $bench::delay + $bench::ramp}]}
+        idle       {list [expr {[dict get $after start] + $bench::settle / 2}] [dict get $after open]}
+        default    {error "unknown phase $phase"}
+    }
+}
+
+# dp_carry logic stub with FAULTS {pin scope share cycle phase}. PIN is
+# forced to SHARE of VDD in every instance, or with scope load in the load
+# alone.
 proc fault_stub {faults} {
     set windows [dict create]
     set fields  [dict create @CO_LEVEL@ 0 @CO_N_LEVEL@ 0]
     foreach fault $faults {
         lassign $fault pin scope share index phase
-        set times [bench::cycle $index $bench::short]
-        set after [bench::cycle [expr {$index + 1}] $bench::short]
-        switch $phase {
-            evaluation {set window [list [dict get $times input] [dict get $times end]]}
-            held       {set window [list [dict get $times fall] [dict get $times end]]}
-            idle       {set window [list [expr {[dict get $after start] + $bench::settle / 2}] [dict get $after open]]}
-            default    {error "unknown phase $phase"}
-        }
-        dict lappend windows @${pin}_[string toupper $scope]@ [pulse {*}$window 1 0]
+        dict lappend windows @${pin}_[string toupper $scope]@ [pulse {*}[window $index $phase] 1 0]
         dict set fields @${pin}_LEVEL@ $share
     }
     foreach key {@CO_EVERY@ @CO_LOAD@ @CO_N_EVERY@ @CO_N_LOAD@} {
@@ -175,21 +226,40 @@ proc fault_stub {faults} {
     stub bench_faults.spice $fields
 }
 
+# Logic stub of dp_mf or dp_sum with FAULTS {pin share cycle phase}, each
+# forcing PIN to SHARE of VDD in every instance
+proc logic_stub {name faults} {
+    global templates
+    set windows [dict create]
+    set fields  [dict create]
+    foreach pin [dict keys [bench::cell $name dynamic]] {
+        dict set windows $pin {}
+        dict set fields @${pin}_LEVEL@ 0
+    }
+    foreach fault $faults {
+        lassign $fault pin share index phase
+        dict lappend windows $pin [pulse {*}[window $index $phase] 1 0]
+        dict set fields @${pin}_LEVEL@ $share
+    }
+    dict for {pin features} $windows {
+        dict set fields @${pin}_FORCE@ [pwl 0 $features]
+    }
+    stub [dict get $templates $name logic] $fields
+}
+
 # Cycle of the first state in which PIN must stay low and MFY is low
 proc low_cycle {pin} {
     set index 0
-    foreach state [bench::states] {
-        if {[bench::holding $state] eq $pin && [lindex $state 1] == 0} {
+    foreach state [bench::cell dp_carry states] {
+        if {$pin in [bench::low_outputs dp_carry $state] && [bench::field dp_carry $state MFY] == 0} {
             return $index
         }
         incr index
     }
 }
 
-# dp_carry_errors of a cascade run
-proc errors {stub} {
-    format %g [value [run cascade $stub] dp_carry_errors]
-}
+set defaults [dict create dp_carry tests/cases/bench_logic.spice \
+    dp_mf [logic_stub dp_mf {}] dp_sum [logic_stub dp_sum {}]]
 
 # ---------------------------------------------------------------------------
 # Decks against their generator
@@ -208,188 +278,521 @@ test bench-decks-1 {the committed decks are what the generator writes now} {
     return $differ
 } {}
 
+# {time level} points of the pwl() of source SOURCE in deck TEXT, or
+# nothing where there is no such source; a time that is an expression is
+# left as it is
+proc points {text source} {
+    set text [string map {"\n+ " " "} $text]
+    if {![regexp -line "^$source \\S+ 0 pwl\\((.*)\\)\$" $text -> body]} {
+        return {}
+    }
+    set points {}
+    foreach {at level} $body {
+        if {[regexp {^(\d+)p$} $at -> pico]} {
+            set at [expr {$pico * 1e-12}]
+        } elseif {[regexp {^(\d+)f$} $at -> femto]} {
+            set at [expr {$femto * 1e-15}]
+        }
+        lappend points $at $level
+    }
+    return $points
+}
+
+# Intervals in which clock POINTS stay at LEVEL, the last one open
+proc spans {points level} {
+    set spans {}
+    foreach {at value} $points {next following} [lrange $points 2 end] {
+        if {$value ne $level} {
+            continue
+        }
+        if {$next eq ""} {
+            lappend spans [list $at 1]
+        } elseif {$following eq $level} {
+            lappend spans [list $at $next]
+        }
+    }
+    return $spans
+}
+
+# Whether FROM to TO lies inside one of SPANS
+proc inside {spans from to} {
+    foreach span $spans {
+        lassign $span start stop
+        if {$from >= $start - 1e-15 && $to <= $stop + 1e-15} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Pins of cell NAME under test, with times, that move outside their clock
+# phase in deck TEXT: a pin of a static cell may change only while CK is
+# low, and a rail of a footless one may be above 0 only while CK is high.
+# The rails DRIVEN come from a driving dp_carry and have no source.
+proc misplaced {text name {driven {}}} {
+    set tag   [bench::cell $name tag]
+    set clock [points $text Vck$tag]
+    if {![llength $clock]} {
+        error "no clock ck$tag"
+    }
+    set low   [spans $clock 0]
+    set high  [spans $clock vdd]
+    set found {}
+    foreach pin [dict keys [bench::cell $name rails]] {
+        if {$pin in $driven} {
+            continue
+        }
+        set source V[string tolower dut${tag}_$pin]
+        set points [points $text $source]
+        if {![llength $points]} {
+            error "no source $source"
+        }
+        foreach {at level} $points {next following} [lrange $points 2 end] {
+            if {$next eq "" || ![string is double $at] || ![string is double $next]} {
+                continue
+            }
+            if {[bench::cell $name static]} {
+                set wrong [expr {$level ne $following && ![inside $low $at $next]}]
+            } else {
+                set wrong [expr {($level ne "0" || $following ne "0") && ![inside $high $at $next]}]
+            }
+            if {$wrong} {
+                lappend found $pin:[bench::time $at]
+            }
+        }
+    }
+    return $found
+}
+
+set serial 1
+foreach deck {cascade hold glitch sharing} {
+    foreach name $bench::order {
+        test bench-decks-[incr serial] "the pins of $name in the $deck deck move only in their clock phase" {
+            set driven [expr {$deck eq "cascade" && ![bench::cell $name static] ? {CI CI_N} : {}}]
+            misplaced [slurp benches/$deck.spice] $name $driven
+        } {}
+    }
+}
+
+test bench-decks-14 {a pin of dp_mf that changes after CK_MF rises is found} -body {
+    set bench::lag 1.2e-9
+    lsort -unique [lmap found [misplaced [bench::hold $bench::order] dp_mf] {lindex [split $found :] 0}]
+} -cleanup {
+    set bench::lag 100e-12
+} -result {A B}
+
+test bench-decks-15 {a rail of dp_sum that is high while CK_SUM is low is found} -body {
+    set bench::lag -100e-12
+    lsort -unique [lmap found [misplaced [bench::hold $bench::order] dp_sum] {lindex [split $found :] 0}]
+} -cleanup {
+    set bench::lag 100e-12
+} -result {CI CI_N MFY MFY_N}
+
+test bench-study-1 {the keeper study reads dp_carry as before} {
+    list [bench::states] [bench::holding {0 1 1}] [bench::rails {1 0 0}] $bench::inputs \
+        $bench::dynamic [bench::ports dut dut_ci dut_ci_n co co_n]
+} {{{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1}} CO_N {MFZ 1 MFZ_N 0 MFY 0 MFY_N 1 CI 0 CI_N 1}\
+ {MFZ MFZ_N MFY MFY_N CI CI_N} {CO XA CO_N XB}\
+ {dut_mfz dut_mfz_n dut_mfy dut_mfy_n dut_ci dut_ci_n ck co co_n vpwr vgnd vpwr vgnd}}
+
+test bench-study-2 {the benches given no cells hold dp_carry alone} {
+    lmap deck {cascade hold glitch sharing} {
+        set text [bench::$deck]
+        list [regexp -all -line {^X\S+ .* (dp_\w+)$} $text] [regexp -all -line {^X\S+ .* dp_carry$} $text] \
+            [regexp -all -line {^\.meas tran dp_} $text] [regexp -all -line {^\.meas tran dp_carry_} $text]
+    }
+} {{3 3 1 1} {2 2 2 2} {2 2 2 2} {2 2 2 2}}
+
+test bench-walk-1 {the dp_mf sharing walk takes every ordered pair of distinct states once} {
+    lassign [bench::sharing_run dp_mf] sequence sharing
+    set taken {}
+    foreach index $sharing {
+        lappend taken [list [lindex $sequence $index-1] [lindex $sequence $index]]
+    }
+    set every {}
+    foreach from [bench::cell dp_mf states] {
+        foreach to [bench::cell dp_mf states] {
+            if {$from ne $to} {
+                lappend every [list $from $to]
+            }
+        }
+    }
+    list [llength $sequence] [expr {[lsort $taken] eq [lsort $every]}]
+} {13 1}
+
+test bench-walk-2 {the dp_sum sharing pairs follow on where they can} {
+    bench::sharing_run dp_sum
+} {{{0 0} {1 1} {0 0} {1 0} {0 1} {1 0}} {1 2 4 5}}
+
+test bench-walk-3 {the dp_carry sharing pairs run one after the other} {
+    bench::sharing_run dp_carry
+} {{{0 1 0} {0 0 1} {1 0 0} {0 1 1}} {1 3}}
+
 # ---------------------------------------------------------------------------
-# Cascade
+# Cascade of dp_carry
 # ---------------------------------------------------------------------------
 
 set co_low [low_cycle CO]
 
 test bench-cascade-1 {the logic stub makes no error} {
-    errors tests/cases/bench_logic.spice
+    errors dp_carry tests/cases/bench_logic.spice
 } 0
 
 test bench-cascade-2 {CO high in one vector where it must be low counts 1} {
-    errors [fault_stub [list [list CO every 1 $co_low evaluation]]]
+    errors dp_carry [fault_stub [list [list CO every 1 $co_low evaluation]]]
 } 1
 
 test bench-cascade-3 {CO_N at 0.89 VDD in one vector where it must be high counts 1} {
-    errors [fault_stub [list [list CO_N every 0.89 $co_low evaluation]]]
+    errors dp_carry [fault_stub [list [list CO_N every 0.89 $co_low evaluation]]]
 } 1
 
 test bench-cascade-4 {CO_N at 0.91 VDD where it must be high counts 0} {
-    errors [fault_stub [list [list CO_N every 0.91 $co_low evaluation]]]
+    errors dp_carry [fault_stub [list [list CO_N every 0.91 $co_low evaluation]]]
 } 0
 
 test bench-cascade-5 {CO at 0.11 VDD at the end of the precharge after a vector counts 1} {
-    errors [fault_stub [list [list CO every 0.11 $co_low idle]]]
+    errors dp_carry [fault_stub [list [list CO every 0.11 $co_low idle]]]
 } 1
 
 test bench-cascade-6 {CO at 0.09 VDD at the end of the precharge after a vector counts 0} {
-    errors [fault_stub [list [list CO every 0.09 $co_low idle]]]
+    errors dp_carry [fault_stub [list [list CO every 0.09 $co_low idle]]]
 } 0
 
 test bench-cascade-7 {CO high at the load alone counts 1} {
-    set log [run cascade [fault_stub [list [list CO load 1 $co_low evaluation]]]]
+    set log [run cascade [dict create dp_carry [fault_stub [list [list CO load 1 $co_low evaluation]]]]]
     set vector [expr {$co_low + 1}]
     list [format %g [value $log dp_carry_errors]] [format %.3f [value $log co_$vector]] \
         [format %.3f [value $log load_co_$vector]]
 } {1 0.000 1.800}
 
 test bench-cascade-8 {a vector wrong at its sample and after its precharge counts once} {
-    set log [run cascade [fault_stub [list [list CO every 1 $co_low evaluation] \
-        [list CO_N every 0.5 $co_low idle]]]]
+    set log [run cascade [dict create dp_carry [fault_stub [list [list CO every 1 $co_low evaluation] \
+        [list CO_N every 0.5 $co_low idle]]]]]
     set vector [expr {$co_low + 1}]
     list [format %g [value $log dp_carry_errors]] [format %.3f [value $log co_$vector]] \
         [format %.3f [value $log co_n_idle_$vector]]
 } {1 1.800 0.900}
 
 test bench-cascade-9 {CO_N right as the inputs fall and at 0.89 VDD as CK falls counts 1} {
-    set log [run cascade [fault_stub [list [list CO_N every 0.89 $co_low held]]]]
+    set log [run cascade [dict create dp_carry [fault_stub [list [list CO_N every 0.89 $co_low held]]]]]
     set vector [expr {$co_low + 1}]
     list [format %g [value $log dp_carry_errors]] [format %.3f [value $log co_n_$vector]] \
         [format %.3f [value $log co_n_held_$vector]]
 } {1 1.800 1.602}
 
 test bench-cascade-10 {CO_N at 0.91 VDD as CK falls counts 0} {
-    errors [fault_stub [list [list CO_N every 0.91 $co_low held]]]
+    errors dp_carry [fault_stub [list [list CO_N every 0.91 $co_low held]]]
 } 0
 
 test bench-cascade-11 {CO at 0.11 VDD after the precharge of the last vector counts 1} {
-    set last [expr {[llength [bench::states]] - 1}]
-    set log [run cascade [fault_stub [list [list CO every 0.11 $last idle]]]]
+    set last [expr {[llength [bench::cell dp_carry states]] - 1}]
+    set log [run cascade [dict create dp_carry [fault_stub [list [list CO every 0.11 $last idle]]]]]
     set vector [expr {$last + 1}]
     list [format %g [value $log dp_carry_errors]] [format %g [value $log wrong_$vector]] \
         [format %.3f [value $log co_idle_$vector]]
 } {1 1 0.198}
 
 # ---------------------------------------------------------------------------
+# Cascade of dp_mf
+# ---------------------------------------------------------------------------
+
+# Vector 1 is state 00 with the loads' CI low: MFZ, MFY, CO of the carry
+# load and S of the sum load must stay low, the others must rise
+lassign [bench::mf_vectors] mf_vectors mf_carries
+
+test bench-cascade-mf-1 {the logic stubs make no error} {
+    errors dp_mf [logic_stub dp_mf {}]
+} 0
+
+test bench-cascade-mf-2 {MFZ high in one vector where it must be low counts 1} {
+    errors dp_mf [logic_stub dp_mf {{MFZ 1 0 evaluation}}]
+} 1
+
+test bench-cascade-mf-3 {MFZ_N at 0.89 VDD in one vector where it must be high counts 1} {
+    errors dp_mf [logic_stub dp_mf {{MFZ_N 0.89 0 evaluation}}]
+} 1
+
+test bench-cascade-mf-4 {MFZ_N at 0.91 VDD where it must be high counts 0} {
+    errors dp_mf [logic_stub dp_mf {{MFZ_N 0.91 0 evaluation}}]
+} 0
+
+test bench-cascade-mf-5 {MFY at 0.11 VDD at the end of the precharge after a vector counts 1} {
+    errors dp_mf [logic_stub dp_mf {{MFY 0.11 0 idle}}]
+} 1
+
+test bench-cascade-mf-6 {MFY at 0.09 VDD at the end of the precharge after a vector counts 0} {
+    errors dp_mf [logic_stub dp_mf {{MFY 0.09 0 idle}}]
+} 0
+
+test bench-cascade-mf-7 {MFY_N right 150 ps before CK falls and at 0.89 VDD as CK falls counts 1} {
+    set log [run cascade [dict create dp_mf [logic_stub dp_mf {{MFY_N 0.89 0 held}}]]]
+    list [format %g [value $log dp_mf_errors]] [format %.3f [value $log mfy_n_1]] \
+        [format %.3f [value $log mfy_n_held_1]]
+} {1 1.800 1.602}
+
+test bench-cascade-mf-8 {MFY_N at 0.91 VDD as CK falls counts 0} {
+    errors dp_mf [logic_stub dp_mf {{MFY_N 0.91 0 held}}]
+} 0
+
+test bench-cascade-mf-9 {CO of the carry load alone high where it must be low counts 1} {
+    set log [run cascade [dict create dp_carry [fault_stub {{CO every 1 0 evaluation}}]]]
+    list [format %g [value $log dp_mf_errors]] [format %.3f [value $log mfz_1]] \
+        [format %.3f [value $log load_mf_co_1]]
+} {1 0.000 1.800}
+
+test bench-cascade-mf-10 {S_N of the sum load at 0.5 VDD between the falls of CK_MF and CKD_MF counts 1} {
+    set log [run cascade [dict create dp_sum [logic_stub dp_sum {{S_N 0.5 0 late}}]]]
+    list [format %g [value $log dp_mf_errors]] [format %.3f [value $log mfy_n_held_1]] \
+        [format %.3f [value $log load_mf_s_n_1]] [format %.3f [value $log load_mf_s_n_held_1]]
+} {1 1.800 1.800 0.900}
+
+test bench-cascade-mf-11 {CO_N of the carry load at 0.89 VDD as CKD_MF falls counts 1} {
+    set log [run cascade [dict create dp_carry [fault_stub {{CO_N every 0.89 0 late}}]]]
+    list [format %g [value $log dp_mf_errors]] [format %.3f [value $log load_mf_co_n_held_1]]
+} {1 1.602}
+
+test bench-cascade-mf-12 {MFZ high in two vectors counts 2} {
+    errors dp_mf [logic_stub dp_mf {{MFZ 1 0 evaluation} {MFZ 1 1 evaluation}}]
+} 2
+
+test bench-cascade-mf-13 {MFZ at 0.11 VDD after the precharge of the last vector counts 1} {
+    set last [expr {[llength $mf_vectors] - 1}]
+    set log [run cascade [dict create dp_mf [logic_stub dp_mf [list [list MFZ 0.11 $last idle]]]]]
+    set vector [expr {$last + 1}]
+    list [format %g [value $log dp_mf_errors]] [format %g [value $log wrong_mf_$vector]] \
+        [format %.3f [value $log mfz_idle_$vector]]
+} {1 1 0.198}
+
+test bench-cascade-mf-14 {the loads see both carries: S of the sum load follows MFY, then MFY_N} {
+    set log [run cascade]
+    lmap vector {2 6} {format %.3f [value $log load_mf_s_$vector]}
+} {1.800 0.000}
+
+# ---------------------------------------------------------------------------
+# Cascade of dp_sum
+# ---------------------------------------------------------------------------
+
+# Vector 1 is state 00 of (MFY, CI): S must stay low and S_N must rise
+
+test bench-cascade-sum-1 {the logic stubs make no error} {
+    errors dp_sum [logic_stub dp_sum {}]
+} 0
+
+test bench-cascade-sum-2 {S high in one vector where it must be low counts 1} {
+    errors dp_sum [logic_stub dp_sum {{S 1 0 evaluation}}]
+} 1
+
+test bench-cascade-sum-3 {S_N at 0.89 VDD in one vector where it must be high counts 1} {
+    errors dp_sum [logic_stub dp_sum {{S_N 0.89 0 evaluation}}]
+} 1
+
+test bench-cascade-sum-4 {S_N at 0.91 VDD where it must be high counts 0} {
+    errors dp_sum [logic_stub dp_sum {{S_N 0.91 0 evaluation}}]
+} 0
+
+test bench-cascade-sum-5 {S at 0.11 VDD at the end of the precharge after a vector counts 1} {
+    errors dp_sum [logic_stub dp_sum {{S 0.11 0 idle}}]
+} 1
+
+test bench-cascade-sum-6 {S at 0.09 VDD at the end of the precharge after a vector counts 0} {
+    errors dp_sum [logic_stub dp_sum {{S 0.09 0 idle}}]
+} 0
+
+test bench-cascade-sum-7 {S_N right as the inputs fall and at 0.89 VDD as CK falls counts 1} {
+    set log [run cascade [dict create dp_sum [logic_stub dp_sum {{S_N 0.89 0 held}}]]]
+    list [format %g [value $log dp_sum_errors]] [format %.3f [value $log s_n_1]] \
+        [format %.3f [value $log s_n_held_1]]
+} {1 1.800 1.602}
+
+test bench-cascade-sum-8 {S_N at 0.91 VDD as CK falls counts 0} {
+    errors dp_sum [logic_stub dp_sum {{S_N 0.91 0 held}}]
+} 0
+
+test bench-cascade-sum-9 {S high in two vectors counts 2} {
+    errors dp_sum [logic_stub dp_sum {{S 1 0 evaluation} {S 1 3 evaluation}}]
+} 2
+
+test bench-cascade-sum-10 {S at 0.11 VDD after the precharge of the last vector counts 1} {
+    set last [expr {[llength [bench::cell dp_sum states]] - 1}]
+    set log [run cascade [dict create dp_sum [logic_stub dp_sum [list [list S 0.11 $last idle]]]]]
+    set vector [expr {$last + 1}]
+    list [format %g [value $log dp_sum_errors]] [format %g [value $log wrong_sum_$vector]] \
+        [format %.3f [value $log s_idle_$vector]]
+} {1 1 0.198}
+
+test bench-cascade-sum-11 {CI from the driving carry: S follows CI in the vectors of MFY low} {
+    set log [run cascade]
+    lmap vector {1 2} {format %.3f [value $log s_$vector]}
+} {0.000 1.800}
+
+# ---------------------------------------------------------------------------
+# Stimulus against the logic stand-ins
+# ---------------------------------------------------------------------------
+
+# Every figure of a run with the logic stand-ins, to one place
+proc logic_figures {deck} {
+    set log [run $deck]
+    set result {}
+    foreach name $bench::order {
+        foreach pin [dict keys [bench::cell $name dynamic]] {
+            lappend result [format %.1f [value $log ${name}_[string tolower $pin]]]
+        }
+    }
+    return $result
+}
+
+test bench-stimulus-1 {the noise levels of the hold run stay on their side of VDD/2} {
+    logic_figures hold
+} {1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0}
+
+test bench-stimulus-2 {every glitch run has a case that crosses VDD/2 into a gate that must stay low} {
+    lmap figure [logic_figures glitch] {expr {$figure > 0.5}}
+} {1 1 1 1 1 1 1 1}
+
+test bench-stimulus-3 {no output of a logic stand-in rises where the sharing run says it must stay low} {
+    logic_figures sharing
+} {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
+
+# ---------------------------------------------------------------------------
 # Hold
 # ---------------------------------------------------------------------------
 
-set states [bench::states]
-foreach {node pin} {xa CO xb CO_N} {
-    set first [lindex [indices $states $pin] 0]
-    set last  [lindex [indices $states $pin] end]
-    set slot  [expr {$pin eq "CO" ? 0 : 1}]
-
-    test bench-hold-$node-1 "$node at 0.899 VDD in one window where $pin holds gives 0.899" {
-        lindex [figures hold [wave_stub $states $bench::hold [list [list $node $first 0.899 0.5]]]] $slot
-    } 0.899
-
-    test bench-hold-$node-2 "$node at 0.901 VDD gives 0.901" {
-        lindex [figures hold [wave_stub $states $bench::hold [list [list $node $last 0.901 0.5]]]] $slot
-    } 0.901
-
-    test bench-hold-$node-3 "$node at 0.95 then 0.92 VDD gives 0.92" {
-        lindex [figures hold [wave_stub $states $bench::hold \
-            [list [list $node $first 0.95 0.5] [list $node $last 0.92 0.5]]]] $slot
-    } 0.920
-
-    test bench-hold-$node-4 "$node at 0.92 then 0.95 VDD gives 0.92" {
-        lindex [figures hold [wave_stub $states $bench::hold \
-            [list [list $node $first 0.92 0.5] [list $node $last 0.95 0.5]]]] $slot
-    } 0.920
+# Two places of a bump: in two cycles, or early and late in one
+proc places {first last} {
+    if {$first == $last} {
+        return [list $first 0.3 $last 0.7]
+    }
+    return [list $first 0.5 $last 0.5]
 }
 
-test bench-hold-evaluate-1 {dynamic nodes at 0 where their output evaluates are not counted} {
-    figures hold [wave_stub $states $bench::hold {}]
-} {1.000 1.000}
+set serial 0
+foreach name $bench::order {
+    set states [bench::cell $name states]
+    set pins   [dict keys [bench::cell $name dynamic]]
+    dict for {pin dynamic} [bench::cell $name dynamic] {
+        set node  [string tolower $dynamic]
+        set slot  [lsearch $pins $pin]
+        set first [lindex [indices $name $states $pin] 0]
+        set last  [lindex [indices $name $states $pin] end]
+        lassign [places $first $last] one early two late
+
+        test bench-hold-$node-1 "$node at 0.899 VDD in one window where $pin holds gives 0.899" {
+            lindex [figures hold $name [wave_stub $name $states $bench::hold [list [list $node $first 0.899 0.5]]]] $slot
+        } 0.899
+
+        test bench-hold-$node-2 "$node at 0.901 VDD gives 0.901" {
+            lindex [figures hold $name [wave_stub $name $states $bench::hold [list [list $node $last 0.901 0.5]]]] $slot
+        } 0.901
+
+        test bench-hold-$node-3 "$node at 0.95 then 0.92 VDD gives 0.92" {
+            lindex [figures hold $name [wave_stub $name $states $bench::hold \
+                [list [list $node $one 0.95 $early] [list $node $two 0.92 $late]]]] $slot
+        } 0.920
+
+        test bench-hold-$node-4 "$node at 0.92 then 0.95 VDD gives 0.92" {
+            lindex [figures hold $name [wave_stub $name $states $bench::hold \
+                [list [list $node $one 0.92 $early] [list $node $two 0.95 $late]]]] $slot
+        } 0.920
+    }
+
+    test bench-hold-evaluate-[incr serial] "dynamic nodes of $name at 0 where their output evaluates are not counted" {
+        figures hold $name [wave_stub $name $states $bench::hold {}]
+    } [lrepeat [llength $pins] 1.000]
+}
 
 # ---------------------------------------------------------------------------
 # Glitch
 # ---------------------------------------------------------------------------
 
-set cases {}
-foreach state [bench::states] {
-    foreach input [bench::off_inputs $state] {
-        lappend cases $state
+set serial 0
+foreach name $bench::order {
+    set cases [lmap case [bench::glitch_cases $name] {lindex $case 0}]
+    set pins  [dict keys [bench::cell $name dynamic]]
+    foreach pin $pins {
+        set node  [string tolower $pin]
+        set slot  [lsearch $pins $pin]
+        set first [lindex [indices $name $cases $pin] 0]
+        set last  [lindex [indices $name $cases $pin] end]
+
+        test bench-glitch-$node-1 "$pin at 0.101 VDD in one case where it holds gives 0.101" {
+            lindex [figures glitch $name [wave_stub $name $cases $bench::short [list [list $node $first 0.101 0.5]]]] $slot
+        } 0.101
+
+        test bench-glitch-$node-2 "$pin at 0.05 then 0.08 VDD gives 0.08" {
+            lindex [figures glitch $name [wave_stub $name $cases $bench::short \
+                [list [list $node $first 0.05 0.5] [list $node $last 0.08 0.5]]]] $slot
+        } 0.080
+
+        test bench-glitch-$node-3 "$pin at 0.08 then 0.05 VDD gives 0.08" {
+            lindex [figures glitch $name [wave_stub $name $cases $bench::short \
+                [list [list $node $first 0.08 0.5] [list $node $last 0.05 0.5]]]] $slot
+        } 0.080
     }
+
+    test bench-glitch-evaluate-[incr serial] "outputs of $name high in the cases where they evaluate are not counted" {
+        figures glitch $name [wave_stub $name $cases $bench::short {}]
+    } [lrepeat [llength $pins] 0.000]
 }
-
-foreach {node pin} {co CO co_n CO_N} {
-    set first [lindex [indices $cases $pin] 0]
-    set last  [lindex [indices $cases $pin] end]
-    set slot  [expr {$pin eq "CO" ? 0 : 1}]
-
-    test bench-glitch-$node-1 "$pin at 0.101 VDD in one case where it holds gives 0.101" {
-        lindex [figures glitch [wave_stub $cases $bench::short [list [list $node $first 0.101 0.5]]]] $slot
-    } 0.101
-
-    test bench-glitch-$node-2 "$pin at 0.05 then 0.08 VDD gives 0.08" {
-        lindex [figures glitch [wave_stub $cases $bench::short \
-            [list [list $node $first 0.05 0.5] [list $node $last 0.08 0.5]]]] $slot
-    } 0.080
-
-    test bench-glitch-$node-3 "$pin at 0.08 then 0.05 VDD gives 0.08" {
-        lindex [figures glitch [wave_stub $cases $bench::short \
-            [list [list $node $first 0.08 0.5] [list $node $last 0.05 0.5]]]] $slot
-    } 0.080
-}
-
-test bench-glitch-evaluate-1 {outputs high in the cases where they evaluate are not counted} {
-    figures glitch [wave_stub $cases $bench::short {}]
-} {0.000 0.000}
 
 # ---------------------------------------------------------------------------
 # Sharing
 # ---------------------------------------------------------------------------
 
-set sequence {}
-dict for {pin pair} [bench::sharing_pairs] {
-    lappend sequence {*}$pair
-}
+foreach name $bench::order {
+    lassign [bench::sharing_run $name] sequence sharing
+    set pins [dict keys [bench::cell $name dynamic]]
+    foreach pin $pins {
+        set node [string tolower $pin]
+        set slot [lsearch $pins $pin]
+        set counted {}
+        set other   {}
+        foreach index [indices $name $sequence $pin] {
+            if {$index in $sharing} {
+                lappend counted $index
+            } else {
+                lappend other $index
+            }
+        }
+        set first [lindex $counted 0]
+        set last  [lindex $counted end]
+        lassign [places $first $last] one early two late
 
-set index 0
-dict for {pin pair} [bench::sharing_pairs] {
-    set node        [string tolower $pin]
-    set discharging $index
-    set sharing     [expr {$index + 1}]
-    set slot        [expr {$pin eq "CO" ? 0 : 1}]
-    incr index 2
+        test bench-sharing-$node-1 "$pin at 0.101 VDD in a sharing evaluation gives 0.101" {
+            lindex [figures sharing $name [wave_stub $name $sequence $bench::short [list [list $node $first 0.101 0.5]]]] $slot
+        } 0.101
 
-    test bench-sharing-$node-1 "$pin at 0.101 VDD in its sharing evaluation gives 0.101" {
-        lindex [figures sharing [wave_stub $sequence $bench::short [list [list $node $sharing 0.101 0.5]]]] $slot
-    } 0.101
+        test bench-sharing-$node-2 "$pin at 0.06 then 0.09 VDD gives 0.09" {
+            lindex [figures sharing $name [wave_stub $name $sequence $bench::short \
+                [list [list $node $one 0.06 $early] [list $node $two 0.09 $late]]]] $slot
+        } 0.090
 
-    test bench-sharing-$node-2 "$pin at 0.06 then 0.09 VDD in one evaluation gives 0.09" {
-        lindex [figures sharing [wave_stub $sequence $bench::short \
-            [list [list $node $sharing 0.06 0.3] [list $node $sharing 0.09 0.7]]]] $slot
-    } 0.090
+        test bench-sharing-$node-3 "$pin at 0.09 then 0.06 VDD gives 0.09" {
+            lindex [figures sharing $name [wave_stub $name $sequence $bench::short \
+                [list [list $node $one 0.09 $early] [list $node $two 0.06 $late]]]] $slot
+        } 0.090
 
-    test bench-sharing-$node-3 "$pin at 0.09 then 0.06 VDD in one evaluation gives 0.09" {
-        lindex [figures sharing [wave_stub $sequence $bench::short \
-            [list [list $node $sharing 0.09 0.3] [list $node $sharing 0.06 0.7]]]] $slot
-    } 0.090
-
-    test bench-sharing-$node-4 "$pin at 0.5 VDD in its discharging evaluation is not counted" {
-        figures sharing [wave_stub $sequence $bench::short [list [list $node $discharging 0.5 0.5]]]
-    } {0.000 0.000}
+        if {[llength $other]} {
+            test bench-sharing-$node-4 "$pin at 0.5 VDD in an evaluation that follows no discharge is not counted" {
+                figures sharing $name [wave_stub $name $sequence $bench::short [list [list $node [lindex $other 0] 0.5 0.5]]]
+            } [lrepeat [llength $pins] 0.000]
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------
-# Missing and garbled stubs
+# Missing and garbled stubs of dp_carry
 # ---------------------------------------------------------------------------
 
 test bench-broken-1 {a stub without the node xa fails the hold run} -body {
-    figures hold tests/cases/bench_no_xa.spice
+    figures hold dp_carry tests/cases/bench_no_xa.spice
 } -returnCodes error -result {hold: ngspice: Error: measure  xa_1  min(TRIG) : no such vector as 'v(xdut.xa)'}
 
 test bench-broken-2 {a stub with one port too few fails} -body {
-    figures cascade tests/cases/bench_ports.spice
+    figures cascade dp_carry tests/cases/bench_ports.spice
 } -returnCodes error -result {cascade: ngspice exited 1}
 
 test bench-broken-3 {a stub that never drives CO fails the glitch run} -body {
-    figures glitch tests/cases/bench_no_co.spice
+    figures glitch dp_carry tests/cases/bench_no_co.spice
 } -returnCodes error -result {glitch: ngspice: Error: measure  co_1  max(TRIG) : no such vector as 'v(co)'}
 
 test bench-broken-4 {a log without the figure fails} -body {
@@ -399,5 +802,86 @@ test bench-broken-4 {a log without the figure fails} -body {
 test bench-broken-5 {a figure that is not a number fails} -body {
     value "dp_carry_co         =  nan\n" dp_carry_co
 } -returnCodes error -result {dp_carry_co is 'nan'}
+
+# ---------------------------------------------------------------------------
+# Missing and garbled stubs of dp_mf and dp_sum
+# ---------------------------------------------------------------------------
+
+# A stub of cell NAME that passes the bench DECK: set waveforms, or the
+# logic stub in the cascade
+proc passing {name deck} {
+    switch $deck {
+        hold    {wave_stub $name [bench::cell $name states] $bench::hold {}}
+        glitch  {wave_stub $name [lmap case [bench::glitch_cases $name] {lindex $case 0}] $bench::short {}}
+        sharing {wave_stub $name [lindex [bench::sharing_run $name] 0] $bench::short {}}
+        cascade {logic_stub $name {}}
+    }
+}
+
+foreach name {dp_mf dp_sum} short {mf sum} {
+    set tag [bench::cell $name tag]
+    foreach deck {cascade hold glitch sharing} {
+        test bench-broken-$short-ports-$deck "a $name stub with one port too few fails the $deck run" -body {
+            figures $deck $name tests/cases/bench_${short}_ports.spice
+        } -returnCodes error -result "$deck: ngspice exited 1"
+    }
+    dict for {pin dynamic} [bench::cell $name dynamic] {
+        set node [string tolower $dynamic]
+        set measure ${node}_[expr {[lindex [indices $name [bench::cell $name states] $pin] 0] + 1}]
+        test bench-broken-$short-$node "a $name stub without the node $node fails the hold run" -body {
+            figures hold $name [without [passing $name hold] B$node]
+        } -returnCodes error -result "hold: ngspice: Error: measure  $measure  min(TRIG) : no such vector as 'v(xdut$tag.$node)'"
+    }
+}
+
+# An undriven output of dp_mf is a node that only the gates of its loads
+# touch, and ngspice finds no operating point. An undriven output of dp_sum
+# floats on its load capacitance and gmin stepping fails; a run that went
+# on would read 0 V there, which the outputs that never rise, below, cover.
+foreach name {dp_mf dp_sum} short {mf sum} says {
+    "ngspice exited 1"
+    "ngspice: Warning: Dynamic gmin stepping failed"
+} {
+    foreach deck {cascade hold glitch sharing} {
+        foreach pin [dict keys [bench::cell $name dynamic]] {
+            set node [string tolower $pin]
+            test bench-broken-$short-undriven-$node-$deck "a $name stub that never drives $pin fails the $deck run" -body {
+                figures $deck $name [without [passing $name $deck] B$node]
+            } -returnCodes error -result "$deck: $says"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Outputs that never rise
+# ---------------------------------------------------------------------------
+
+set states [bench::cell dp_mf states]
+set cases  [lmap case [bench::glitch_cases dp_mf] {lindex $case 0}]
+
+test bench-dead-1 {MFZ that never rises above 0.89 VDD gives 0 in the hold run} {
+    figures hold dp_mf [wave_stub dp_mf $states $bench::hold {} {MFZ 0.89}]
+} {0.000 1.000 1.000 1.000}
+
+test bench-dead-2 {MFZ that rises to 0.91 VDD keeps its hold figure} {
+    figures hold dp_mf [wave_stub dp_mf $states $bench::hold {} {MFZ 0.91}]
+} {1.000 1.000 1.000 1.000}
+
+test bench-dead-3 {MFY_N that never rises above 0.89 VDD adds 1 in the glitch run} {
+    figures glitch dp_mf [wave_stub dp_mf $cases $bench::short {{mfy_n 2 0.05 0.5}} {MFY_N 0.89}]
+} {0.000 0.000 0.000 1.050}
+
+test bench-dead-4 {MFY_N that rises to 0.91 VDD keeps its glitch figure} {
+    figures glitch dp_mf [wave_stub dp_mf $cases $bench::short {{mfy_n 2 0.05 0.5}} {MFY_N 0.91}]
+} {0.000 0.000 0.000 0.050}
+
+test bench-dead-5 {S that is held at 0 adds 1 in the sharing run} {
+    figures sharing dp_sum [without [passing dp_sum sharing] Bs {Bs S VGND V = 0}]
+} {1.000 0.000}
+
+test bench-dead-6 {CO that is held at 0 adds 1 in the glitch run of dp_carry} {
+    figures glitch dp_carry [without [wave_stub dp_carry \
+        [lmap case [bench::glitch_cases dp_carry] {lindex $case 0}] $bench::short {}] Bco {Bco CO VGND V = 0}]
+} {1.000 0.000}
 
 cleanupTests

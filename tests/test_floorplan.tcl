@@ -161,7 +161,7 @@ test floorplan-tiler-1 {the tiler refuses a floorplan past the tie distance} -co
     set status [catch {
         exec env FLOORPLAN=$plan OUT=[file join $scratch tiled] \
             TECH_LEF=[file join $platform lef sky130_fd_sc_hd.tlef] \
-            TRACKS=[file join $platform make_tracks.tcl] \
+            TRACKS=[file join $platform make_tracks.tcl] MODELS=[file normalize build/model] \
             openroad -exit -no_splash -threads 1 macro/tiler.tcl 2>@1
     } output]
     list $status [regexp {30\.820 um between ties at 0\.690 um and 31\.510 um, over the 28\.0 um tie distance} $output] \
@@ -171,5 +171,51 @@ test floorplan-tiler-1 {the tiler refuses a floorplan past the tie distance} -co
 test floorplan-openroad-1 {OpenROAD is installed for the tiler} {
     testConstraint openroad
 } 1
+
+
+# ---------------------------------------------------------------------------
+# Ties drawn inside a logic slice
+# ---------------------------------------------------------------------------
+
+proc wide_row {model} {
+    set slices [fp::add_ties $::masters [fp::read_models [list tests/cases/fp_model_$model.tcl]]]
+    fp::check_ties $slices {{"" case_tie} {"" case_wide} {"" case_tie}} "row 0"
+}
+
+test floorplan-inner-1 {a 33.58 um slice with its own tie at 16.61 um fits between two ties} {
+    wide_row wide
+} 17.430
+
+test floorplan-inner-2 {the same slice without its tie is refused} -body {
+    fp::check_ties $masters {{"" case_tie} {"" case_wide} {"" case_tie}} "row 0"
+} -returnCodes error -result {row 0: 34.500 um between ties at 0.460 um and 34.960 um, over the 28.0 um tie distance}
+
+test floorplan-inner-3 {a tie at 27.61 um leaves 28.07 um to the left tie and is refused} -body {
+    wide_row late
+} -returnCodes error -result {row 0: 28.070 um between ties at 0.460 um and 28.530 um, over the 28.0 um tie distance}
+
+test floorplan-inner-4 {a tie on the slice's edge is refused} -body {
+    wide_row outside
+} -returnCodes error -result {case_wide: tie at 33.580 um lies outside its 33.580 um}
+
+test floorplan-inner-5 {a model without ties is refused} -body {
+    fp::read_models tests/cases/fp_model_noties.tcl
+} -returnCodes error -result {slice model tests/cases/fp_model_noties.tcl has no ties}
+
+test floorplan-inner-6 {a garbled model is refused} -body {
+    fp::read_models tests/cases/fp_model_garbled.tcl
+} -returnCodes error -result {slice model tests/cases/fp_model_garbled.tcl is not a dict with a cellname}
+
+test floorplan-inner-7 {a missing model is refused} -body {
+    fp::read_models tests/cases/fp_model_none.tcl
+} -returnCodes error -result {slice model tests/cases/fp_model_none.tcl can't be read}
+
+test floorplan-inner-8 {a tie off the grid is refused} -body {
+    fp::read_models tests/cases/fp_model_offgrid.tcl
+} -returnCodes error -result {tests/cases/fp_model_offgrid.tcl tie: 16.612 um is not on the 0.005 um grid}
+
+test floorplan-inner-9 {ties of a tie slice's model leave the slice's class rule alone} {
+    dict exists [fp::add_ties $masters {case_tie {230}}] case_tie ties
+} 0
 
 cleanupTests

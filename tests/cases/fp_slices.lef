@@ -27,6 +27,11 @@ MACRO case_edge30
   SIZE 13.800 BY 4.080 ;
   SITE dp12t ;
 END case_edge30
+MACRO case_wide
+  CLASS CORE ;
+  SIZE 33.580 BY 4.080 ;
+  SITE dp12t ;
+END case_wide
 MACRO case_tall
   CLASS CORE ;
   SIZE 0.920 BY 8.160 ;

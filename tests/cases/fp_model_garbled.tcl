@@ -1,0 +1,1 @@
+cellname case_wide ties {16.610

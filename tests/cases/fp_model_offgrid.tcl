@@ -1,0 +1,1 @@
+cellname case_wide portlist {} portinfo {} functions {} ties {16.612}

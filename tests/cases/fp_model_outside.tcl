@@ -1,0 +1,1 @@
+cellname case_wide portlist {VPWR VGND} portinfo {} functions {} ties {33.580}
