@@ -11,7 +11,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PLATFORM   := $(FLOW_HOME)/platforms/sky130hd
 TECH_LEF   := $(PLATFORM)/lef/sky130_fd_sc_hd.tlef
 
-CELLS    := dp_carry dp_tap dp_end
+CELLS    := dp_carry dp_sum dp_mf dp_tap dp_end
 LAYOUT   := layout/slice.tcl layout/template.tcl layout/strips.tcl layout/wiring.tcl layout/pins.tcl layout/netlist.tcl layout/build.tcl tech/rules.tcl
 
 CORNERS  := tt ss ff
@@ -61,17 +61,19 @@ build/verilog/%.v: build/model/%.tcl lib/datapath_tt.lib char/verilog.tcl char/l
 # Liberty of every corner from the extracted slices, one run for all
 liberty: $(LIBERTY)
 
-$(LIBERTY) &: $(GDS) $(CHAR) signoff/datapath.toml signoff/datapath.limits.toml
+# Areas come from the LEF just built, so that a new slice needs no
+# committed LEF before its first Liberty
+$(LIBERTY) &: $(GDS) $(CELLS:%=build/lef/%.lef) $(CHAR) signoff/datapath.toml signoff/datapath.limits.toml
 	@mkdir -p build/log
-	tclsh char/char.tcl >build/log/char.log 2>&1 || { tail -n 40 build/log/char.log; exit 1; }
+	tclsh char/char.tcl -lef build/lef >build/log/char.log 2>&1 || { tail -n 40 build/log/char.log; exit 1; }
 	@grep "^characterised" build/log/char.log
 
 # Domino bench decks of sign-off
 benches:
 	tclsh benches/decks.tcl benches
 
-# Keeper sweeps of the extracted dp_carry
-study: build/gds/dp_carry.gds
+# Keeper sweeps of the extracted dp_carry, and the worst branch of dp_mf
+study: build/gds/dp_carry.gds build/gds/dp_mf.gds
 	tclsh benches/keeper_study.tcl
 
 # Datasheet tables of the committed Liberty
@@ -79,10 +81,12 @@ summary:
 	tclsh char/summary.tcl
 
 # Committed copies of the built views
-views: $(BUILT) $(LIBERTY)
+# The models' delays come from the committed Liberty, so it is copied in
+# before they are written
+views: $(filter-out build/verilog/%,$(BUILT)) $(LIBERTY)
 	@mkdir -p lib
 	cp $(filter build/lef/%,$(BUILT)) lef/
-	cp $(filter build/schematic/%,$(BUILT)) $(filter build/verilog/%,$(BUILT)) cells/
+	cp $(filter build/schematic/%,$(BUILT)) cells/
 	cp $(LIBERTY) lib/
 	$(MAKE) $(CELLS:%=build/verilog/%.v)
 	cp $(CELLS:%=build/verilog/%.v) cells/

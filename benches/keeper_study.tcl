@@ -1,5 +1,5 @@
 # ===========================================================================
-# keeper_study.tcl: keeper sizing sweeps of dp_carry
+# keeper_study.tcl: keeper sizing sweeps of dp_carry and dp_mf
 # ===========================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -11,6 +11,7 @@ source benches/decks.tcl
 
 namespace eval study {
     variable netlist build/extracted/dp_carry.spice
+    variable mf      build/extracted/dp_mf.spice
     variable limits  signoff/datapath.limits.toml
     variable work    build/study
     variable report  reports/keeper_study.txt
@@ -34,8 +35,8 @@ namespace eval study {
     variable sampled {{0.42 0.25} {0.42 0.19} {0.42 0.15}}
 }
 
-# Parameters {name value} of the at = {...} of a row of the limits file
-proc study::row_params {path row} {
+# Lines of the [[spec]] table of the limits file whose name is ROW
+proc study::row_body {path row} {
     set in [open $path]
     set lines [split [read $in] \n]
     close $in
@@ -58,6 +59,12 @@ proc study::row_params {path row} {
     if {$body eq ""} {
         error "$path: no row $row"
     }
+    return $body
+}
+
+# Parameters {name value} of the at = {...} of a row of the limits file
+proc study::row_params {path row} {
+    set body [row_body $path $row]
     if {![regexp {(?n)^at\s*=\s*\{([^\}]*)\}\s*$} $body -> pairs]} {
         error "$path: row $row has no parameters"
     }
@@ -69,6 +76,28 @@ proc study::row_params {path row} {
         dict set params $key $value
     }
     return $params
+}
+
+# Bound KEY (min or max) of a row of the limits file
+proc study::row_bound {path row key} {
+    set body [row_body $path $row]
+    if {![regexp "(?n)^$key\\s*=\\s*(\\S+)\\s*\$" $body -> value]} {
+        error "$path: row $row has no $key"
+    }
+    if {![string is double -strict $value]} {
+        error "$path: row $row: can't read $key '$value'"
+    }
+    return $value
+}
+
+# pass when FIGURE is at or above the least value BAR
+proc study::verdict {figure bar} {
+    foreach value [list $figure $bar] {
+        if {![string is double -strict $value]} {
+            error "can't judge '$value'"
+        }
+    }
+    expr {$figure >= $bar ? "pass" : "fail"}
 }
 
 # ---------------------------------------------------------------------------
@@ -100,8 +129,9 @@ proc study::role {device} {
 }
 
 # {W L} of the devices of ROLE in the netlist, which must all be alike;
-# the role "evaluation" is the nfet on MFZ
-proc study::drawn_size {text role} {
+# the role "evaluation" is the nfet on MFZ, and ROLES names the procedure
+# that gives every other role
+proc study::drawn_size {text role {roles role}} {
     set sizes {}
     foreach line [split $text \n] {
         set device [device $line]
@@ -109,7 +139,7 @@ proc study::drawn_size {text role} {
             continue
         }
         set found [expr {$role eq "evaluation" ? ([lindex $device 2] eq "mfz" \
-            && [string match *nfet_01v8 [lindex $device 5]]) : [role $device] eq $role}]
+            && [string match *nfet_01v8 [lindex $device 5]]) : [$roles $device] eq $role}]
         if {$found} {
             if {![regexp {\yw=(\S+)} $line -> width] || ![regexp {\yl=(\S+)} $line -> length]} {
                 error "no w and l in '$line'"
@@ -156,6 +186,66 @@ proc study::variant {text changes} {
         if {$count != 2} {
             error "expected two $role keeper devices in the netlist, found $count"
         }
+    }
+    join $lines \n
+}
+
+# Role of a device of the MFZ_N gate of dp_mf: pulldown (the two devices
+# on XZN gated by A_N2 and B_N2), strong (P2), switch (P3) or ""
+proc study::mf_role {device} {
+    lassign $device name d g s b model
+    set ends [list $d $s]
+    if {[string match *nfet_01v8 $model] && $g in {a_n2 b_n2} && "xzn" in $ends} {
+        return pulldown
+    }
+    if {[string match *pfet_01v8 $model] && $g eq "zzn" && "xzn" in $ends} {
+        return strong
+    }
+    if {[string match *pfet_01v8 $model] && $g eq "mfz_n" && "zzn" in $ends} {
+        return switch
+    }
+    return ""
+}
+
+# The dp_mf netlist with the gates of MFZ_N's two pull-down devices moved
+# to a new last port OFF and, with CUT, P3 of MFZ_N moved off ZZN so that
+# P2 stays off
+proc study::mf_branch {text {cut 0}} {
+    set lines {}
+    set gates {}
+    set switches 0
+    set headers 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+dp_mf\s} $line]} {
+            append line " OFF"
+            incr headers
+        }
+        set device [device $line]
+        set role [expr {$device eq "" ? "" : [mf_role $device]}]
+        if {$role eq "pulldown"} {
+            lappend gates [lindex $device 2]
+            regsub {^(\S+\s+\S+\s+)\S+} $line {\1off} line
+        }
+        if {$role eq "switch"} {
+            incr switches
+            if {$cut} {
+                regexp {^(\S+\s+)(\S+)(\s+\S+\s+)(\S+)(.*)$} $line -> name drain gate source rest
+                set ends [lmap end [list $drain $source] {
+                    expr {[string tolower $end] eq "zzn" ? "zzn_cut" : $end}
+                }]
+                set line "$name[lindex $ends 0]$gate[lindex $ends 1]$rest"
+            }
+        }
+        lappend lines $line
+    }
+    if {$headers != 1} {
+        error "expected one .subckt dp_mf line, found $headers"
+    }
+    if {[lsort $gates] ne {a_n2 b_n2}} {
+        error "expected pull-down devices on xzn gated by a_n2 and b_n2, found gates {[lsort $gates]}"
+    }
+    if {$cut && $switches != 1} {
+        error "expected one switch of MFZ_N, found $switches"
     }
     join $lines \n
 }
@@ -288,6 +378,28 @@ proc study::delay_deck {corner netlist} {
     join $lines \n
 }
 
+# MFZ_N of dp_mf with both pull-down gates at noise times VDD, A and B
+# high, and CK high for the hold length after one precharge
+proc study::branch_deck {corner temp netlist params} {
+    set lines [header "worst branch of MFZ_N at [dict get $corner name], $temp C" $corner $temp]
+    dict for {key value} $params {
+        lappend lines ".param $key=$value"
+    }
+    set times [bench::cycle 0 $bench::hold]
+    set open [dict get $times open]
+    set stop [expr {$open + $bench::hold}]
+    lappend lines $netlist "Vpwr vpwr 0 {vdd}" "Vgnd vgnd 0 0" "Va a 0 {vdd}" "Vb b 0 {vdd}" \
+        "Voff off 0 {noise*vdd}" \
+        "Vck ck 0 pwl(0 0 [bench::time [dict get $times rise]] 0 [bench::time $open] {vdd})" \
+        "Xdut a b ck mfz mfz_n mfy mfy_n vpwr vgnd off dp_mf"
+    foreach pin {mfz mfz_n mfy mfy_n} {
+        lappend lines "C$pin $pin 0 2f"
+    }
+    lappend lines ".tran 10p [bench::time $stop] 0 1n" \
+        ".meas tran xzn min v(xdut.xzn) from=[bench::time $open] to=[bench::time $stop]" .end
+    join $lines \n
+}
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -357,6 +469,7 @@ proc study::highest_table {title results names kind columns} {
 
 proc study::main {} {
     variable netlist
+    variable mf
     variable limits
     variable work
     variable report
@@ -370,8 +483,12 @@ proc study::main {} {
     variable starts
 
     exec signoff extract signoff/datapath.toml dp_carry >@stdout 2>@stderr
+    exec signoff extract signoff/datapath.toml dp_mf >@stdout 2>@stderr
     set in [open $netlist]
     set text [read $in]
+    close $in
+    set in [open $mf]
+    set mf_text [read $in]
     close $in
     set corners [char::read_corners $limits]
     set held [row_params $limits hold_dp_carry_co]
@@ -379,6 +496,10 @@ proc study::main {} {
     set hot [dict get $held temp]
     set glitch [row_params $limits glitch_dp_carry_co]
     set names [lmap corner $corners {dict get $corner name}]
+    set branch_row hold_dp_mf_mfz_n
+    set branch [row_params $limits $branch_row]
+    set branch_bar [row_bound $limits $branch_row min]
+    set branch_netlists [dict create drawn [mf_branch $mf_text] weak_alone [mf_branch $mf_text 1]]
 
     set netlists [dict create drawn [variant $text {}] weak_alone [variant $text {cut 1}] \
         no_strong [variant $text {nostrong 1}]]
@@ -450,6 +571,11 @@ proc study::main {} {
     }
     foreach corner $corners {
         set name [dict get $corner name]
+        foreach which {drawn weak_alone} {
+            set task "branch_${which}_$name"
+            dict set tasks $task [list [file join $work $task] [branch_deck $corner [dict get $branch temp] \
+                [dict get $branch_netlists $which] [dict create noise [dict get $branch noise]]]]
+        }
         foreach which {drawn weak_svt} {
             set task "hold_${which}_$name"
             if {![dict exists $tasks $task]} {
@@ -495,7 +621,7 @@ proc study::main {} {
     set lines [list "# keeper_study.txt: results of benches/keeper_study.tcl" \
         "# Generated by benches/keeper_study.tcl on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC;\
             [dict size $tasks] ngspice runs in [format %.0f $seconds] s." \
-        "# Extracted dp_carry (signoff extract). X is the least dynamic node voltage" \
+        "# Extracted dp_carry and dp_mf (signoff extract). X is the least dynamic node voltage" \
         "# over the hold bench, as a share of VDD, at $hot C." ""]
     set evaluation [drawn_size $text evaluation]
     set drawn_weak [drawn_size $text weak]
@@ -536,6 +662,23 @@ proc study::main {} {
         lappend lines $row
     }
     lappend lines ""
+
+    set pulldown [drawn_size $mf_text pulldown mf_role]
+    set mf_strong [drawn_size $mf_text strong mf_role]
+    lappend lines "## Worst branch of dp_mf: MFZ_N with both pull-down gates at noise [dict get $branch noise],\
+        A and B high, [dict get $branch temp] C, least XZN / VDD over 1 us"
+    lappend lines [format "%-6s %-12s %8s %8s" corner keepers XZN verdict]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach which {drawn weak_alone} {
+            set figure [expr {[value $results branch_${which}_$name xzn] / [dict get $corner vdd]}]
+            lappend lines [format "%-6s %-12s %8.4f %8s" $name $which $figure [verdict $figure $branch_bar]]
+        }
+    }
+    lappend lines [format "# Strong keeper of MFZ_N drawn %s um, K = %.3f against one pull-down device of %s um;" \
+        [join $mf_strong /] [expr {[lindex $mf_strong 0] / [lindex $mf_strong 1] \
+        / ([lindex $pulldown 0] / [lindex $pulldown 1])}] [join $pulldown /]]
+    lappend lines "# the verdict is against min $branch_bar of row $branch_row. weak_alone has P3 of MFZ_N cut." ""
 
     lappend lines "## Mismatch at ff, noise $noise, $hot C, $samples samples (seeds 1 to $samples)"
     lappend lines [format "%-10s %7s %8s %8s %8s %8s %8s %8s" "W/L um" K CO_mean CO_sigma CO_least CO_N_mean CO_N_sigma CO_N_least]

@@ -101,6 +101,11 @@ set gp  [dp::track gp]
 set p0  [dp::track p0]
 set p1  [dp::track p1]
 
+# The long weak keepers are contacted just under p0, so that the li1 up to
+# p1 does not run along their wide poly, where a second cut would fit
+set pz  [dp::snap [expr {$dp::height - $dp::ndiff_bottom - $weak_w \
+    - [dp::rule licon.9] - [dp::half licon.1]}] down]
+
 # supplies
 foreach {strip index} {PA1 1 PL 0 PL 3 PL 5 PR 0 PR 2 PR 5 PB1 1} {
     dp::node_rail $strip $index
@@ -173,14 +178,14 @@ dp::m1h $mid $xsn [dp::x PB1 1 gate]
 dp::join_nodes NOA 0 PA1 0
 dp::node_m1 PA1 0 $p1
 dp::gate_to PL 1 $gp $p1
-dp::gate_to PL 3 $gp $p1
+dp::gate_to PL 3 $pz $p1
 dp::m1h $p1 [dp::x PA1 0] [dp::x PL 3 gate]
 dp::pin S [dp::x PA1 0] $p1
 
 # S_N along p1
 dp::join_nodes NOB 1 PB1 2
 dp::node_m1 PB1 2 $p1
-dp::gate_to PR 1 $gp $p1
+dp::gate_to PR 1 $pz $p1
 dp::gate_to PR 3 $gp $p1
 dp::m1h $p1 [dp::x PR 1 gate] [dp::x PB1 2]
 dp::pin S_N [dp::x PB1 2] $p1

@@ -19,7 +19,7 @@ source [file join $root char liberty.tcl]
 # {folder deck}.
 proc char::cell_tasks {cell corner netlist work} {
     set ports [char::read_netlist $netlist $cell]
-    foreach pin [concat [char::cell_get $cell inputs] VPWR VGND VPB VNB] {
+    foreach pin [concat [char::cell_get $cell inputs] VPWR VGND] {
         if {$pin ni $ports} {
             error "$netlist: $cell has no port $pin"
         }
@@ -47,7 +47,7 @@ proc char::cell_tasks {cell corner netlist work} {
             if {$to ne $output} {
                 continue
             }
-            foreach kind {clock_rise clock_fall} {
+            foreach kind [char::clock_kinds $cell] {
                 set index 0
                 foreach side $sides {
                     lappend sections [char::delay_lines ${kind}_$output.$index $kind \
@@ -72,7 +72,7 @@ proc char::cell_result {cell corner work} {
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
     set folder [file join $work $cell $name]
-    set result [dict create]
+    set result [dict create arcs {} clock_arcs {}]
     foreach arc [char::cell_get $cell arcs] {
         lassign $arc output related sides
         set tables {}
@@ -86,7 +86,7 @@ proc char::cell_result {cell corner work} {
     }
     foreach arc [char::cell_get $cell clock_arcs] {
         lassign $arc output sides
-        foreach kind {clock_rise clock_fall} sense {rise fall} {
+        foreach kind [char::clock_kinds $cell] sense {rise fall} {
             set tables {}
             for {set index 0} {$index < [llength $sides]} {incr index} {
                 lappend tables [char::delay_table [file join $folder $output] \
@@ -102,18 +102,10 @@ proc char::cell_result {cell corner work} {
     set pins [char::pin_table $static pins [char::cell_get $cell inputs] $vdd]
     dict set result leakage [char::leakage_table $static leakage $cell $vdd]
 
-    # A data input whose rise alone makes an output rise leaves that
-    # energy to the output's arc. Each arc carries what the supplies gave
-    # beyond the related input's own energy at that edge.
-    foreach pin [dict keys $pins] {
-        if {$pin eq $clock} {
-            continue
-        }
-        foreach entry [char::cell_get $cell outputs] {
-            if {[char::function_value [lindex $entry 1] [list $pin $clock]]} {
-                dict set pins $pin rise_energy 0.0
-            }
-        }
+    # Each arc carries what the supplies gave beyond the related input's
+    # own energy at that edge
+    foreach pin [char::energy_to_arcs $cell] {
+        dict set pins $pin rise_energy 0.0
     }
     dict for {key table} [dict get $result arcs] {
         set own [dict get $pins [lindex $key 1] rise_energy]
@@ -128,6 +120,26 @@ proc char::cell_result {cell corner work} {
     }
     dict set result pins $pins
     return $result
+}
+
+# Data inputs whose rise alone makes an output rise while the clock is
+# high. Each leaves that energy to the output's arc. A static input never
+# rises with the clock high, so it has no arc and keeps its own.
+proc char::energy_to_arcs {cell} {
+    set clock [char::cell_get $cell clock]
+    set pins {}
+    foreach pin [char::cell_get $cell inputs] {
+        if {$pin eq $clock || $pin in [char::cell_get $cell static]} {
+            continue
+        }
+        foreach entry [char::cell_get $cell outputs] {
+            if {[char::function_value [lindex $entry 1] [list $pin $clock]]} {
+                lappend pins $pin
+                break
+            }
+        }
+    }
+    return $pins
 }
 
 # ---------------------------------------------------------------------------
@@ -159,7 +171,7 @@ proc char::main {argv} {
     if {![llength $corners]} {
         error "no corner of ${-limits} is named in '${-corners}'"
     }
-    set cells [expr {${-cells} eq "" ? {dp_carry dp_tap dp_end} : ${-cells}}]
+    set cells [expr {${-cells} eq "" ? {dp_carry dp_sum dp_mf dp_tap dp_end} : ${-cells}}]
 
     set start [clock milliseconds]
     if {${-extract}} {
@@ -192,8 +204,13 @@ proc char::main {argv} {
     foreach corner $corners {
         set results [dict create]
         foreach cell $cells {
-            set result [expr {[char::is_physical $cell] ? [dict create] \
-                : [char::cell_result $cell $corner ${-work}]}]
+            if {[char::is_physical $cell]} {
+                set result [dict create]
+            } else {
+                set result [char::cell_result $cell $corner ${-work}]
+                dict set result supplies [char::supply_ports \
+                    [char::read_netlist [file join ${-netlists} $cell.spice] $cell]]
+            }
             dict set result area [char::lef_area [file join ${-lef} $cell.lef]]
             dict set results $cell $result
         }

@@ -70,7 +70,24 @@ proc char::deck {title cell corner netlist ports sections} {
     foreach section $sections {
         lappend lines {*}$section
     }
+    char::check_vector_names $lines $ports
     char::deck_tail $lines
+}
+
+# A measure or let vector named as a port replaces that node's voltage in
+# ngspice, so that every later measure of the node reads one number. Such
+# a name is refused.
+proc char::check_vector_names {lines ports} {
+    set nodes [string tolower $ports]
+    foreach line $lines {
+        if {![regexp {^\s*(?:meas\s+\S+|let)\s+([^\s=]+)} $line -> name]} {
+            continue
+        }
+        set at [lsearch -exact $nodes [string tolower $name]]
+        if {$at >= 0} {
+            error "deck vector '$name' has the name of port [lindex $ports $at]"
+        }
+    }
 }
 
 proc char::deck_tail {lines} {
@@ -125,8 +142,9 @@ proc char::tran_line {stop {load 0}} {
 
 # Deck lines over the whole grid for one arc and one side state, with
 # result lines "point TAG I J delay slew energy level". KIND is data
-# (RELATED rises with SIDE high), clock_rise (CK and SIDE rise together)
-# or clock_fall (CK falls after SIDE rose and fell).
+# (RELATED rises with SIDE high), clock_rise (CK and SIDE rise together),
+# clock_fall (CK falls after SIDE rose and fell), static_rise (CK rises
+# after SIDE was set) or static_fall (CK falls with SIDE still held).
 proc char::delay_lines {tag kind cell corner output related side} {
     variable slews
     variable loads
@@ -190,6 +208,27 @@ proc char::delay_lines {tag kind cell corner output related side} {
                     set sense fall
                     set edge fall
                 }
+                static_rise {
+                    set t2 $settle
+                    set t3 [expr {$t2 + $settle}]
+                    foreach pin $side {
+                        dict set edges $pin [list [list $t2 1 $short]]
+                    }
+                    dict set edges $clock [list [list $t3 1 $ramp]]
+                    set sense rise
+                    set edge rise
+                }
+                static_fall {
+                    set t2 $settle
+                    set t1 [expr {$t2 + $settle}]
+                    set t3 [expr {$t1 + $settle + [char::tail_ns $load]}]
+                    foreach pin $side {
+                        dict set edges $pin [list [list $t2 1 $short]]
+                    }
+                    dict set edges $clock [list [list $t1 1 $short] [list $t3 0 $ramp]]
+                    set sense fall
+                    set edge fall
+                }
                 default {
                     error "unknown delay task kind '$kind'"
                 }
@@ -205,11 +244,11 @@ proc char::delay_lines {tag kind cell corner output related side} {
             lappend lines [char::tran_line $stop $load]
             set first [expr {$sense eq "rise" ? $low : $high}]
             set last  [expr {$sense eq "rise" ? $high : $low}]
-            lappend lines "meas tran d trig v($rel) val=$half td=$td $edge=1 targ v($out) val=$half td=$td $sense=1"
-            lappend lines "meas tran s trig v($out) val=$first td=$td $sense=1 targ v($out) val=$last td=$td $sense=1"
-            lappend lines {*}[char::energy_measures e [expr {$t3 - 0.02}] $stop [expr {$t3 - 0.05}] $vdd]
+            lappend lines "meas tran delay trig v($rel) val=$half td=$td $edge=1 targ v($out) val=$half td=$td $sense=1"
+            lappend lines "meas tran slew trig v($out) val=$first td=$td $sense=1 targ v($out) val=$last td=$td $sense=1"
+            lappend lines {*}[char::energy_measures energy [expr {$t3 - 0.02}] $stop [expr {$t3 - 0.05}] $vdd]
             lappend lines "meas tran vend find v($out) at=[format %.6g [expr {($stop - 0.01) * 1e-9}]]"
-            lappend lines "echo \"point $tag $i $j \$&d \$&s \$&e \$&vend\""
+            lappend lines "echo \"point $tag $i $j \$&delay \$&slew \$&energy \$&vend\""
             lappend lines "destroy all"
             incr j
         }
@@ -225,9 +264,10 @@ proc char::delay_lines {tag kind cell corner output related side} {
 # Each input at the middle slew of the grid. CK rises and falls with every
 # data input low. A data input rises and falls while CK is high, first
 # with every other input low, then with the side inputs of its first arc
-# high, where its rise switches the output. Result lines "pin TAG PIN
-# charge_rise charge_fall energy_rise energy_fall" and "side TAG PIN
-# charge_rise charge_fall".
+# high, where its rise switches the output. A static input rises and
+# falls while CK is low, the only time it may move. Result lines "pin
+# TAG PIN charge_rise charge_fall energy_rise energy_fall" and "side TAG
+# PIN charge_rise charge_fall".
 proc char::pin_lines {tag cell corner} {
     variable slews
     variable side_slew
@@ -262,8 +302,8 @@ proc char::pin_lines {tag cell corner} {
         set edges [dict create]
         set rise [expr {2 * $settle}]
         set fall [expr {$rise + 2 * $settle}]
-        if {$pin eq $clock} {
-            dict set edges $clock [list [list $rise 1 $ramp] [list $fall 0 $ramp]]
+        if {$pin eq $clock || $pin in [char::cell_get $cell static]} {
+            dict set edges $pin [list [list $rise 1 $ramp] [list $fall 0 $ramp]]
         } else {
             set end [expr {$fall + 2 * $settle}]
             dict set edges $clock [list [list [expr {0.5 * $settle}] 1 $short] [list $end 0 $short]]

@@ -55,17 +55,21 @@ proc char::state_when {inputs high} {
     join $terms " & "
 }
 
-proc char::pg_pins {indent} {
+# pg_pin groups of the supply ports that a cell has
+proc char::pg_pins {indent {supplies {VPWR VGND VPB VNB}}} {
     set pad [string repeat " " $indent]
     set lines {}
     foreach {pin type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
-        lappend lines "${pad}pg_pin ($pin) \{ pg_type : $type; voltage_name : $pin; \}"
+        if {$pin in $supplies} {
+            lappend lines "${pad}pg_pin ($pin) \{ pg_type : $type; voltage_name : $pin; \}"
+        }
     }
     join $lines \n
 }
 
 # Text of one corner's library. RESULTS maps each cell to a dict with
-# area, and for a cell with logic: pins, leakage, arcs and clock_arcs.
+# area, and for a cell with logic: pins, leakage, arcs, clock_arcs and,
+# where it lacks a well port, supplies.
 proc char::liberty_text {library corner cells results} {
     variable slews
     variable loads
@@ -123,7 +127,11 @@ proc char::cell_lines {cell result} {
     variable loads
     variable slews
     set lines [list "  cell ($cell) \{" "    area : [dict get $result area];"]
-    lappend lines [char::pg_pins 4]
+    if {[dict exists $result supplies]} {
+        lappend lines [char::pg_pins 4 [dict get $result supplies]]
+    } else {
+        lappend lines [char::pg_pins 4]
+    }
     if {![dict exists $result pins]} {
         # tap and end slices: no signal pin, never chosen by synthesis
         lappend lines "    dont_use : true;" "    dont_touch : true;" "  \}"

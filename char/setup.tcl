@@ -118,7 +118,7 @@ proc char::describe {name body} {
     variable cells
     variable cell $name
     dict set cells $name [dict create clock "" outputs {} arcs {} clock_arcs {} \
-        leakage {} inputs {}]
+        leakage {} inputs {} static {}]
     uplevel #0 $body
     set cell ""
     char::check_cell $name
@@ -152,6 +152,16 @@ proc char::cell_get {name key} {
     dict get $cells $name $key
 }
 
+# Task kinds of the clock arcs, rise then fall: the side inputs rise
+# with CK and fall before it, or in a cell with static inputs they are
+# set before CK rises and held while it falls
+proc char::clock_kinds {name} {
+    if {[llength [char::cell_get $name static]]} {
+        return {static_rise static_fall}
+    }
+    return {clock_rise clock_fall}
+}
+
 # Output pins of a described cell, in order
 proc char::output_pins {name} {
     lmap entry [char::cell_get $name outputs] {lindex $entry 0}
@@ -175,6 +185,12 @@ proc char::clock_input {pin} {
     char::cell_set clock $pin
 }
 
+# static_inputs NAME ...: inputs that move only while the clock is low and
+# are held through evaluation, such as those of a footed gate
+proc char::static_inputs {args} {
+    char::cell_set static $args
+}
+
 proc char::output {pin function} {
     char::cell_append outputs [list $pin $function]
 }
@@ -186,7 +202,9 @@ proc char::arc {output related sides} {
 }
 
 # clock_arc OUTPUT SIDES: CK rising with each side state's inputs makes
-# OUTPUT rise; CK falling after they fell makes it fall
+# OUTPUT rise; CK falling after they fell makes it fall. In a cell with
+# static inputs, the side inputs are set before CK rises and held while
+# it falls, and a side state may be empty.
 proc char::clock_arc {output sides} {
     char::cell_append clock_arcs [list $output $sides]
 }
@@ -206,6 +224,12 @@ proc char::check_cell {name} {
     if {[llength $outputs] && $clock ni $inputs} {
         error "$name: clock '$clock' is not an input"
     }
+    set static [char::cell_get $name static]
+    foreach pin $static {
+        if {$pin ni $inputs || $pin eq $clock} {
+            error "$name: static input '$pin' is not a data input"
+        }
+    }
     foreach arc [char::cell_get $name arcs] {
         lassign $arc output related sides
         if {$output ni $outputs} {
@@ -213,6 +237,9 @@ proc char::check_cell {name} {
         }
         if {$related ni $inputs || $related eq $clock} {
             error "$name: arc from '$related', which is not a data input"
+        }
+        if {$related in $static} {
+            error "$name: arc from static input '$related', which never moves in evaluation"
         }
         if {![llength $sides]} {
             error "$name: arc $related to $output has no side state"
@@ -231,11 +258,12 @@ proc char::check_cell {name} {
             error "$name: clock arc to '$output', which is not an output"
         }
         foreach side $sides {
-            if {![llength $side]} {
+            if {![llength $static] && ![llength $side]} {
                 error "$name: clock arc to $output with no input to evaluate"
             }
             foreach pin $side {
-                if {$pin ni $inputs || $pin eq $clock} {
+                if {$pin ni $inputs || $pin eq $clock
+                        || ([llength $static] && $pin ni $static)} {
                     error "$name: side input '$pin' of the clock arc to $output"
                 }
             }
@@ -313,6 +341,18 @@ proc char::read_netlist {path name} {
         error "$path: subcircuit $name holds no device"
     }
     return $ports
+}
+
+# Supply ports of a port list, in the order VPWR VGND VPB VNB. A slice
+# that ties its wells inside has no VPB and VNB.
+proc char::supply_ports {ports} {
+    set supplies {}
+    foreach pin {VPWR VGND VPB VNB} {
+        if {$pin in $ports} {
+            lappend supplies $pin
+        }
+    }
+    return $supplies
 }
 
 # Cell area from the SIZE statement of its LEF, in um2

@@ -177,11 +177,14 @@ following table.
    * - VNB
      - substrate, the body of the NMOS devices
 
-The logic slices are tapless. The wells and the substrate are tied by dp_tap,
-and dp_end, which closes the wells at each row end, carries ties as well.
-dp_tap columns stand at most 28 um apart in each row, the top row included,
-so that no device lies more than 15 um from a tap, as the latch-up rules LU.2
-and LU.3 of the PDK require.
+The logic slices are tapless, except dp_mf. The wells and the substrate are
+tied by dp_tap, and dp_end, which closes the wells at each row end, carries
+ties as well. Ties stand at most 28 um apart in each row, the top row
+included, so that no device lies more than 15 um from a tap, as the
+latch-up rules LU.2 and LU.3 of the PDK require. dp_mf is wider than that
+and carries a tie of its own between its halves, which the tiler counts
+(Section 4.3). Its ties join the wells to the rails, so dp_mf has VPWR and
+VGND only, like dp_tap and dp_end.
 
 2.4 Yield Rules
 ---------------
@@ -203,7 +206,7 @@ connections with a single cut are counted, together with those among them that
 could have held two, and the second count must be zero. The routing between
 slices follows the same table, with signal nets under a non-default rule of
 the table's spacings and two-cut via2, and any shortfall that the router
-leaves is listed as unmet (Section 5).
+leaves is listed as unmet (Section 8).
 
 The rules are listed in the following table, which ``tclsh tech/rules.tcl``
 prints and the build writes to ``doc/rules_table.rst``.
@@ -672,7 +675,835 @@ the start of an evaluation, not by the keepers, and the keepers were sized by
 the keeper study, which also gives their delay penalty (Keeper Study for
 dp_carry, Sections 5, 7 and 9).
 
-4. Tap and End Slices
+4. dp_mf
+========
+
+dp_mf is the MF slice of the adder. It takes the operand bits A and B of its
+bit, which are static, and gives both rails of the two MF terms that
+dp_carry and dp_sum take:
+
+* MFZ = A and B, MFZ_N = A nand B
+* MFY = A xor B, MFY_N = A xnor B
+
+Each output is a footed domino gate on CK with the differential-controlled
+keeper of dp_carry (Section 3). Every branch of a pull-down has its own foot
+next to VGND, so that the nodes above an off input are precharged through
+the inputs that are on. The complements A_N and B_N of the pull-downs come
+from static inverters inside the slice.
+
+A static complement is safe only because A and B do not move while CK is
+high. An input that changed during evaluation would discharge the gate of
+its new value after the other rail had already risen, and both rails of a
+pair would then be high (DR-3). A and B must therefore be stable from a
+setup time before CK rises until a hold time after CK falls. In adder8 they
+come from the operand inputs and from flip-flops that change only while CLK
+is high, which is while CK is low.
+
+4.1 Pins
+--------
+
+The pins of dp_mf are listed in the following table. Every signal pin is a
+met1 pad that a via1 can land on.
+
+.. list-table:: dp_mf pins
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - operand bits, static, stable while CK is high
+   * - CK
+     - input
+     - evaluation clock, high during evaluation
+   * - MFZ, MFZ_N
+     - output
+     - A and B, and its complement, dual-rail, both low during precharge
+   * - MFY, MFY_N
+     - output
+     - A xor B, and its complement, dual-rail, both low during precharge
+   * - VPWR, VGND
+     - inout
+     - supply and ground rails, which also bias the n-well and the substrate
+
+4.2 Devices
+-----------
+
+The slice has two halves. The MFY half holds the MFY and MFY_N gates with
+the inverters of A and B and a clock inverter, and the MFZ half holds the
+MFZ and MFZ_N gates with their own three inverters. Each gate has the
+devices of a dp_carry rail, named with the gate's suffix (Y, YN, Z, ZN)
+instead of A or B, and the pull-downs given in the following table. The
+keepers have the sizes of dp_carry, so K is the same against each
+evaluation device of 0.84/0.15.
+
+.. list-table:: dp_mf pull-downs
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Output
+     - Branches, top to bottom
+     - Devices
+   * - MFY
+     - A, B_N, foot; A_N, B, foot
+     - MN_YA, MN_YBN, MN_FY1; MN_YAN, MN_YB, MN_FY2
+   * - MFY_N
+     - B_N, A_N, foot; B, A, foot
+     - MN_YNBN, MN_YNAN, MN_FYN1; MN_YNB, MN_YNA, MN_FYN2
+   * - MFZ
+     - A, B, foot
+     - MN_ZA, MN_ZB, MN_FZ
+   * - MFZ_N
+     - A_N, foot; B_N, foot
+     - MN_ZNAN, MN_FZN1; MN_ZNBN, MN_FZN2
+
+The other devices are listed in the following table.
+
+.. list-table:: dp_mf inverters
+   :header-rows: 1
+   :widths: 30 16 18 36
+
+   * - Devices
+     - W/L (um)
+     - Drives
+     - Role
+   * - MN_AY, MP_AY, MN_AZ, MP_AZ
+     - 0.42/0.15
+     - A_N1, A_N2
+     - complement of A for each half
+   * - MN_BY, MP_BY, MN_BZ, MP_BZ
+     - 0.42/0.15
+     - B_N1, B_N2
+     - complement of B for each half
+   * - MN_YY, MP_YY, MN_YZ, MP_YZ
+     - 0.84/0.15, 0.42/0.15
+     - Y1, Y2
+     - clock inverse for the keeper switches of each half
+
+The strong keeper of each gate has K = 0.395 against one evaluation device,
+as the keeper study chose it on dp_carry's worst branch, two off devices in
+parallel. MFZ_N has that branch itself, and the keeper study measured it
+with A_N2 and B_N2 held at the noise level (Keeper Study for dp_carry,
+Section 5.1 and Section 4.7 here).
+
+4.3 Layout
+----------
+
+dp_mf is 73 sites wide, 33.58 um by 4.08 um, 137.01 um\ :sup:`2` as the lvs
+check reports it. The MFY half takes the left 15.6 um and the MFZ half the
+right 15.6 um, with a well and substrate tie 0.71 um wide between them.
+Each half is laid out as dp_sum is (Section 5.3): the output inverter and the
+precharge device of each gate at the outer end, the keepers next to them,
+and the inverters of A and B in the middle, where the four input nets meet.
+The n row holds one pull-down chain per gate, with the dynamic node in its
+middle and a foot at each end. The feet below the precharge devices of
+MFY_N and MFZ_N share their poly, and the other feet reach CK through li1
+on gn and a short li1 column up to gp. Inside the slice, A runs on gn, B on mid in the MFY half and
+on n0 beyond it, and the complements on n0, n1 and gn. The pins of A and B
+lie on the middle of the MFY half.
+
+The slice is wider than the 28 um that two ties may stand apart, because no
+arrangement in one row of 58 sites or less routed with li1 and met1 only
+(DR-15). Its own tie keeps every device within 15 um of a tie once a tie or
+end slice stands on each side, and the tiler counts that tie from the slice
+model (Section 8.1). Because the tie joins the wells to the rails, the bulk
+terminals of the devices are VPWR and VGND, and the slice has no VPB or VNB
+pin.
+
+4.4 Function Check
+------------------
+
+The logic check of sign-off drives dp_mf through the vectors of its entry in
+``signoff/datapath.toml``. A and B move only while CK is low. They walk
+through 00, 10, 11 and 01 and back to 00, with one evaluation in each state,
+so that each output rises and falls and each arc from CK is shown in every
+state of A and B that makes it rise.
+
+4.5 Timing
+----------
+
+Every output rises through the arc from CK when CK rises with A and B already
+set, and falls through the arc from CK when CK falls. A and B have no arcs,
+because a change while CK is high is not allowed (Section 4), and no setup or
+hold in the Liberty, because sign-off does not simulate a constraint of a
+cell with explicit vectors and no other check of the project would. Where
+more than one state of A and B makes an output rise, the slowest is
+characterised.
+
+The delays at the kit's grid point of 53 ps input slew and 3.4 fF load are
+given in the following table. The figures were printed by ``make summary``
+on 2026-12-20 from the Liberty that ``make liberty`` wrote that day and that
+is committed in ``lib/``.
+
+.. list-table:: dp_mf delays from CK at 53 ps and 3.4 fF (ps)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Output
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+     - ff rise
+     - ff fall
+   * - MFZ
+     - 171.5
+     - 148.1
+     - 261.8
+     - 203.8
+     - 124.4
+     - 117.7
+   * - MFZ_N
+     - 153.1
+     - 156.9
+     - 227.8
+     - 218.4
+     - 114.1
+     - 123.5
+   * - MFY
+     - 189.5
+     - 154.7
+     - 292.5
+     - 213.9
+     - 135.2
+     - 122.1
+   * - MFY_N
+     - 183.8
+     - 149.4
+     - 285.4
+     - 206.4
+     - 130.7
+     - 118.1
+
+MFY and MFY_N are the slowest, because each of their branches holds two
+inputs and a foot in series. MFZ_N, two single inputs in parallel above
+their feet, is the fastest rising output. The output slews at the same point
+are 84 ps to 90 ps at tt.
+
+4.6 Loads and Leakage
+---------------------
+
+The pin capacitances of the same run are given in the following table. A
+and B each drive their inverters in both halves and three pull-down devices
+of 0.84 um. CK drives four precharge devices, seven feet and the two clock
+inverses, one in each half, so it is 3.8 times the CK pin of dp_carry.
+
+.. list-table:: dp_mf input capacitance (fF)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pin
+     - tt
+     - ss
+     - ff
+   * - A
+     - 10.09
+     - 10.02
+     - 10.14
+   * - B
+     - 10.44
+     - 10.38
+     - 10.48
+   * - CK
+     - 25.43
+     - 25.02
+     - 25.78
+
+Leakage is given for four static states in the following table from the
+same run.
+
+.. list-table:: dp_mf leakage (nW)
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - State
+     - tt
+     - ss
+     - ff
+   * - precharge, A and B low
+     - 1.603
+     - 9.054
+     - 0.409
+   * - evaluated, A and B low
+     - 1.751
+     - 10.242
+     - 0.469
+   * - evaluated, A high, B low
+     - 1.801
+     - 10.633
+     - 0.484
+   * - evaluated, A and B high
+     - 1.845
+     - 11.016
+     - 0.491
+
+4.7 Noise Margins
+-----------------
+
+The domino benches of Section 3.7 hold a part for dp_mf, which steps through
+the four states of A and B. The part is described in the following table.
+
+.. list-table:: Domino benches of dp_mf
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Stimulus and figure
+   * - cascade
+     - A and B change 100 ps after CK falls and hold through the next
+       evaluation. The load is the fanout of dp_mf in adder8, a dp_carry
+       and a dp_sum, on a second clock that rises with CK and falls 400 ps
+       after it, as CKD does, so that no footless load precharges while an
+       MF input is high. Each state runs with the loads' CI low and then
+       high. The errors are counted as for dp_carry, on the outputs of dp_mf
+       and of both loads.
+   * - hold
+     - Each state is held for 1 us at 125 C. A pin that is low sits at
+       ``noise`` times VDD and one that is high at (1 - ``noise``) times VDD,
+       because A_N and B_N are made inside the slice and only A and B can be
+       reached. The figure is the least X of each gate over the evaluations
+       in which its output must stay low.
+   * - glitch
+     - In each state each pin in turn is moved by a triangle of
+       ``glitch_peak`` times VDD and ``glitch_base_ps`` base away from its
+       level while CK is high. The figure is the highest output that must
+       stay low.
+   * - sharing
+     - One walk of 13 evaluations takes every ordered pair of distinct
+       states, with A and B changing only while CK is low. The figure is the
+       highest output that must stay low in the evaluation after a change.
+
+The results of ``signoff run signoff/datapath.toml`` with every check but
+the routed check and the faults, run on 2026-12-20 at 14:56 UTC on the
+views that this release commits, are given in the following table. Every
+row is met at every corner.
+
+.. list-table:: dp_mf specification rows
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - cascade_dp_mf (vectors)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - hold_dp_mf_mfz (VDD)
+     - at least 0.9
+     - 0.988
+     - 0.996
+     - 0.975
+   * - hold_dp_mf_mfz_n (VDD)
+     - at least 0.9
+     - 1.000
+     - 1.000
+     - 1.000
+   * - hold_dp_mf_mfy (VDD)
+     - at least 0.9
+     - 0.980
+     - 0.993
+     - 0.956
+   * - hold_dp_mf_mfy_n (VDD)
+     - at least 0.9
+     - 0.987
+     - 0.994
+     - 0.975
+   * - glitch_dp_mf_mfz (VDD)
+     - at most 0.1
+     - 0.001
+     - 0.009
+     - 0.002
+   * - glitch_dp_mf_mfz_n (VDD)
+     - at most 0.1
+     - 0.001
+     - 0.007
+     - 0.000
+   * - glitch_dp_mf_mfy (VDD)
+     - at most 0.1
+     - 0.012
+     - 0.016
+     - 0.008
+   * - glitch_dp_mf_mfy_n (VDD)
+     - at most 0.1
+     - 0.004
+     - 0.009
+     - 0.002
+   * - sharing_dp_mf_mfz (VDD)
+     - at most 0.1
+     - 0.000
+     - 0.009
+     - 0.000
+   * - sharing_dp_mf_mfz_n (VDD)
+     - at most 0.1
+     - 0.001
+     - 0.007
+     - 0.000
+   * - sharing_dp_mf_mfy (VDD)
+     - at most 0.1
+     - 0.012
+     - 0.016
+     - 0.008
+   * - sharing_dp_mf_mfy_n (VDD)
+     - at most 0.1
+     - 0.004
+     - 0.009
+     - 0.002
+
+MFZ_N holds 1.000 VDD because its off devices are driven by A_N2 and B_N2,
+which the inverters hold near VGND whatever noise A and B carry. The keeper
+study holds those two gates at the noise level instead, the worst branch of
+the slice, and finds the least XZN 0.944 VDD at ff with both keepers and
+0.819 VDD with the weak keeper alone (Keeper Study for dp_carry, Section
+5.1). The hold rows of sign-off therefore can't show a lost strong keeper in
+MFZ_N, and the planted faults cut it in dp_carry only.
+
+5. dp_sum
+=========
+
+dp_sum is the sum slice of the adder. It takes the MF term MFY of its bit and
+the carry in, both dual-rail, and gives the dual-rail sum:
+
+* S = (CI and MFY_N) or (CI_N and MFY), which is CI xor MFY
+* S_N = (CI and MFY) or (CI_N and MFY_N)
+
+Each rail is a footless domino gate with the differential-controlled keeper
+of dp_carry. Every branch of a pull-down has an MF rail in series, next to
+VGND, and CI or CI_N above it, next to X. The MF rails fall at the start of
+precharge, so the sum precharges in parallel with the carry chain rather
+than after it. In adder8 dp_sum runs on CKD, and every input rail must be
+low while its clock is low.
+
+5.1 Pins
+--------
+
+The pins of dp_sum are listed in the following table. Every signal pin is a
+met1 pad that a via1 can land on.
+
+.. list-table:: dp_sum pins
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - MFY, MFY_N
+     - input
+     - A xor B of the bit, and its complement, dual-rail, from dp_mf
+   * - CI, CI_N
+     - input
+     - carry in, dual-rail, from the dp_carry of the bit below
+   * - CK
+     - input
+     - evaluation clock, high during evaluation (CKD in the macro)
+   * - S, S_N
+     - output
+     - sum, dual-rail, both low during precharge
+   * - VPWR, VGND
+     - inout
+     - supply and ground rails
+   * - VPB, VNB
+     - inout
+     - n-well and substrate, tied by dp_tap and dp_end
+
+5.2 Devices
+-----------
+
+Each rail has the devices of a dp_carry rail, named with A for S and B for
+S_N, and its own clock inverter (MN_YA and MP_YA for S, MN_YB and MP_YB for
+S_N), so that the clock inverse needs no wire across the slice. The
+pull-downs are listed in the following table. Every evaluation device is
+0.84/0.15, and the keepers have the sizes and ratios of dp_carry.
+
+.. list-table:: dp_sum pull-downs
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Output
+     - Branches, top to bottom
+     - Devices
+   * - S
+     - CI, MFY_N; CI_N, MFY
+     - MN_CIA, MN_MFYNA; MN_CINA, MN_MFYA
+   * - S_N
+     - CI, MFY; CI_N, MFY_N
+     - MN_CIB, MN_MFYB; MN_CINB, MN_MFYNB
+
+5.3 Layout
+----------
+
+dp_sum is 34 sites wide, 15.64 um by 4.08 um, 63.81 um\ :sup:`2` as the lvs
+check reports it. The output inverter and precharge device of each rail
+stand at the outer ends, the keepers and the clock inverter next to them,
+and both pull-downs in one strip of the n row between them, with XS and XSN
+each below the keeper node of its rail. CI runs along gn, CI_N along n1 and
+MFY along n0. The two MFY_N devices stand on either side of the VGND node in
+the middle of the strip and are joined by li1 on gn, with their pin on mid.
+The long weak keepers are contacted just under p0, so that the li1 that runs
+up from their contact to p1 does not lie along their wide poly, where a
+second cut would fit.
+
+5.4 Function Check
+------------------
+
+The logic check of sign-off drives dp_sum through the vectors of its entry in
+``signoff/datapath.toml``. In each cycle CK rises with every input low, one
+branch is raised with its two inputs in each order, the inputs fall again,
+and CK falls, as for dp_carry (Section 3.4).
+
+5.5 Timing
+----------
+
+The arcs of dp_sum are those of dp_carry (Section 3.5): every data input has
+a rising arc to each output it can raise, with the other input of its branch
+high, and CK has a rising and a falling arc to each output. The delays at
+53 ps and 3.4 fF are given in the following table from the ``make summary``
+run of Section 4.5.
+
+.. list-table:: dp_sum delays at 53 ps and 3.4 fF (ps)
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Arc
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+     - ff rise
+     - ff fall
+   * - CK to S
+     - 152.7
+     - 133.4
+     - 221.1
+     - 185.9
+     - 117.0
+     - 104.8
+   * - CI to S
+     - 140.5
+     -
+     - 203.7
+     -
+     - 107.6
+     -
+   * - CI_N to S
+     - 141.3
+     -
+     - 204.9
+     -
+     - 108.1
+     -
+   * - MFY to S
+     - 144.0
+     -
+     - 211.1
+     -
+     - 109.3
+     -
+   * - MFY_N to S
+     - 143.4
+     -
+     - 210.0
+     -
+     - 108.8
+     -
+   * - CK to S_N
+     - 152.6
+     - 133.2
+     - 220.9
+     - 185.6
+     - 116.9
+     - 104.7
+   * - CI to S_N
+     - 141.1
+     -
+     - 204.6
+     -
+     - 108.0
+     -
+   * - CI_N to S_N
+     - 140.7
+     -
+     - 203.9
+     -
+     - 107.7
+     -
+   * - MFY to S_N
+     - 144.0
+     -
+     - 211.1
+     -
+     - 109.3
+     -
+   * - MFY_N to S_N
+     - 143.4
+     -
+     - 210.1
+     -
+     - 108.8
+     -
+
+The carry inputs are the fastest, because CI and CI_N sit next to X and
+arrive last in adder8. The output slews at the same point are 84 ps at tt.
+
+5.6 Loads and Leakage
+---------------------
+
+The pin capacitances and the leakage of the same run are given in the
+following tables. MFY is the largest data input, because it runs on n0 the
+whole length of the pull-down strip, while the two MFY_N devices stand side
+by side and are joined by a short li1.
+
+.. list-table:: dp_sum input capacitance (fF)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pin
+     - tt
+     - ss
+     - ff
+   * - MFY
+     - 3.85
+     - 3.76
+     - 3.91
+   * - MFY_N
+     - 2.71
+     - 2.63
+     - 2.78
+   * - CI
+     - 2.82
+     - 2.78
+     - 2.86
+   * - CI_N
+     - 3.13
+     - 3.09
+     - 3.16
+   * - CK
+     - 8.23
+     - 8.13
+     - 8.31
+
+.. list-table:: dp_sum leakage (nW)
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - State
+     - tt
+     - ss
+     - ff
+   * - precharge, every input low
+     - 0.787
+     - 4.498
+     - 0.188
+   * - evaluation, every input low
+     - 0.881
+     - 5.222
+     - 0.220
+   * - evaluated, S high (MFY_N, CI)
+     - 0.899
+     - 5.313
+     - 0.240
+   * - evaluated, S_N high (MFY, CI)
+     - 0.899
+     - 5.313
+     - 0.240
+
+The two evaluated states leak the same, because the two rails are drawn as
+mirror images.
+
+5.7 Noise Margins
+-----------------
+
+The domino benches hold a part for dp_sum, which steps through the four
+states of (MFY, CI). A driving dp_carry makes CI and CI_N in the cascade,
+and S and S_N each carry 5 fF, the D pin of a flip-flop and a short met3
+wire. The hold and glitch benches work as for dp_carry. The sharing bench
+runs the pairs of states (MFY, CI) 00 then 11 and 11 then 00 for S, and 10
+then 01 and 01 then 10 for S_N: the first evaluation discharges the inner
+node of a branch through its MF device, and the second raises only the
+carry device above it. The results of the sign-off run of Section 4.7 are
+given in the following table. Every row is met at every corner.
+
+.. list-table:: dp_sum specification rows
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - cascade_dp_sum (vectors)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - hold_dp_sum_s (VDD)
+     - at least 0.9
+     - 0.976
+     - 0.990
+     - 0.950
+   * - hold_dp_sum_s_n (VDD)
+     - at least 0.9
+     - 0.976
+     - 0.989
+     - 0.950
+   * - glitch_dp_sum_s (VDD)
+     - at most 0.1
+     - 0.001
+     - 0.008
+     - 0.002
+   * - glitch_dp_sum_s_n (VDD)
+     - at most 0.1
+     - 0.001
+     - 0.008
+     - 0.002
+   * - sharing_dp_sum_s (VDD)
+     - at most 0.1
+     - 0.001
+     - 0.007
+     - 0.001
+   * - sharing_dp_sum_s_n (VDD)
+     - at most 0.1
+     - 0.001
+     - 0.008
+     - 0.001
+
+The inner node of each branch lies between its carry device and its MF
+device and belongs to that branch alone, so X shares its charge with one
+small node at most, and both outputs stay below 0.01 VDD at every corner.
+
+6. The Adder Bit
+================
+
+One bit of a stage of adder8 is a dp_mf, a dp_carry and a dp_sum in one bit
+row, with a dp_tap between each pair (Section 8.1). The figures of this
+section were printed by the ``make summary`` run of Section 4.5.
+
+6.1 Area and Devices
+--------------------
+
+The size and device count of each slice are given in the following table,
+beside the kit's full adder sky130_fd_sc_hd__fa_1. The device counts are the
+transistor lines of the committed schematics and of the kit's netlist. The
+last two columns give the width that each row of devices needs when its
+strips stand at the diffusion spacing, with the side clearances and, in
+dp_mf, its tie. The p row sets the width of every slice, and the n row of
+dp_carry leaves the most room, 5.06 um.
+
+.. list-table:: Area and devices of one bit
+   :header-rows: 1
+   :widths: 26 12 14 12 12 12 12
+
+   * - Cell
+     - Width (um)
+     - Area (um\ :sup:`2`)
+     - Devices
+     - Sites
+     - p row (um)
+     - n row (um)
+   * - dp_mf
+     - 33.58
+     - 137.01
+     - 59
+     - 73
+     - 31.80
+     - 28.73
+   * - dp_carry
+     - 14.72
+     - 60.06
+     - 22
+     - 32
+     - 13.89
+     - 9.66
+   * - dp_sum
+     - 15.64
+     - 63.81
+     - 26
+     - 34
+     - 14.07
+     - 12.56
+   * - one bit
+     - 63.94
+     - 260.88
+     - 107
+     - 139
+     -
+     -
+   * - sky130_fd_sc_hd__fa_1
+     - 7.36
+     - 20.02
+     - 28
+     - 16 (unithd)
+     -
+     -
+
+One bit of the domino datapath takes 13.0 times the area and 3.8 times the
+devices of fa_1, with the taps between the slices left out. Each gate has
+seven devices of output stage, precharge and keeper beside its pull-down,
+the slices are drawn to the rule table rather than the kit minimum, and
+dp_mf repeats its inverters in each half (DR-15). The speed that this buys
+is given in Section 6.2 and, for the carry, in Section 3.5.
+
+6.2 Stage-1 Timing
+------------------
+
+Stage 1 of adder8 evaluates while CLK is low, half of the 5 ns period of the
+200 MHz comparison clock. The figure below takes CK to MFY of dp_mf, four CI
+to CO arcs of dp_carry in a ripple and CI to S of dp_sum, which is one arc
+more than either real path of stage 1 (to c4, or through c3 to S3). Each
+delay is read from the committed Liberty with the output slew of the arc
+before as its input slew, starting at 53 ps, and each load is the rise
+capacitance of the pins that the output drives in adder8 plus 5 fF of
+wire, with 5 fF of register on S. The figure is given in the following
+table.
+
+.. list-table:: Stage-1 evaluation on the rising rails (ps)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Arc
+     - Load (fF, tt)
+     - tt
+     - ss
+   * - dp_mf CK to MFY
+     - 10.41
+     - 239.0
+     - 357.9
+   * - dp_carry CI to CO, bit 0
+     - 9.47
+     - 221.2
+     - 327.1
+   * - dp_carry CI to CO, bits 1 to 3
+     - 9.47
+     - 218.1 each
+     - 320.8 each
+   * - dp_sum CI to S
+     - 10.00
+     - 215.9
+     - 317.4
+   * - total
+     -
+     - 1330.3
+     - 1964.8
+   * - margin to 2500 ps
+     -
+     - 1169.7
+     - 535.2
+
+The complement rails take 1334.7 ps at tt and 1976.1 ps at ss, 523.9 ps
+under 2.5 ns. The figure leaves out the clock driver, which is not drawn
+yet, and the setup of the register. With the plan's allowance of 0.3 ns for
+the driver and 0.15 ns for the setup (Architecture, Section 4.1), stage 1
+at ss takes about 2.43 ns, 74 ps under half a period. It fits, with little
+to spare at ss, and the pipeline bench on the extracted macro is still to
+confirm it (DR-9).
+
+7. Tap and End Slices
 =====================
 
 dp_tap and dp_end tie the n-well to VPWR and the substrate to VGND. Their pins
@@ -698,7 +1529,7 @@ following table, with the areas reported by the same sign-off run.
      - 5.63
      - each row end, with two columns of cuts in each tie
 
-5. Routed Test Block
+8. Routed Test Block
 ====================
 
 The routed test block proves the row slices in a real block, and sign-off's
@@ -710,7 +1541,7 @@ each slice's own GDS in place of its LEF abstract. ``make block`` runs both.
 The tiler will grow into the tiler of adder8, so the floorplan stays a
 description that it reads.
 
-5.1 Floorplan
+8.1 Floorplan
 -------------
 
 A floorplan names the design, its netlist, the die margin around the rows and
@@ -751,7 +1582,7 @@ floorplan-ties-1 and floorplan-ties-2 show. In the test block the widest gap
 is 15.87 um in every row, between the left dp_end and the dp_tap, as the
 test floorplan-ties-8 finds.
 
-5.2 Power, Pins and Routing
+8.2 Power, Pins and Routing
 ---------------------------
 
 The met1 rails of the slices are the power grid's bottom layer. VPWR and
@@ -777,7 +1608,7 @@ finished pin access when the run was stopped after 150 s. The router
 runs on two threads with a fixed seed, so that every machine routes the block
 alike.
 
-5.3 Sign-off of the Block
+8.3 Sign-off of the Block
 -------------------------
 
 The routed check of ``signoff run signoff/datapath.toml`` passes on the block.
@@ -786,7 +1617,7 @@ the PDK find no violation, and LVS matches 88 devices. The block holds 16
 instances (figure ``routed_instances``) on a die of 22.08 um by 19.04 um, the
 DIEAREA of the DEF that ``make block`` writes.
 
-5.4 Single Cuts
+8.4 Single Cuts
 ---------------
 
 ``tech/cuts.py`` counts the connections of each cut layer, and among those
@@ -857,7 +1688,7 @@ connections of which 33 are single. The single mcons of dp_carry sit on li1
 pads one cut wide. The 16 single vias of the block lie on the MF input pads,
 one for each pad, and count as unable to hold two because the pad and the
 router's landing are one cut wide. They are the shortfall that the router
-leaves (Section 5.2), and they stand in ``signoff/pending`` as
+leaves (Section 8.2), and they stand in ``signoff/pending`` as
 ``brief:two_cut_via1_inputs`` until the input pins are respaced. Rails that
 run across abutting slices merge their mcons into one connection for each
 rail, which is why the block has fewer mcon connections than its slices added
@@ -873,7 +1704,7 @@ project and compares every verdict of the two reports, which must be equal.
 The LEF, schematic and Verilog model of dp_carry must be unchanged, and the
 single licon count must rise by one in dp_carry and by four in the block.
 
-5.5 Transient of the Extracted Block
+8.5 Transient of the Extracted Block
 ------------------------------------
 
 One transient of the extracted block is timed, so that the CI budget of the
@@ -916,7 +1747,7 @@ the models, which every process pays once. The delays include the 100 ps by
 which the inputs follow CK in the bench, and each output drives 2 fF.
 
 
-6. Characterisation
+9. Characterisation
 ===================
 
 The Liberty views ``lib/datapath_tt.lib``, ``lib/datapath_ss.lib`` and
@@ -934,7 +1765,7 @@ measure that fails, an ngspice error, a missing point, an output that does
 not reach its rail, or an output slew past the grid's largest input slew
 stops the run with no Liberty written.
 
-6.1 Corners and Grid
+9.1 Corners and Grid
 --------------------
 
 The corners are read from the locked limits file
@@ -975,7 +1806,7 @@ is the index slew. The inputs that are not the related pin switch with a
 settled into its load, so that the energy of the rise stays out of the
 precharge energy.
 
-6.2 Energy and Leakage
+9.2 Energy and Leakage
 ----------------------
 
 Energies are taken from the supplies (VPWR and VPB) over the edge, less the
@@ -991,7 +1822,7 @@ inputs at their levels, times VDD. The characteriser checks that each
 output sits at the rail that its function gives in that state, because a
 dynamic node could settle on the wrong side.
 
-6.3 Sign-off Settings
+9.3 Sign-off Settings
 ---------------------
 
 The entry of dp_carry in ``signoff/datapath.toml`` carries three settings
@@ -1023,10 +1854,10 @@ for its dynamic logic, each given in the following table with its reason.
 Sign-off simulates again the data arcs, the pin capacitances, three of the
 four leakage states and the energies of the input pins but MFZ. It does not
 simulate the arcs from CK, whose sequences its vectors can't show, nor the
-energies of MFZ, CK and the output arcs. Section 6.6 compares those figures
+energies of MFZ, CK and the output arcs. Section 9.6 compares those figures
 with a hand calculation or a second simulation.
 
-6.4 Verilog Delays
+9.4 Verilog Delays
 ------------------
 
 The Verilog model of each slice is written by ``char/verilog.tcl`` from the
@@ -1037,17 +1868,17 @@ the committed Liberty rather than the one just built, so that it is the same
 on every machine, and sign-off's rebuilt check holds the committed Liberty
 within 1 % of the rebuilt one.
 
-6.5 Run Time
+9.5 Run Time
 ------------
 
-``make liberty`` on 2026-12-20, on the 8-core machine of Section 5.5, ran the
+``make liberty`` on 2026-12-20, on the 8-core machine of Section 8.5, ran the
 9 ngspice decks of dp_carry at three corners in 66 s wall and 6.6 minutes of
 processor time. Most of it is the 5 ps step limit of the tables with loads
 up to 8.8 fF. The two CI runs of that day on clean clones of main (commits
 646cf05 and 7c99967) printed 58.8 s and 60.2 s. CI prints the time of its
 own run after the step minutes, and the whole build step includes it.
 
-6.6 Comparisons
+9.6 Comparisons
 ---------------
 
 Each kind of figure in the Liberty that sign-off does not simulate again is
@@ -1128,3 +1959,12 @@ are compared with a plain transient deck of their own, with both side states
 of each arc, and the output slews are compared the same way (within 0.5 %).
 Exchanging cell_rise and cell_fall, or the two transitions, of the arcs from
 CK fails the comparison (tests real-clock-2 and real-clock-3).
+
+The comparisons run on dp_carry only. dp_mf and dp_sum carry the same kinds
+of figure, made by the same decks and procedures, so each kind is compared
+once. The arcs from CK of dp_mf, which CK takes with A and B set before it
+rises, are a task kind of their own, and sign-off's arcs check simulates
+them again at every corner. The stage-1 figure of Section 6.2 is compared
+with a reading of the committed Liberty by hand in the tests
+summary-hand-1 to summary-hand-3, which also fail on the falling table of
+the clock arc or on twice or half the total.

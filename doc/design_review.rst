@@ -16,14 +16,15 @@ Where the covering test or run is not built, the row gives the key in
 ``signoff/pending`` that holds the finding open until it is.
 
 The slice template (site dp12t), the rule table, the Magic generator
-procedures, the slices dp_carry, dp_tap and dp_end, the tiler with its routed
-test block, the single-cut count and the characterisation of the slices at
-tt, ss and ff are built. Sign-off's logic, liberty and arcs checks pass on
-dp_carry, and so do its cascade, hold, glitch and charge-sharing rows at
-every corner, with the keeper study behind its keeper sizes. DR-2, DR-4,
-DR-6, DR-8, DR-10, DR-11 and DR-12 are covered by the runs, tests and planted
-faults named in their rows, for dp_carry. The other domino slices are not
-drawn yet, and their rows stay open.
+procedures, the slices dp_mf, dp_carry, dp_sum, dp_tap and dp_end, the tiler
+with its routed test block of four stage-1 bit rows, the single-cut count and
+the characterisation of the slices at tt, ss and ff are built. Sign-off's
+logic, liberty and arcs checks pass on the three logic slices, and so do
+their cascade, hold, glitch and charge-sharing rows at every corner, with the
+keeper study behind the keeper sizes. DR-2, DR-4, DR-6, DR-8, DR-10, DR-11
+and DR-12 are covered by the runs, tests and planted faults named in their
+rows, and DR-3 and DR-9 in part. dp_dualrail, dp_clkdrv and the registers are
+not drawn yet, and their rows stay open.
 
 The findings on ordinary operation, limits and budgets are listed in the
 following table.
@@ -70,11 +71,16 @@ following table.
        evaluation. The macro's logic check uses explicit vectors that move A
        and B only while CLK is high.
      - The logic check of dp_mf, dp_dualrail and adder8, and the hazard bench.
-       dp_carry's logic check and the arcs check already run on explicit
-       vectors that keep every input low while CK is low and raise one input
-       at a time during evaluation, and its Liberty has arcs for rising inputs
-       only (datasheet Sections 3.5 and 6.3). Held by ``brief:dp_mf``,
-       ``brief:dp_dualrail``, ``adder8:*`` and ``brief:hazard_study``.
+       dp_mf's logic check runs vectors that move A and B only while CK is
+       low, and its Liberty times every output from CK alone, with no arc
+       from A or B, so no timing view offers a late A or B (datasheet
+       Sections 4.4 and 4.5). The datasheet states that A and B must be
+       stable while CK is high. dp_carry's and dp_sum's logic checks and the
+       arcs check run on explicit vectors that keep every input low while CK
+       is low and raise one input at a time during evaluation, and their
+       Liberty has arcs for rising inputs only (Sections 3.5 and 5.5). Held
+       for the rest by ``brief:dp_dualrail``, ``adder8:*`` and
+       ``brief:hazard_study``.
    * - DR-4
      - The slices kept the yield rules, but the routing between them used the
        single-cut vias and minimum spacing of the technology LEF, while the
@@ -126,9 +132,9 @@ following table.
      - The step times that CI prints, and a budget of measured figures. One
        transient of the extracted test block at tt is timed by
        ``make time-block`` (88 devices, 6.6 s to 6.8 s of ngspice on 8
-       cores, datasheet Section 5.5). The characterisation of the slices at
+       cores, datasheet Section 8.5). The characterisation of the slices at
        three corners is timed in every CI run (about a minute on 8 cores,
-       datasheet Section 6.5). Held by ``brief:ci_budget`` and
+       datasheet Section 9.5). Held by ``brief:ci_budget`` and
        ``brief:adder8_macro`` until adder8 is timed.
    * - DR-8
      - A planted fault only shows that something fails, so nothing showed that
@@ -151,8 +157,13 @@ following table.
      - The comparison clock is 200 MHz. The budget counts five gates,
        contention and the driver, and the least period is reported at each
        corner.
-     - The pipeline bench at 200 MHz at tt and ss, and the least periods of
-       the comparison study. Held by ``brief:bench_pipeline`` and
+     - The stage-1 figure of ``make summary``, from the committed Liberty:
+       CK to MFY, four CI to CO arcs and CI to S take 1330 ps at tt and
+       1965 ps at ss on the rising rails (1335 ps and 1976 ps on the
+       complement rails), 524 ps under 2.5 ns at ss without the clock driver
+       and the register setup (datasheet Section 6.2). The pipeline bench at
+       200 MHz at tt and ss, and the least periods of the comparison study,
+       still hold the finding. Held by ``brief:bench_pipeline`` and
        ``brief:comparison_study``.
    * - DR-10
      - With the paper's strong-keeper ratio of 0.4 and P2's gate near \|Vtp\|
@@ -277,3 +288,38 @@ The keeper study of dp_carry raised the finding in the following table.
      - The hold row hold_dp_carry_co_n, which the hold bench meets with this
        margin because it runs the sharing sequence before the state that
        holds CO_N (Keeper Study for dp_carry, Section 9).
+
+5. Findings of the Slice Layout
+===============================
+
+Drawing dp_mf raised the finding in the following table.
+
+.. list-table:: Finding DR-15
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - dp_mf has four gates, 47 devices at the least, and four input nets
+       that each reach both rails of a pair. With li1 and met1 only, no
+       arrangement in one row of 58 sites (26.68 um, the widest slice that
+       fits between two ties 28 um apart) left room for the four input nets,
+       the clock, the clock inverse and the dynamic nodes at once.
+     - medium
+     - dp_mf is drawn in two halves of 36 sites or less, each with its own
+       inverters of A and B and its own clock inverse (59 devices), and with
+       a well and substrate tie between them, so the slice is 73 sites
+       (33.58 um) wide, 137.01 um\ :sup:`2`. Its bulk terminals are VPWR and
+       VGND, and it has no VPB or VNB pins. The tiler reads the centre of
+       every tie drawn inside a slice from the slice model that the build
+       writes and counts it in its tie check. A denser dp_mf needs met2
+       inside the slice or a second row and is not in this release.
+     - The drc check of ``signoff run signoff/datapath.toml``, which places
+       dp_mf between taps and finds no error in either deck, the routed check with four dp_mf in the test block, and the floorplan
+       tests floorplan-inner-1 to floorplan-inner-9, which take the 33.58 um
+       slice with its tie between two ties and refuse it without the tie or
+       with the tie 28.07 um from the next.

@@ -65,17 +65,18 @@ K = 0.395 for P2. The paper uses 0.1 and 0.4.
 =========
 
 Every figure of this study comes from one run of ``make study``
-(``benches/keeper_study.tcl``) on 2026-12-20 at 12:02 UTC, 300 ngspice runs
-in 350 s on 8 cores. The run extracts dp_carry with ``signoff extract``, as
-sign-off does, and makes variants of the extracted netlist by editing the
-keeper devices. A resized keeper keeps the parasitic capacitance of the drawn
-one, so the sweeps away from the drawn size are estimates. A cut strong keeper
-is the DR-6 fault: P3's drain moves to a net of its own and P2's gate stays on
-P4's drain. The hold and glitch figures are those of the sign-off benches
-(datasheet Section 3.7), run at each corner's process and supply. The hold
-bench runs at 125 C and the glitch bench at the corner's own temperature.
-The levels are read from the locked specification rows: an off-input noise of
-0.33 VDD, and a glitch of 0.6 VDD peak and 200 ps base.
+(``benches/keeper_study.tcl``) on 2026-12-20 at 14:45 UTC, 306 ngspice runs in
+842 s, three at a time. The run extracts dp_carry and dp_mf with
+``signoff extract``, as sign-off does, and makes variants of the extracted
+netlists by editing the keeper and pull-down devices. A resized keeper keeps
+the parasitic capacitance of the drawn one, so the sweeps away from the drawn
+size are estimates. A cut strong keeper is the DR-6 fault: P3's drain moves to
+a net of its own and P2's gate stays on P4's drain. The hold and glitch
+figures are those of the sign-off benches (datasheet Section 3.7), run at each
+corner's process and supply. The hold bench runs at 125 C and the glitch bench
+at the corner's own temperature. The levels are read from the locked
+specification rows: an off-input noise of 0.33 VDD, and a glitch of 0.6 VDD
+peak and 200 ps base.
 
 The hold bench steps through the six legal states of the carry inputs, each
 for 1 us of evaluation. An input that is on sits at VDD and one that is off at
@@ -371,6 +372,53 @@ The rule is the smallest P2 whose mean less three sigmas stays at or above
 sigmas is 0.888 VDD. At K = 0.395 the mean less three sigmas is 0.907 VDD, so
 the drawn 0.42/0.19 um is kept. The reviewer's estimate of a ratio near 1 is
 not needed on the extracted cell.
+
+5.1 Worst Branch of dp_mf
+-------------------------
+
+The MFZ_N gate of dp_mf has the keepers of dp_carry, and its pull-down is two
+devices in parallel, each with its own foot on CK. Their gates are A_N2 and
+B_N2, which the slice makes with its own inverters. The hold bench drives only
+A and B, so these gates sit at a rail and the bench never loads this branch.
+It was measured on a copy of the extracted netlist in which the gates of both
+pull-down devices are moved to a node held at 0.33 VDD. A and B are held at
+VDD, and CK is high for 1 us at 125 C after one precharge. For the weak keeper
+alone, P3 of MFZ_N is cut as in the DR-6 fault. The least XZN is given in the
+following table beside the CO gate of dp_carry at the same noise level
+(Section 6). The figures are from the run of ``make study`` on 2026-12-20 at
+14:45 UTC.
+
+.. list-table:: Two off devices in parallel, noise 0.33 VDD, 125 C
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - MFZ_N, both
+     - MFZ_N, weak alone
+     - CO, both
+     - CO, weak alone
+   * - tt
+     - 0.974
+     - 0.930
+     - 0.971
+     - 0.928
+   * - ss
+     - 0.991
+     - 0.981
+     - 0.982
+     - 0.981
+   * - ff
+     - 0.944
+     - 0.819
+     - 0.942
+     - 0.811
+
+The drawn P2 (K = 0.395) holds XZN at 0.944 VDD or more at every corner, so
+MFZ_N's worst branch meets the 0.9 VDD row, and every figure lies within
+0.01 VDD of the CO gate of dp_carry. The weak keeper alone falls to 0.819 VDD
+at ff, so P2 is needed on this branch as it is on CO. Note that the hold bench
+of sign-off keeps A_N2 and B_N2 at a rail and so can't show a lost P2 in
+MFZ_N.
 
 6. Hold Against Noise
 =====================

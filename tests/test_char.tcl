@@ -211,9 +211,9 @@ test char-log-3 {a log with an Error line fails} -body {
 
 test char-log-4 {a log with a failed measure line fails} -body {
     char::delay_table [edited_log log_failed "point A_Y.0 5 1 1.1E-10 1.05E-10 2.52E-13 1.8" \
-        " meas tran d trig v(a) val=0.9 td=2.5e-09 rise=1 targ v(y) val=0.9 td=2.5e-09 rise=1 failed!"] \
+        " meas tran delay trig v(a) val=0.9 td=2.5e-09 rise=1 targ v(y) val=0.9 td=2.5e-09 rise=1 failed!"] \
         A_Y.0 rise 1.8
-} -returnCodes error -match glob -result "*: ngspice: meas tran d * failed!"
+} -returnCodes error -match glob -result "*: ngspice: meas tran delay * failed!"
 
 test char-log-5 {a log with a grid point missing fails} -body {
     char::delay_table [edited_log log_missing "point A_Y.0 4 1 1E-10 1E-10 2.42E-13 1.8" ""] \
@@ -733,8 +733,8 @@ test char-deck-4 {a delay task echoes each grid point once} {
 
 test char-deck-5 {a clock fall task measures the falling output} {
     set lines [char::delay_lines clock_fall_Y.0 clock_fall dp_pair $tt Y CK {A}]
-    list [llength [lsearch -all -regexp $lines {^meas tran d trig v\(ck\) .* fall=1 targ v\(y\) .* fall=1$}]] \
-        [llength [lsearch -all -regexp $lines {^meas tran s trig v\(y\) val=1\.44\d* .* fall=1 targ v\(y\) val=0\.36\d* .* fall=1$}]]
+    list [llength [lsearch -all -regexp $lines {^meas tran delay trig v\(ck\) .* fall=1 targ v\(y\) .* fall=1$}]] \
+        [llength [lsearch -all -regexp $lines {^meas tran slew trig v\(y\) val=1\.44\d* .* fall=1 targ v\(y\) val=0\.36\d* .* fall=1$}]]
 } {42 42}
 
 test char-deck-6 {an unknown task kind fails} -body {
@@ -748,6 +748,259 @@ test char-deck-7 {a deck loads the corner's process and the netlist} {
         ".lib \"kit_root/sky130A/libs.tech/combined/sky130.lib.spice\" tt"] \
         [lsearch -inline -glob $deck xdut*] [lindex $deck end]
 } {{* dp_pair at tt} 1 {xdut a b ck y vpwr vgnd vpb vnb dp_pair} .end}
+
+# ---------------------------------------------------------------------------
+# Vector names of a deck
+# ---------------------------------------------------------------------------
+
+test char-names-1 {the slew measure of an output named S leaves the node S alone} -body {
+    set lines [char::delay_lines MFY_S.0 data dp_sum $tt S MFY {CI_N}]
+    set deck [char::deck "* dp_sum arcs to S" dp_sum $tt tests/cases/char_netlist_good.spice \
+        {MFY MFY_N CI CI_N CK S S_N VPWR VGND VPB VNB} [list $lines]]
+    regexp -all -line {^meas tran slew trig v\(s\) .* targ v\(s\) } $deck
+} -result 42
+
+test char-names-2 {a measure named as a port fails, whatever its case} -body {
+    char::check_vector_names {"meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1"} \
+        {A DELAY Y}
+} -returnCodes error -result {deck vector 'delay' has the name of port DELAY}
+
+test char-names-3 {a port one letter longer than a measure passes} -body {
+    char::check_vector_names {"meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1"} \
+        {A DELAYS Y}
+} -result {}
+
+test char-names-4 {a let vector named as a port fails} -body {
+    char::check_vector_names {"let isupply = -i(vvpwr) - i(vvpb)"} {A ISUPPLY Y}
+} -returnCodes error -result {deck vector 'isupply' has the name of port ISUPPLY}
+
+test char-names-5 {a slew measure named s beside a port S fails} -body {
+    char::check_vector_names {"meas tran s trig v(s) val=0.36 rise=1 targ v(s) val=1.44 rise=1"} \
+        {MFY CK S S_N}
+} -returnCodes error -result {deck vector 's' has the name of port S}
+
+# ---------------------------------------------------------------------------
+# Static inputs
+# ---------------------------------------------------------------------------
+
+# Footed OR and NOR on static A and B
+char::describe dp_foot {
+    char::inputs A B CK
+    char::clock_input CK
+    char::static_inputs A B
+    char::output Y   {CK & (A | B)}
+    char::output Y_N {CK & !(A | B)}
+    char::clock_arc Y   {{A} {B}}
+    char::clock_arc Y_N {{}}
+    char::leakage {}
+    char::leakage {CK A}
+}
+
+# PWL points of input PIN in the first grid point of deck LINES
+proc first_pwl {lines pin} {
+    set line [lsearch -inline -glob $lines "alter @v[string tolower $pin]\\\[pwl\\\] = *"]
+    regexp {\[ (.*) \]} $line -> points
+    return $points
+}
+
+test char-static-1 {a cell with static inputs takes the static task kinds} {
+    list [char::clock_kinds dp_foot] [char::clock_kinds dp_pair] [char::clock_kinds dp_carry]
+} {{static_rise static_fall} {clock_rise clock_fall} {clock_rise clock_fall}}
+
+test char-static-2 {a static cell may evaluate with every input low} {
+    char::cell_get dp_foot clock_arcs
+} {{Y {{A} {B}}} {Y_N {{}}}}
+
+test char-static-3 {an arc from a static input is refused} -body {
+    char::describe dp_wrong_static_arc {
+        char::inputs A CK
+        char::clock_input CK
+        char::static_inputs A
+        char::output Y {CK & A}
+        char::arc Y A {{}}
+    }
+} -returnCodes error -result {dp_wrong_static_arc: arc from static input 'A', which never moves in evaluation}
+
+test char-static-4 {the clock as a static input is refused} -body {
+    char::describe dp_wrong_static_clock {
+        char::inputs A CK
+        char::clock_input CK
+        char::static_inputs CK
+        char::output Y {CK & A}
+    }
+} -returnCodes error -result {dp_wrong_static_clock: static input 'CK' is not a data input}
+
+test char-static-5 {a static input that is no input is refused} -body {
+    char::describe dp_wrong_static_pin {
+        char::inputs A CK
+        char::clock_input CK
+        char::static_inputs A D
+        char::output Y {CK & A}
+    }
+} -returnCodes error -result {dp_wrong_static_pin: static input 'D' is not a data input}
+
+test char-static-6 {a dynamic side input of a static cell's clock arc is refused} -body {
+    char::describe dp_wrong_static_side {
+        char::inputs A C CK
+        char::clock_input CK
+        char::static_inputs A
+        char::output Y {CK & (A | C)}
+        char::clock_arc Y {{C}}
+    }
+} -returnCodes error -result {dp_wrong_static_side: side input 'C' of the clock arc to Y}
+
+test char-static-7 {static rise: the side input settles before CK rises, and stays} {
+    set lines [char::delay_lines static_rise_Y.0 static_rise dp_foot $tt Y CK {A}]
+    list [first_pwl $lines A] [first_pwl $lines B] [first_pwl $lines CK] \
+        [llength [lsearch -all -regexp $lines {^meas tran delay trig v\(ck\) val=0\.9 td=1\.5e-09 rise=1 targ v\(y\) .* rise=1$}]]
+} {{0 0 1e-09 0.0 1.08333e-09 1.8 1 1.8} {0 0 1 0.0} {0 0 2e-09 0.0 2.01667e-09 1.8 1 1.8} 42}
+
+test char-static-8 {static fall: CK falls with the side input held, after the output settled} {
+    set lines [char::delay_lines static_fall_Y.0 static_fall dp_foot $tt Y CK {A}]
+    set last [lsearch -all -inline -glob $lines {alter @vck\[pwl\] = *}]
+    list [first_pwl $lines A] [first_pwl $lines CK] [lindex $last end] \
+        [llength [lsearch -all -regexp $lines {^meas tran delay trig v\(ck\) .* fall=1 targ v\(y\) .* fall=1$}]]
+} [list {0 0 1e-09 0.0 1.08333e-09 1.8 1 1.8} \
+    {0 0 2e-09 0.0 2.08333e-09 1.8 4.03e-09 1.8 4.04667e-09 0.0 1 0.0} \
+    {alter @vck[pwl] = [ 0 0 2e-09 0.0 2.08333e-09 1.8 7.60489e-09 1.8 1.01049e-08 0.0 1 0.0 ]} 42]
+
+test char-static-9 {static rise with an empty side state moves only CK} {
+    set lines [char::delay_lines static_rise_Y_N.0 static_rise dp_foot $tt Y_N CK {}]
+    list [first_pwl $lines A] [first_pwl $lines B] [first_pwl $lines CK]
+} {{0 0 1 0.0} {0 0 1 0.0} {0 0 2e-09 0.0 2.01667e-09 1.8 1 1.8}}
+
+test char-static-10 {a static input's pin run keeps CK low and has no side run} {
+    set lines [char::pin_lines pins dp_foot $tt]
+    set at [lsearch -glob $lines {\* pin A:*}]
+    list [lindex $lines $at] [lindex $lines [expr {$at + 3}]] \
+        [llength [lsearch -all -glob $lines {\* side *}]]
+} {{* pin A: rises at 2.0 ns, falls at 4.0 ns, high: } {alter @vck[pwl] = [ 0 0 1 0.0 ]} 0}
+
+test char-static-11 {a static input keeps its rise energy, where a dynamic one leaves it to the arc} {
+    list [char::energy_to_arcs dp_foot] [char::energy_to_arcs dp_pair] \
+        [char::energy_to_arcs dp_carry] [char::energy_to_arcs dp_sum]
+} {{} {A B} MFZ {}}
+
+test char-static-12 {the tasks of dp_mf on the stand-in, which has no VPB or VNB} -body {
+    set tasks [char::cell_tasks dp_mf $tt tests/cases/char_mf_standin.spice [file join $scratch mf_tasks]]
+    set deck [lindex [dict get $tasks dp_mf/tt/MFZ_N] 1]
+    list [lsort [dict keys $tasks]] [lsearch -inline -glob [split $deck \n] xdut*] \
+        [lsort -unique [regexp -all -inline {point static_(?:rise|fall)_MFZ_N\.\d} $deck]]
+} -result {{dp_mf/tt/MFY dp_mf/tt/MFY_N dp_mf/tt/MFZ dp_mf/tt/MFZ_N dp_mf/tt/static} {xdut a b ck mfz mfz_n mfy mfy_n vpwr vgnd dp_mf} {{point static_fall_MFZ_N.0} {point static_fall_MFZ_N.1} {point static_fall_MFZ_N.2} {point static_rise_MFZ_N.0} {point static_rise_MFZ_N.1} {point static_rise_MFZ_N.2}}}
+
+test char-static-13 {a netlist with no VGND port fails} -body {
+    set text [string map {"MFY_N VPWR VGND\n" "MFY_N VPWR\n"} [read_text tests/cases/char_mf_standin.spice]]
+    char::cell_tasks dp_mf $tt [write_case mf_no_vgnd.spice $text] [file join $scratch mf_tasks]
+} -returnCodes error -match glob -result {*mf_no_vgnd.spice: dp_mf has no port VGND}
+
+# ---------------------------------------------------------------------------
+# Supply ports
+# ---------------------------------------------------------------------------
+
+test char-supply-1 {every supply port of a slice, in the fixed order} {
+    char::supply_ports {VNB A B CK Y VGND VPB VPWR}
+} {VPWR VGND VPB VNB}
+
+test char-supply-2 {a slice that ties its wells inside has VPWR and VGND only} {
+    char::supply_ports {A B CK MFZ MFZ_N MFY MFY_N VPWR VGND}
+} {VPWR VGND}
+
+test char-supply-3 {pg_pin groups of the given supplies, all four by default} {
+    list [llength [split [char::pg_pins 4 {VPWR VGND}] \n]] [llength [split [char::pg_pins 4] \n]] \
+        [string match "*pg_pin (VPB)*" [char::pg_pins 4 {VPWR VGND}]]
+} {2 4 0}
+
+# ---------------------------------------------------------------------------
+# Results of a static cell
+# ---------------------------------------------------------------------------
+
+# Point lines of TAG over the whole grid: delay BASE ps plus 1 ps a slew
+# step and 0.1 ps a load step, or SWAP ps more at odd slew steps; output
+# level LEVEL
+proc point_lines {tag base swap level} {
+    set lines {}
+    for {set i 0} {$i < [llength $char::slews]} {incr i} {
+        for {set j 0} {$j < [llength $char::loads]} {incr j} {
+            set delay [expr {$base + $i + 0.1 * $j + ($i % 2 ? $swap : 0)}]
+            lappend lines [format "point %s %d %d %.6gE-12 5E-11 1E-14 %s" $tag $i $j $delay $level]
+        }
+    }
+    return $lines
+}
+
+# Folder of finished dp_foot logs at tt. Side state 0 of Y is slower by
+# 10 ps at even slew steps, side state 1 by 20 ps at odd ones. EDIT maps
+# each log to a {from to} of one line.
+proc foot_work {name {edits {}}} {
+    set work [file join $::scratch $name]
+    set logs [dict create]
+    dict set logs Y [concat [point_lines static_rise_Y.0 110 -10 1.8] \
+        [point_lines static_rise_Y.1 100 20 1.8] \
+        [point_lines static_fall_Y.0 90 0 0] [point_lines static_fall_Y.1 95 0 0]]
+    dict set logs Y_N [concat [point_lines static_rise_Y_N.0 120 0 1.8] \
+        [point_lines static_fall_Y_N.0 80 0 0]]
+    dict set logs static [list \
+        "pin pins A -1.8E-15 1.8E-15 2E-15 1E-15" "pin pins B -1.8E-15 1.8E-15 2E-15 1E-15" \
+        "pin pins CK -9E-15 9E-15 1E-15 5E-15" \
+        "state leakage 0 1E-10 1E-6 2E-6" "state leakage 1 2E-10 1.8 1E-6"]
+    dict for {log lines} $logs {
+        set text "[join $lines \n]\n"
+        if {[dict exists $edits $log]} {
+            lassign [dict get $edits $log] from to
+            if {[string first "$from\n" $text] < 0} {
+                error "no line '$from' in the $log log"
+            }
+            set text [string map [list "$from\n" [expr {$to eq "" ? "" : "$to\n"}]] $text]
+        }
+        log_folder [file join $name dp_foot tt $log] $text
+    }
+    return $work
+}
+
+test char-result-1 {each point of a static rise takes the slower side state} -body {
+    set result [char::cell_result dp_foot $tt [foot_work foot_good]]
+    set rows [dict get $result clock_arcs Y rise delay]
+    lmap row [lrange $rows 0 1] {lmap value [lrange $row 0 1] {format %.4g [expr {$value * 1e3}]}}
+} -result {{110 110.1} {121 121.1}}
+
+test char-result-2 {a static cell has no data arcs, and its static input keeps its energy} -body {
+    set result [char::cell_result dp_foot $tt [foot_work foot_energy]]
+    list [dict get $result arcs] [format %.4g [dict get $result pins A rise_energy]] \
+        [format %.4g [expr {1e3 * [lindex [dict get $result clock_arcs Y_N fall delay] 0 0]}]]
+} -result {{} 0.002 80}
+
+test char-result-3 {a static fall with a grid point missing fails} -body {
+    char::cell_result dp_foot $tt [foot_work foot_missing \
+        [dict create Y_N [list "point static_fall_Y_N.0 3 2 83.2E-12 5E-11 1E-14 0" ""]]]
+} -returnCodes error -match glob -result {*static_fall_Y_N.0: 41 grid points in the log, not 42}
+
+test char-result-4 {a static rise point with a garbled delay fails} -body {
+    char::cell_result dp_foot $tt [foot_work foot_garbled \
+        [dict create Y [list "point static_rise_Y.1 2 0 102E-12 5E-11 1E-14 1.8" \
+            "point static_rise_Y.1 2 0 1O2E-12 5E-11 1E-14 1.8"]]]
+} -returnCodes error -match glob -result {*static_rise_Y.1: point 2 0: measure failed: *}
+
+test char-result-5 {a log with no static fall of one output fails} -body {
+    set work [foot_work foot_no_fall]
+    set path [file join $work dp_foot tt Y_N deck.log]
+    set lines [lsearch -all -inline -not -glob [split [read_text $path] \n] "point static_fall_*"]
+    log_folder [file join foot_no_fall dp_foot tt Y_N] [join $lines \n]
+    char::cell_result dp_foot $tt $work
+} -returnCodes error -match glob -result "*: no 'point static_fall_Y_N.0' line in the log"
+
+test char-result-6 {the Liberty of a static cell times its outputs from CK only, with its own supplies} -body {
+    set result [char::cell_result dp_foot $tt [foot_work foot_liberty]]
+    dict set result area 7.5
+    dict set result supplies {VPWR VGND}
+    set library [char::parse_liberty [char::liberty_text datapath_tt $tt {dp_foot} \
+        [dict create dp_foot $result]]]
+    set cell [char::find_group $library cell dp_foot]
+    list [lmap pin {A Y Y_N} {
+        lmap timing [char::children [char::find_group $cell pin $pin] timing] {
+            char::attribute $timing related_pin
+        }
+    }] [lmap group [char::children $cell pg_pin] {lindex $group 1 0}]
+} -result {{{} CK CK} {VPWR VGND}}
 
 # ---------------------------------------------------------------------------
 # Cell descriptions and area

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_study.tcl: tests of the dp_carry keeper study
+# test_study.tcl: tests of the keeper study
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -132,6 +132,99 @@ test study-params-6 {a row without parameters at the end of the file fails} -bod
 test study-params-7 {a garbled value fails} -body {
     study::row_params $limits garbled_row
 } -returnCodes error -result {tests/cases/study_limits.toml: row garbled_row: can't read ' noise = abc'}
+
+test study-bound-1 {the hold row of MFZ_N of dp_mf gives its least value} {
+    study::row_bound signoff/datapath.limits.toml hold_dp_mf_mfz_n min
+} 0.9
+
+test study-bound-2 {a made-up bound is read} {
+    study::row_bound tests/cases/study_bounds.toml bound_row min
+} 0.85
+
+test study-bound-3 {a row without the bound fails} -body {
+    study::row_bound tests/cases/study_bounds.toml no_bound min
+} -returnCodes error -result {tests/cases/study_bounds.toml: row no_bound has no min}
+
+test study-bound-4 {a garbled bound fails} -body {
+    study::row_bound tests/cases/study_bounds.toml garbled_bound min
+} -returnCodes error -result {tests/cases/study_bounds.toml: row garbled_bound: can't read min '0.9x'}
+
+test study-bound-5 {a max is not taken for a min} -body {
+    study::row_bound tests/cases/study_bounds.toml bound_row max
+} -returnCodes error -result {tests/cases/study_bounds.toml: row bound_row has no max}
+
+test study-verdict-1 {a figure at the bound passes and one just under it fails} {
+    list [study::verdict 0.9 0.9] [study::verdict 0.89999 0.9] [study::verdict 0.90001 0.9]
+} {pass fail pass}
+
+test study-verdict-2 {a garbled figure fails} -body {
+    study::verdict 0.9x 0.9
+} -returnCodes error -result {can't judge '0.9x'}
+
+test study-verdict-3 {a missing bound fails} -body {
+    study::verdict 0.95 ""
+} -returnCodes error -result {can't judge ''}
+
+# ---------------------------------------------------------------------------
+# Worst branch of dp_mf
+# ---------------------------------------------------------------------------
+
+set branch [slurp tests/cases/study_mf_branch.spice]
+set pulldown_error {expected pull-down devices on xzn gated by a_n2 and b_n2, found gates}
+
+test study-branch-1 {the edit moves the gates of exactly the two MFZ_N pull-down devices} {
+    set result [study::mf_branch $branch]
+    list [changed $branch $result] [regexp -all -line -inline {^X\S+ \S+ off \S+} $result] \
+        [regexp -line -inline {^\.subckt .*$} $result]
+} {{.subckt X14 X33} {{X14 nzn2 off xzn} {X33 xzn off nzn1}} {{.subckt dp_mf A B CK MFZ MFZ_N MFY MFY_N VPWR VGND OFF}}}
+
+test study-branch-2 {a cut moves the switch off ZZN and leaves the strong gate on it} {
+    set result [study::mf_branch $branch 1]
+    list [changed $branch $result] [regexp -all -line -inline {^X(?:12|22) \S+ \S+ \S+} $result]
+} {{.subckt X14 X22 X33} {{X12 xzn zzn VPWR} {X22 zzn_cut MFZ_N y2}}}
+
+test study-branch-3 {a switch with drain and source exchanged is still cut} {
+    set swapped [string map {"X22 zzn MFZ_N y2" "X22 y2 MFZ_N zzn"} $branch]
+    regexp -line -inline {^X22 \S+ \S+ \S+} [study::mf_branch $swapped 1]
+} {{X22 y2 MFZ_N zzn_cut}}
+
+test study-branch-4 {a netlist without the B_N2 device fails} -body {
+    regsub -line {^X14 .*\n} $branch {} text
+    study::mf_branch $text
+} -returnCodes error -result "$pulldown_error {a_n2}"
+
+test study-branch-5 {a garbled pull-down line fails} -body {
+    regsub -line {^(X33 xzn a_n2) .*$} $branch {\1} text
+    study::mf_branch $text
+} -returnCodes error -result "$pulldown_error {b_n2}"
+
+test study-branch-6 {a third pull-down device on XZN fails} -body {
+    regexp -line {^X33 .*$} $branch line
+    study::mf_branch "$branch\n[string map {X33 X33b} $line]"
+} -returnCodes error -result "$pulldown_error {a_n2 a_n2 b_n2}"
+
+test study-branch-7 {the dp_carry netlist fails} -body {
+    study::mf_branch $keepers
+} -returnCodes error -result {expected one .subckt dp_mf line, found 0}
+
+test study-branch-8 {an empty netlist fails} -body {
+    study::mf_branch ""
+} -returnCodes error -result {expected one .subckt dp_mf line, found 0}
+
+test study-branch-9 {a cut without the switch fails} -body {
+    regsub -line {^X22 .*\n} $branch {} text
+    study::mf_branch $text 1
+} -returnCodes error -result {expected one switch of MFZ_N, found 0}
+
+test study-branch-10 {the strong keeper and pull-down sizes of MFZ_N are read} {
+    lmap role {pulldown strong} {study::drawn_size $branch $role mf_role}
+} {{0.84 0.15} {0.42 0.19}}
+
+test study-branch-11 {the deck drives OFF at noise with A and B high and measures over the hold} {
+    set corner [char::find_corner signoff/datapath.limits.toml ff]
+    set deck [study::branch_deck $corner 125 [study::mf_branch $branch] {noise 0.33}]
+    regexp -all -line -inline {^(?:\.param noise=|\.temp |Va |Vb |Voff |Vck |Xdut |\.meas ).*$} $deck
+} {{.temp 125} {.param noise=0.33} {Va a 0 {vdd}} {Vb b 0 {vdd}} {Voff off 0 {noise*vdd}} {Vck ck 0 pwl(0 0 1000p 0 1050p {vdd})} {Xdut a b ck mfz mfz_n mfy mfy_n vpwr vgnd off dp_mf} {.meas tran xzn min v(xdut.xzn) from=1050p to=1001050p}}
 
 # ---------------------------------------------------------------------------
 # Spread of the mismatch samples
@@ -348,6 +441,54 @@ test study-late-8 {a garbled delay fails} -body {
 test study-late-9 {a report without the CI-CO column fails} -body {
     report_figure [string map {CI-CO CI_CO} $report] "## Late input" {tt drawn} CI-CO
 } -returnCodes error -result {report: no column CI-CO in '## Late input'}
+
+# ---------------------------------------------------------------------------
+# Worst branch of dp_mf in the report
+# ---------------------------------------------------------------------------
+
+# Verdict word of the row ROW of the worst-branch table
+proc branch_verdict {text row} {
+    set lines [split $text \n]
+    set at [lsearch -glob $lines "## Worst branch of dp_mf*"]
+    if {$at < 0} {
+        error "report: no worst-branch section"
+    }
+    set found {}
+    foreach line [lrange $lines [expr {$at + 2}] end] {
+        if {[string trim $line] eq "" || [string match "#*" $line]} {
+            break
+        }
+        if {[lrange $line 0 1] eq $row} {
+            lappend found [lindex $line 3]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "report: [llength $found] verdicts of '$row'"
+    }
+    lindex $found 0
+}
+
+test study-branch-report-1 {every worst-branch verdict agrees with its figure and the 0.9 row} {
+    set bound [study::row_bound signoff/datapath.limits.toml hold_dp_mf_mfz_n min]
+    set rows {}
+    foreach corner {tt ss ff} {
+        foreach which {drawn weak_alone} {
+            set figure [report_figure $report "## Worst branch of dp_mf" [list $corner $which] XZN]
+            puts [format "worst branch of MFZ_N at %s, %s: %.4f VDD" $corner $which $figure]
+            lappend rows [expr {[branch_verdict $report [list $corner $which]] eq [study::verdict $figure $bound]}]
+        }
+    }
+    return $rows
+} {1 1 1 1 1 1}
+
+test study-branch-report-2 {a report without the worst-branch section fails} -body {
+    report_figure [string map {"## Worst branch" "## Best branch"} $report] "## Worst branch of dp_mf" {ff drawn} XZN
+} -returnCodes error -result {report: 0 sections '## Worst branch of dp_mf'}
+
+test study-branch-report-3 {a row without its verdict fails} -body {
+    regsub -line {^(ff +drawn +\S+) +(pass|fail)$} $report {\1} text
+    report_figure $text "## Worst branch of dp_mf" {ff drawn} XZN
+} -returnCodes error -match glob -result {report: unparsed row 'ff *drawn *'}
 
 # ---------------------------------------------------------------------------
 # Drawn sizes

@@ -10,15 +10,17 @@ The parts built so far are listed in the following table.
 |------------|----------------------|-----------------------------------------------------------------|
 | `dp12t`    | `tech/site.tcl`      | placement site of every slice                                   |
 | rule table | `tech/rules.tcl`     | every spacing the generators draw, set above the kit minimum    |
+| `dp_mf`    | `cells/dp_mf.tcl`    | MF terms of a bit in footed domino, with a tie between its halves |
 | `dp_carry` | `cells/dp_carry.tcl` | carry slice in footless dual-rail domino                        |
+| `dp_sum`   | `cells/dp_sum.tcl`   | sum slice in footless dual-rail domino                          |
 | `dp_tap`   | `cells/dp_tap.tcl`   | well and substrate ties                                         |
 | `dp_end`   | `cells/dp_end.tcl`   | row end, which closes the wells                                 |
 | tiler      | `macro/tiler.tcl`    | places and routes a floorplan of slices in OpenROAD             |
-| test block | `macro/testblock.fp` | four-bit dp_carry column, the block of the routed check         |
+| test block | `macro/testblock.fp` | four-bit stage-1 column of dp_mf, dp_carry and dp_sum, the block of the routed check |
 | cut count  | `tech/cuts.py`       | single cuts, and those with room for two, of slices and block   |
 | characteriser | `char/char.tcl`   | Liberty of the slices at tt, ss and ff from ngspice runs        |
-| domino benches | `benches/decks.tcl` | cascade, hold, glitch and charge-sharing decks of dp_carry, run by sign-off |
-| keeper study | `benches/keeper_study.tcl` | keeper sweeps of the extracted dp_carry, written to `reports/keeper_study.txt` |
+| domino benches | `benches/decks.tcl` | cascade, hold, glitch and charge-sharing decks of dp_carry, dp_mf and dp_sum, run by sign-off |
+| keeper study | `benches/keeper_study.tcl` | keeper sweeps of the extracted dp_carry and the worst branch of dp_mf, written to `reports/keeper_study.txt` |
 
 The datasheet (`doc/datasheet.rst`), the keeper study (`doc/keeper_study.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
 
@@ -31,9 +33,9 @@ The commands are given in the following table. Each is run from the top of the r
 | `make`         | builds every view under `build/`, the routed test block, `reports/cuts.csv` and the Liberty |
 | `make liberty` | extracts the slices with `signoff extract` and characterises them (`char/char.tcl`) into `build/lib/` |
 | `make views`   | copies the built LEF, schematics, Liberty and Verilog models over the committed ones |
-| `make summary` | prints the datasheet's delay, capacitance and leakage tables from the committed Liberty |
+| `make summary` | prints the datasheet's delay, capacitance, leakage, area and stage-1 timing tables from the committed Liberty |
 | `make benches` | rewrites the four domino bench decks under `benches/` from `benches/decks.tcl` |
-| `make study`   | runs the keeper study on the extracted dp_carry (300 ngspice runs, about 5 minutes on 8 cores) and rewrites `reports/keeper_study.txt` |
+| `make study`   | runs the keeper study on the extracted dp_carry and dp_mf (306 ngspice runs, 14 minutes on three jobs) and rewrites `reports/keeper_study.txt` |
 | `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again with a hand calculation or a second simulation |
 | `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, then `signoff run signoff/datapath.toml` |
 
@@ -45,7 +47,7 @@ The tools needed are listed in the following table. The kit is found at `$PDK_RO
 
 | Tool                       | Used for                                             |
 |----------------------------|------------------------------------------------------|
-| Magic with the sky130A kit | drawing the slices, GDS and LEF                      |
+| Magic with the sky130A kit | drawing the slices (procedures in `layout/`), GDS and LEF |
 | Tcl 8.6 with tcllib        | site LEF, rule table, via LEF, unit tests            |
 | OpenROAD with the sky130hd platform of OpenROAD-flow-scripts | tiling and routing the test block |
 | Python with the klayout module (`PYTHON_EXE`) | streaming the block GDS, counting cuts |
@@ -65,6 +67,7 @@ Each view and the place it is written to are listed in the following table. The 
 | Layout (.mag)    | `build/mag/`                 | no                        |
 | GDS              | `build/gds/NAME.gds`         | no                        |
 | Build log        | `build/log/NAME.log`         | no                        |
+| Slice model      | `build/model/NAME.tcl` (ports, functions, ties, row widths) | no |
 | Slice LEF        | `build/lef/NAME.lef`         | `lef/NAME.lef`            |
 | Site LEF         | `build/lef/dp12t.lef`        | `lef/dp12t.lef`           |
 | Two-cut vias     | `build/lef/dp_vias.lef`      | `lef/dp_vias.lef`         |
