@@ -7,6 +7,42 @@ namespace eval timing {
     variable gds     build/testblock/testblock.gds
     variable netlist build/testblock/testblock.spice
     variable deck    benches/testblock_tt.spice
+    variable verilog macro/testblock.v
+}
+
+# Ports of the block netlist and its supplies, in the name order that
+# macro/extract.tcl gives them
+proc timing::block_ports {verilog} {
+    if {![file isfile $verilog]} {
+        error "$verilog can't be read"
+    }
+    set in [open $verilog]
+    set text [read $in]
+    close $in
+    set ports {}
+    foreach {-> name} [regexp -all -inline {\m(?:input|output|inout)\s+(?:wire\s+)?([A-Za-z_][A-Za-z0-9_]*)} $text] {
+        lappend ports $name
+    }
+    if {$ports eq {}} {
+        error "$verilog declares no port"
+    }
+    lsort -unique [concat $ports VGND VPWR]
+}
+
+# The deck's Xblock line must name every port in that order
+proc timing::check_instance {deck verilog} {
+    set ports [block_ports $verilog]
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    if {![regexp -line -nocase {^Xblock\s+(.*)$((?:\n\+.*$)*)} $text -> first rest]} {
+        error "$deck has no Xblock line"
+    }
+    regsub -all -line {^\+} $rest {} rest
+    set nodes [lrange [concat $first $rest] 0 end-1]
+    if {$nodes ne $ports} {
+        error "Xblock of $deck connects {$nodes}, not the ports {$ports}"
+    }
 }
 
 # Devices and capacitors of an extracted netlist
@@ -73,7 +109,7 @@ proc timing::measures {deck log} {
 }
 
 # Rails within a tenth of the supply, delays positive
-proc timing::check_carry {values} {
+proc timing::check_levels {values} {
     variable supply
     set levels 0
     dict for {name value} [dict remove $values analysis] {
@@ -120,7 +156,9 @@ proc timing::main {} {
     variable gds
     variable netlist
     variable deck
+    variable verilog
 
+    check_instance $deck $verilog
     foreach tool {magic ngspice getconf} {
         if {[auto_execok $tool] eq ""} {
             error "$tool is not installed"
@@ -145,7 +183,7 @@ proc timing::main {} {
     set ::env(SPICE_USERINIT_DIR) [file normalize benches]
     lassign [run $log ngspice -b $deck] wall cpu
     set values [measures $deck $log]
-    check_carry $values
+    check_levels $values
 
     lassign [tran_limits $deck] step stop largest
     puts [format "testblock tt: %d devices, %d capacitors, %s simulated,\

@@ -1533,8 +1533,11 @@ following table, with the areas reported by the same sign-off run.
 ====================
 
 The routed test block proves the row slices in a real block, and sign-off's
-routed check runs on it. It is a four-bit dp_carry column, one bit a row, with
-its carry chain running from row to row. The tiler (``macro/tiler.tcl``)
+routed check runs on it. It is a four-bit stage-1 column, one bit a row: in
+each row a dp_mf makes the MF terms of the bit from its pins A and B, a
+dp_carry makes the carry, and a dp_sum makes the sum, and the carry chain
+runs from row to row. CK drives the dp_mf slices and CKD the footless
+slices, as in adder8, and bit 0 takes CI and CI_N from pins. The tiler (``macro/tiler.tcl``)
 builds it in OpenROAD from the floorplan ``macro/testblock.fp`` and the netlist
 ``macro/testblock.v``, and ``macro/stream.py`` streams the GDS in KLayout with
 each slice's own GDS in place of its LEF abstract. ``make block`` runs both.
@@ -1560,27 +1563,37 @@ in the LEF. The rows of the test block are given in the following table.
      - Slices from left to right
    * - 3
      - FS
-     - dp_end, dp_carry (carry3), dp_tap, dp_end
+     - dp_end, dp_mf (mf3), dp_tap, dp_carry (carry3), dp_tap, dp_sum (sum3),
+       dp_end
    * - 2
      - N
-     - dp_end, dp_carry (carry2), dp_tap, dp_end
+     - dp_end, dp_mf (mf2), dp_tap, dp_carry (carry2), dp_tap, dp_sum (sum2),
+       dp_end
    * - 1
      - FS
-     - dp_end, dp_carry (carry1), dp_tap, dp_end
+     - dp_end, dp_mf (mf1), dp_tap, dp_carry (carry1), dp_tap, dp_sum (sum1),
+       dp_end
    * - 0
      - N
-     - dp_end, dp_carry (carry0), dp_tap, dp_end
+     - dp_end, dp_mf (mf0), dp_tap, dp_carry (carry0), dp_tap, dp_sum (sum0),
+       dp_end
 
 The tiler measures the tie distance of every row before it places anything.
-The ties are the slices of class CORE WELLTAP, which are dp_tap and dp_end.
-Neighbouring tie centres may stand at most 28 um apart, and each row end at
-most 14 um from the nearest tie centre, so that every device lies within
-15 um of a tie (LU.2, LU.3). A floorplan that breaks either limit is refused
-with the row and the gap. On the 0.46 um site grid the widest legal tap
-spacing is 27.60 um, and the next, 28.06 um, is refused, as the tests
-floorplan-ties-1 and floorplan-ties-2 show. In the test block the widest gap
-is 15.87 um in every row, between the left dp_end and the dp_tap, as the
-test floorplan-ties-8 finds.
+The ties are the slices of class CORE WELLTAP, which are dp_tap and dp_end,
+and the ties drawn inside a logic slice, whose centres the build writes into
+the slice model ``build/model/NAME.tcl``, at 16.61 um from the left edge of
+dp_mf. Neighbouring tie centres may stand at most 28 um apart, and each row
+end at most 14 um from the nearest tie centre, so that every device lies
+within 15 um of a tie (LU.2, LU.3). A floorplan that breaks either limit is
+refused with the row and the gap. On the 0.46 um site grid the widest legal
+tap spacing is 27.60 um, and the next, 28.06 um, is refused, as the tests
+floorplan-ties-1 and floorplan-ties-2 show. floorplan-inner-1 to
+floorplan-inner-9 do the same for a tie inside a slice. In the test block
+the gaps of every row are 17.30 um, 17.43 um, 15.64 um and 16.79 um, and the
+widest, 17.43 um, lies between the tie of dp_mf and the dp_tap after it, as
+the tiler prints and the test floorplan-ties-8 finds. Without the dp_tap
+between dp_carry and dp_sum the gap would be 31.51 um, which the test
+floorplan-ties-9 refuses.
 
 8.2 Power, Pins and Routing
 ---------------------------
@@ -1597,14 +1610,14 @@ the table's spacings (m1.2, m2.2 and m3.2) and the two-cut vias of
 gets the two-cut via2 definitions. The nets that the floorplan names on its
 ``twocut`` line also get a two-cut via1 with its cuts along x, which lands on
 a met1 pin bar or pad and reaches past a pad where the space allows. In the
-test block these are CK and the carry nets. The MF inputs of dp_carry keep a
-single via1, because their pads stand 0.77 um apart and two neighbouring
-two-cut via1 need 0.815 um (0.66 um of met1 and the m1.2 spacing of the
-table). Two tiler runs of 2026-12-20 on the test block, with the rule changed
-and not committed, show why neither variant is used. With the two-cut via1
-along x on every net the router left 10 spacing violations between
-neighbouring MF pads, and with a two-cut via1 along y in the rule it had not
-finished pin access when the run was stopped after 150 s. The router
+test block these are every net but the four mfz nets, which run from MFZ of
+each dp_mf to MFZ of its dp_carry. The MFZ pad of dp_carry stands 0.77 um
+from its CI pad, and two neighbouring two-cut via1 need 0.815 um (0.66 um
+of met1 and the m1.2 spacing of the table), so the carry keeps the two cuts
+and MFZ keeps one. A non-default rule holds for a whole net, so the mfz net
+has one cut at dp_mf too. A tiler run of 2026-12-20 with every net on two
+cuts, not committed, left nine spacing violations, each between a carry-in
+and an mfz net at those pads. The router
 runs on two threads with a fixed seed, so that every machine routes the block
 alike.
 
@@ -1613,9 +1626,10 @@ alike.
 
 The routed check of ``signoff run signoff/datapath.toml`` passes on the block.
 Every slice is used as now drawn, Magic's full rules and the KLayout deck of
-the PDK find no violation, and LVS matches 88 devices. The block holds 16
-instances (figure ``routed_instances``) on a die of 22.08 um by 19.04 um, the
-DIEAREA of the DEF that ``make block`` writes.
+the PDK find no violation, and LVS matches 428 devices. The block holds 28
+instances (figure ``routed_instances``) on a die of 72.22 um by 19.04 um, the
+DIEAREA of the DEF that ``make block`` writes. The router leaves no
+violation, on two threads with its fixed seed, in about 2.5 minutes.
 
 8.4 Single Cuts
 ---------------
@@ -1649,6 +1663,26 @@ The counts of the report are given in the following table.
      - 32
      - 30
      - 0
+   * - dp_mf
+     - licon
+     - 114
+     - 81
+     - 0
+   * - dp_mf
+     - mcon
+     - 62
+     - 60
+     - 0
+   * - dp_sum
+     - licon
+     - 53
+     - 38
+     - 0
+   * - dp_sum
+     - mcon
+     - 33
+     - 31
+     - 0
    * - dp_tap
      - licon, mcon
      - 2, 2
@@ -1661,22 +1695,22 @@ The counts of the report are given in the following table.
      - 0, 0
    * - testblock
      - licon
-     - 220
-     - 132
+     - 896
+     - 608
      - 0
    * - testblock
      - mcon
-     - 125
-     - 120
+     - 489
+     - 484
      - 0
    * - testblock
      - via
-     - 48
-     - 16
+     - 133
+     - 8
      - 0
    * - testblock
      - via2
-     - 26
+     - 123
      - 0
      - 0
 
@@ -1684,12 +1718,14 @@ The licon count of dp_carry agrees with a count from its description, which
 the test cuts-slices-1 compares with the counter's output. The 16
 diffusion nodes of the 0.84 um devices have two cuts each, and the 14 nodes of
 the 0.42 um devices and the 19 gate contacts have one each, which makes 49
-connections of which 33 are single. The single mcons of dp_carry sit on li1
-pads one cut wide. The 16 single vias of the block lie on the MF input pads,
-one for each pad, and count as unable to hold two because the pad and the
-router's landing are one cut wide. They are the shortfall that the router
-leaves (Section 8.2), and they stand in ``signoff/pending`` as
-``brief:two_cut_via1_inputs`` until the input pins are respaced. Rails that
+connections of which 33 are single. The single mcons of the slices sit on li1
+pads one cut wide. The 8 single vias of the block lie on the mfz nets, two
+on each, one at the MFZ pad of dp_carry and one at the MFZ bar of dp_mf.
+Each counts as unable to hold two, because the router's met2 landing is one
+cut wide, although the bar of dp_mf has room for two. They are the
+shortfall that the router leaves (Section 8.2), and they stand in
+``signoff/pending`` as ``brief:two_cut_via1_inputs`` until the MFZ and CI
+pads of dp_carry are respaced. Rails that
 run across abutting slices merge their mcons into one connection for each
 rail, which is why the block has fewer mcon connections than its slices added
 up.
@@ -1711,12 +1747,17 @@ One transient of the extracted block is timed, so that the CI budget of the
 macro (DR-7) can be set from run counts. ``macro/extract.tcl`` extracts the
 block GDS flat in Magic with capacitance only, as the macro will be judged,
 and ``benches/testblock_tt.spice`` clocks it at 200 MHz at tt, 1.80 V and
-25 C, with the combined models of the PDK and one thread. Every bit
-propagates, so the carry ripples through all four rows, on CO in the first
-and third cycles and on CO_N in the second and fourth. ``make time-block``
-(``benches/time_testblock.tcl``) runs both, fails when an output level or a
-delay is wrong, and prints the figures. Three runs of ``make time-block`` on
-2026-12-20, on an 8-core machine, on the block as committed, gave the figures
+25 C, with the combined models of the PDK and one thread. CKD rises with CK
+and falls 400 ps after it, CI and CI_N of bit 0 are low throughout
+precharge, and A and B change 1 ns into precharge and hold through the
+evaluation. The four cycles add F + 0 + 1 and F + 0 + 0, where every bit
+propagates and the carry ripples through all four rows on CO and then on
+CO_N, 0 + 0 + 1, where every bit kills, and F + 1 + 0, where bit 0
+generates. ``make time-block`` (``benches/time_testblock.tcl``) runs both,
+fails when any of the 40 output levels or the four delays is wrong or when
+the deck's block instance does not list the netlist's ports, and prints the
+figures. Four runs of ``make time-block`` on 2026-12-20, on the 8-core
+machine shared with other runs, on the block as committed, gave the figures
 in the following table.
 
 .. list-table:: Timed transient of the test block (tt)
@@ -1726,25 +1767,26 @@ in the following table.
    * - Figure
      - Value
    * - Devices, extracted capacitors
-     - 88, 581
+     - 428, 3006
    * - Simulated time, time step, largest step
      - 22.5 ns, 2 ps, 10 ps
    * - Extraction
-     - 0.5 s to 0.7 s
+     - 1.1 s to 1.4 s
    * - ngspice, wall
-     - 6.6 s to 6.8 s
+     - 32.3 s to 46.1 s
    * - of which the transient analysis
-     - 1.4 s to 1.5 s
-   * - CK to CO, four-bit ripple
-     - 720.0 ps
-   * - CK to CO_N, four-bit ripple
-     - 724.3 ps
-   * - CO and CO_N high at the end of evaluation
-     - 1.7966 V, 1.7936 V
+     - 20.5 s to 31.2 s
+   * - CK to CO, four-bit ripple (cycle 1)
+     - 1185.5 ps
+   * - CK to CO_N, four-bit ripple (cycle 2)
+     - 976.7 ps
+   * - CK to S_N3 (cycle 1), CK to S3 (cycle 2)
+     - 1178.1 ps, 985.6 ps
 
-About 5 s of each ngspice run, the time outside the transient analysis, loads
-the models, which every process pays once. The delays include the 100 ps by
-which the inputs follow CK in the bench, and each output drives 2 fF.
+The delays run from CK, through dp_mf, four carries and the sum, and
+include the 100 ps by which CI follows CK in the bench. Each output drives
+its block pin only. About 5 s of each ngspice run loads the models, which
+every process pays once.
 
 
 9. Characterisation

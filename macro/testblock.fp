@@ -9,12 +9,15 @@ design  testblock
 netlist macro/testblock.v
 margin  1.84 1.36
 
-# Nets routed with two-cut via1. The MF input pads of dp_carry stand 0.77 um
-# apart, closer than two neighbouring two-cut vias allow, so those nets keep
-# the single via1.
-twocut  CK CI CI_N CO CO_N c1 c1_n c2 c2_n c3 c3_n
+# Nets routed with two-cut via1. The MFZ input pad of dp_carry stands
+# 0.77 um from its CI pad, closer than two neighbouring two-cut via1 allow
+# (0.815 um). With both on two cuts the router leaves a met1 and met2
+# spacing violation between them in every row, so the carry keeps the two
+# cuts and the mfz nets keep the single via1. A non-default rule holds for
+# a whole net, so that includes the mfz end at dp_mf.
+twocut  CK CKD A* B* CI CI_N CO CO_N c1 c1_n c2 c2_n c3 c3_n S* mfy* mfz_n*
 
-row dp_end carry0:dp_carry dp_tap dp_end
-row dp_end carry1:dp_carry dp_tap dp_end
-row dp_end carry2:dp_carry dp_tap dp_end
-row dp_end carry3:dp_carry dp_tap dp_end
+row dp_end mf0:dp_mf dp_tap carry0:dp_carry dp_tap sum0:dp_sum dp_end
+row dp_end mf1:dp_mf dp_tap carry1:dp_carry dp_tap sum1:dp_sum dp_end
+row dp_end mf2:dp_mf dp_tap carry2:dp_carry dp_tap sum2:dp_sum dp_end
+row dp_end mf3:dp_mf dp_tap carry3:dp_carry dp_tap sum3:dp_sum dp_end

@@ -1,28 +1,56 @@
 // ===========================================================================
-// testblock.v: four-bit dp_carry column for the routed check
+// testblock.v: four-bit stage-1 column for the routed check
 // ===========================================================================
 
 module testblock (
     input  wire CK,
+    input  wire CKD,
+    input  wire A0, input wire A1, input wire A2, input wire A3,
+    input  wire B0, input wire B1, input wire B2, input wire B3,
     input  wire CI,
     input  wire CI_N,
-    input  wire MFZ0,  input wire MFZ_N0, input wire MFY0, input wire MFY_N0,
-    input  wire MFZ1,  input wire MFZ_N1, input wire MFY1, input wire MFY_N1,
-    input  wire MFZ2,  input wire MFZ_N2, input wire MFY2, input wire MFY_N2,
-    input  wire MFZ3,  input wire MFZ_N3, input wire MFY3, input wire MFY_N3,
+    output wire S0, output wire S1, output wire S2, output wire S3,
+    output wire S_N0, output wire S_N1, output wire S_N2, output wire S_N3,
     output wire CO,
     output wire CO_N
 );
 
+    wire mfz0, mfz_n0, mfy0, mfy_n0;
+    wire mfz1, mfz_n1, mfy1, mfy_n1;
+    wire mfz2, mfz_n2, mfy2, mfy_n2;
+    wire mfz3, mfz_n3, mfy3, mfy_n3;
     wire c1, c1_n, c2, c2_n, c3, c3_n;
 
-    dp_carry carry0 (.MFZ(MFZ0), .MFZ_N(MFZ_N0), .MFY(MFY0), .MFY_N(MFY_N0),
-                     .CI(CI),  .CI_N(CI_N),  .CK(CK), .CO(c1), .CO_N(c1_n));
-    dp_carry carry1 (.MFZ(MFZ1), .MFZ_N(MFZ_N1), .MFY(MFY1), .MFY_N(MFY_N1),
-                     .CI(c1),  .CI_N(c1_n),  .CK(CK), .CO(c2), .CO_N(c2_n));
-    dp_carry carry2 (.MFZ(MFZ2), .MFZ_N(MFZ_N2), .MFY(MFY2), .MFY_N(MFY_N2),
-                     .CI(c2),  .CI_N(c2_n),  .CK(CK), .CO(c3), .CO_N(c3_n));
-    dp_carry carry3 (.MFZ(MFZ3), .MFZ_N(MFZ_N3), .MFY(MFY3), .MFY_N(MFY_N3),
-                     .CI(c3),  .CI_N(c3_n),  .CK(CK), .CO(CO), .CO_N(CO_N));
+    // Bit 0
+    dp_mf    mf0    (.A(A0), .B(B0), .CK(CK),
+                     .MFZ(mfz0), .MFZ_N(mfz_n0), .MFY(mfy0), .MFY_N(mfy_n0));
+    dp_carry carry0 (.MFZ(mfz0), .MFZ_N(mfz_n0), .MFY(mfy0), .MFY_N(mfy_n0),
+                     .CI(CI), .CI_N(CI_N), .CK(CKD), .CO(c1), .CO_N(c1_n));
+    dp_sum   sum0   (.MFY(mfy0), .MFY_N(mfy_n0), .CI(CI), .CI_N(CI_N), .CK(CKD),
+                     .S(S0), .S_N(S_N0));
+
+    // Bit 1
+    dp_mf    mf1    (.A(A1), .B(B1), .CK(CK),
+                     .MFZ(mfz1), .MFZ_N(mfz_n1), .MFY(mfy1), .MFY_N(mfy_n1));
+    dp_carry carry1 (.MFZ(mfz1), .MFZ_N(mfz_n1), .MFY(mfy1), .MFY_N(mfy_n1),
+                     .CI(c1), .CI_N(c1_n), .CK(CKD), .CO(c2), .CO_N(c2_n));
+    dp_sum   sum1   (.MFY(mfy1), .MFY_N(mfy_n1), .CI(c1), .CI_N(c1_n), .CK(CKD),
+                     .S(S1), .S_N(S_N1));
+
+    // Bit 2
+    dp_mf    mf2    (.A(A2), .B(B2), .CK(CK),
+                     .MFZ(mfz2), .MFZ_N(mfz_n2), .MFY(mfy2), .MFY_N(mfy_n2));
+    dp_carry carry2 (.MFZ(mfz2), .MFZ_N(mfz_n2), .MFY(mfy2), .MFY_N(mfy_n2),
+                     .CI(c2), .CI_N(c2_n), .CK(CKD), .CO(c3), .CO_N(c3_n));
+    dp_sum   sum2   (.MFY(mfy2), .MFY_N(mfy_n2), .CI(c2), .CI_N(c2_n), .CK(CKD),
+                     .S(S2), .S_N(S_N2));
+
+    // Bit 3
+    dp_mf    mf3    (.A(A3), .B(B3), .CK(CK),
+                     .MFZ(mfz3), .MFZ_N(mfz_n3), .MFY(mfy3), .MFY_N(mfy_n3));
+    dp_carry carry3 (.MFZ(mfz3), .MFZ_N(mfz_n3), .MFY(mfy3), .MFY_N(mfy_n3),
+                     .CI(c3), .CI_N(c3_n), .CK(CKD), .CO(CO), .CO_N(CO_N));
+    dp_sum   sum3   (.MFY(mfy3), .MFY_N(mfy_n3), .CI(c3), .CI_N(c3_n), .CK(CKD),
+                     .S(S3), .S_N(S_N3));
 
 endmodule

@@ -36,6 +36,14 @@ foreach path $slice_lefs {
 set masters [fp::add_ties $masters [fp::read_models $models]]
 set layout  [fp::place $plan $masters]
 
+# Widest tie gap of each row
+set number 0
+foreach row [dict get $plan rows] {
+    puts "row $number: widest tie gap [fp::check_ties $masters $row "row $number"] um"
+    incr number
+}
+puts "die [dict get $layout width] um by [dict get $layout height] um"
+
 read_lef $::env(TECH_LEF)
 read_lef [file join $root lef dp12t.lef]
 read_lef [file join $root lef dp_vias.lef]

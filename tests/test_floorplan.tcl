@@ -57,13 +57,24 @@ test floorplan-ties-7 {a row with no tie is refused} -body {
     fp::check_ties $masters {{"" case_gap58}} "row 0"
 } -returnCodes error -result {row 0 has no tie slice}
 
+# The test block's slices with the ties drawn inside dp_mf, as built
+proc block_slices {} {
+    set cells {dp_mf dp_carry dp_sum dp_tap dp_end}
+    fp::add_ties [fp::read_lef [lmap cell $cells { file join lef $cell.lef }]] \
+        [fp::read_models [lmap cell $cells { file join build model $cell.tcl }]]
+}
+
 test floorplan-ties-8 {the test block keeps every row within the tie distance} {
     set plan [fp::read_plan macro/testblock.fp]
-    set lefs [lmap cell {dp_carry dp_tap dp_end} { file join lef $cell.lef }]
-    set slices [fp::read_lef $lefs]
+    set slices [block_slices]
     list [llength [dict get [fp::place $plan $slices] placements]] \
         [lmap row [dict get $plan rows] { fp::check_ties $slices $row row }]
-} {16 {15.870 15.870 15.870 15.870}}
+} {28 {17.430 17.430 17.430 17.430}}
+
+test floorplan-ties-9 {a test block row without the tap between dp_carry and dp_sum is refused} -body {
+    fp::check_ties [block_slices] \
+        {{"" dp_end} {"" dp_mf} {"" dp_tap} {"" dp_carry} {"" dp_sum} {"" dp_end}} "row 0"
+} -returnCodes error -result {row 0: 31.510 um between ties at 35.420 um and 66.930 um, over the 28.0 um tie distance}
 
 # ---------------------------------------------------------------------------
 # Placement
@@ -128,7 +139,7 @@ test floorplan-input-10 {twocut with no net pattern is refused} -body {
 
 test floorplan-twocut-1 {twocut patterns of the test block are read in order} {
     dict get [fp::read_plan macro/testblock.fp] twocut
-} {CK CI CI_N CO CO_N c1 c1_n c2 c2_n c3 c3_n}
+} {CK CKD A* B* CI CI_N CO CO_N c1 c1_n c2 c2_n c3 c3_n S* mfy* mfz_n*}
 
 test floorplan-input-7 {a missing LEF is refused} -body {
     fp::read_lef [file join $scratch none.lef]

@@ -108,6 +108,47 @@ test deck-3 {a .tran line of expressions fails} -body {
 } -returnCodes error -match glob -result {*no .tran line*}
 
 # ---------------------------------------------------------------------------
+# Block instance of the deck
+# ---------------------------------------------------------------------------
+
+set ports_v [spit ports.v "module b (\n    input  wire CK, input wire A1, input wire A0,\n    output wire S\n);\nendmodule\n"]
+
+test instance-1 {the block ports and supplies are given in name order} {
+    timing::block_ports $ports_v
+} {A0 A1 CK S VGND VPWR}
+
+test instance-2 {an instance naming the ports in name order passes} {
+    timing::check_instance [spit in_order.spice \
+        "title\nXblock A0 A1 CK\n+ S VGND VPWR b\n.end\n"] $ports_v
+} {}
+
+test instance-3 {an instance with two ports swapped fails} -body {
+    timing::check_instance [spit swapped.spice \
+        "title\nXblock A1 A0 CK\n+ S VGND VPWR b\n.end\n"] $ports_v
+} -returnCodes error -match glob -result {Xblock of * connects {A1 A0 CK S VGND VPWR}, not the ports {A0 A1 CK S VGND VPWR}}
+
+test instance-4 {an instance short of one port fails} -body {
+    timing::check_instance [spit short.spice "title\nXblock A0 A1 CK S VGND b\n.end\n"] $ports_v
+} -returnCodes error -match glob -result {Xblock of * connects {A0 A1 CK S VGND}, not the ports *}
+
+test instance-5 {a deck without the block instance fails} -body {
+    timing::check_instance [spit noblock.spice "title\nXother A0 A1 CK S VGND VPWR b\n.end\n"] $ports_v
+} -returnCodes error -match glob -result {*has no Xblock line}
+
+test instance-6 {a netlist without ports fails} -body {
+    timing::check_instance [spit any.spice "title\nXblock A b\n.end\n"] \
+        [spit noports.v "module b ();\nendmodule\n"]
+} -returnCodes error -match glob -result {*declares no port}
+
+test instance-7 {a missing netlist fails} -body {
+    timing::block_ports [file join $scratch nothere.v]
+} -returnCodes error -match glob -result {*can't be read}
+
+test instance-8 {the committed deck drives every port of the test block} {
+    timing::check_instance benches/testblock_tt.spice macro/testblock.v
+} {}
+
+# ---------------------------------------------------------------------------
 # Measures from the log
 # ---------------------------------------------------------------------------
 
@@ -137,27 +178,35 @@ test measure-5 {a missing log fails} -body {
 } -returnCodes error -match glob -result {*was not written}
 
 # ---------------------------------------------------------------------------
-# Carry levels and delays
+# Output levels and delays
 # ---------------------------------------------------------------------------
 
 test carry-1 {a high level just over 0.9 of the supply passes} {
-    timing::check_carry {analysis 1 co_high1 1.621 con_low1 0.179 ck_co 7e-10}
+    timing::check_levels {analysis 1 co_high1 1.621 con_low1 0.179 ck_co 7e-10}
 } {}
 
 test carry-2 {a high level just under 0.9 of the supply fails} -body {
-    timing::check_carry {analysis 1 co_high1 1.619 con_low1 0.179 ck_co 7e-10}
+    timing::check_levels {analysis 1 co_high1 1.619 con_low1 0.179 ck_co 7e-10}
 } -returnCodes error -match glob -result {co_high1 is 1.619 V, under 1.62* V}
 
 test carry-3 {a low level just over 0.1 of the supply fails} -body {
-    timing::check_carry {analysis 1 co_high1 1.621 con_low1 0.181 ck_co 7e-10}
+    timing::check_levels {analysis 1 co_high1 1.621 con_low1 0.181 ck_co 7e-10}
 } -returnCodes error -match glob -result {con_low1 is 0.181 V, over 0.18* V}
 
 test carry-4 {a delay of zero fails} -body {
-    timing::check_carry {analysis 1 co_high1 1.621 con_low1 0.179 ck_co 0}
+    timing::check_levels {analysis 1 co_high1 1.621 con_low1 0.179 ck_co 0}
 } -returnCodes error -result {ck_co is 0 s}
 
 test carry-5 {measures without a level fail} -body {
-    timing::check_carry {analysis 1 ck_co 7e-10}
+    timing::check_levels {analysis 1 ck_co 7e-10}
 } -returnCodes error -result {no output level is measured}
+
+test carry-6 {a sum level past the limit fails wherever it stands} -body {
+    timing::check_levels {analysis 1 sn0_high1 1.79 s0_low1 0.181 co_high1 1.79 ck_sn3 1e-9}
+} -returnCodes error -match glob -result {s0_low1 is 0.181 V, over 0.18* V}
+
+test carry-7 {a negative delay fails} -body {
+    timing::check_levels {analysis 1 co_high1 1.79 ck_s3 -2e-11}
+} -returnCodes error -result {ck_s3 is -2e-11 s}
 
 cleanupTests
