@@ -588,12 +588,16 @@ the same run. The ss corner is the leakiest because it is characterised at
 3.7 Noise Margins
 -----------------
 
-The domino benches run on the extracted dp_carry at tt, ss and ff, as
+The domino benches run on the extracted slices at tt, ss and ff, as
 ``[[bench]]`` entries of ``signoff/datapath.toml``, and read their levels from
 the locked specification rows. ``benches/decks.tcl`` writes the four decks.
-Each bench steps through the six legal states of (MFZ, MFY, CI), because
-MFZ and MFY come from one dp_mf and are never high together. The benches are
-described in the following table.
+Each deck holds one part for each of dp_carry, dp_mf and dp_sum, side by
+side in one transient, with its own clock and sources (Sections 4.7 and
+5.7). An output that never rises above 0.9 VDD in a part makes its hold
+figure 0 and adds 1 to its glitch and sharing figures, so that a gate that
+can't evaluate never passes. The dp_carry part steps through the six legal
+states of (MFZ, MFY, CI), because MFZ and MFY come from one dp_mf and are
+never high together. The benches are described in the following table.
 
 .. list-table:: Domino benches of dp_carry
    :header-rows: 1

@@ -55,8 +55,9 @@ following table.
      - dp_end carries well and substrate ties. Tap columns stand at most 28 um
        apart in every row, and the tiler refuses a floorplan that breaks this.
      - The routed check of ``signoff run signoff/datapath.toml``, which passes
-       on the four-row test block with a dp_tap and two dp_end in every row
-       (LVS of 88 devices, both DRC decks clean). The floorplan tests
+       on the four-row stage-1 test block with two dp_tap and two dp_end in
+       every row and dp_mf's own tie between its halves (LVS of 428 devices,
+       both DRC decks clean). The floorplan tests
        floorplan-ties-1 and floorplan-ties-2 take ties 27.60 um apart and
        refuse them at 28.06 um, floorplan-ties-3 to floorplan-ties-5 do the
        same for a row end at 13.80 um and 14.26 um on either side, and
@@ -131,10 +132,10 @@ following table.
        transient is timed first and the budget is set from run counts.
      - The step times that CI prints, and a budget of measured figures. One
        transient of the extracted test block at tt is timed by
-       ``make time-block`` (88 devices, 6.6 s to 6.8 s of ngspice on 8
-       cores, datasheet Section 8.5). The characterisation of the slices at
-       three corners is timed in every CI run (about a minute on 8 cores,
-       datasheet Section 9.5). Held by ``brief:ci_budget`` and
+       ``make time-block`` (428 devices, 32 s to 46 s of ngspice on a
+       shared 8-core machine, datasheet Section 8.5). The characterisation
+       of the slices at three corners is timed in every CI run (datasheet
+       Section 9.5). Held by ``brief:ci_budget`` and
        ``brief:adder8_macro`` until adder8 is timed.
    * - DR-8
      - A planted fault only shows that something fails, so nothing showed that
