@@ -979,10 +979,10 @@ the four states of A and B. The part is described in the following table.
        states, with A and B changing only while CK is low. The figure is the
        highest output that must stay low in the evaluation after a change.
 
-The results of ``signoff run signoff/datapath.toml`` with every check but
-the routed check and the faults, run on 2026-12-20 at 14:56 UTC on the
-views that this release commits, are given in the following table. Every
-row is met at every corner.
+The results of ``signoff run signoff/datapath.toml`` in the CI run of
+commit 1256cc7 on a clean clone (2026-12-20, 15:29 UTC) are given in the
+following table. Every row is met at every corner. A run of 14:56 UTC on
+the same views, before the test block was grown, gave the same figures.
 
 .. list-table:: dp_mf specification rows
    :header-rows: 1
@@ -1917,12 +1917,14 @@ within 1 % of the rebuilt one.
 9.5 Run Time
 ------------
 
-``make liberty`` on 2026-12-20, on the 8-core machine of Section 8.5, ran the
-9 ngspice decks of dp_carry at three corners in 66 s wall and 6.6 minutes of
-processor time. Most of it is the 5 ps step limit of the tables with loads
-up to 8.8 fF. The two CI runs of that day on clean clones of main (commits
-646cf05 and 7c99967) printed 58.8 s and 60.2 s. CI prints the time of its
-own run after the step minutes, and the whole build step includes it.
+``make liberty`` ran the 33 ngspice decks of dp_mf, dp_carry and dp_sum at
+three corners in 271.1 s on 8 jobs in the CI run of commit 1256cc7 on a
+clean clone (2026-12-20, 15:29 UTC), on the 8-core machine of Section 8.5,
+against 66 s for the 9 decks of dp_carry alone before. Most of it is the
+5 ps step limit of the tables with loads up to 8.8 fF, and the decks of dp_mf
+are the longest, with four outputs and the largest netlist. CI prints the
+time of its own run after the step minutes, and the whole build step, which
+took 4.6 minutes in that run, includes it.
 
 9.6 Comparisons
 ---------------
