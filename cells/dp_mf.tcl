@@ -100,12 +100,21 @@ set c [dp::column_pitch]
 set gap [expr {[dp::rule difftap.3] + 2 * [dp::node_end]}]
 proc at {x} {dp::snap $x}
 
+# the weak keeper's span from the VPWR node before it to X, which sets
+# where a keeper strip starts so that its X lies over the pull-down's X
+set reach [expr {[dp::rule licon.11] + [dp::half licon.1]}]
+set kw [expr {2 * [dp::snap [expr {max($c, $weak_l / 2.0 + $reach)}] up]}]
+
+# the ties between the halves are as wide as those of dp_end, with two
+# columns of cuts, and keep two side clearances from either half
+set tie_w [expr {3 * $dp::site - 2 * [dp::side_clearance]}]
+
 # half Y, p row
 set x0 [dp::first_column]
 dp::strip PA1 p $x0 {MFY MP_OY VPWR MP_PY XY}
 set vy1 [at [expr {$x0 + 2 * $c + $gap}]]
 set xy  [at [expr {$vy1 + 6 * $c}]]
-dp::strip PLY p [at [expr {$xy - 1.05}]] \
+dp::strip PLY p [at [expr {$xy - $kw}]] \
     {VPWR MP_KWY XY MP_KSY VPWR MP_DY ZY MP_SY Y1 MP_YY VPWR}
 set cy [at [expr {$xy + 8 * $c + $gap}]]
 dp::strip CPY p $cy {A_N1 MP_AY VPWR MP_BY B_N1}
@@ -123,13 +132,13 @@ dp::strip NYN n $vy2 {VGND MN_FYN1 ~NYN1 MN_YNAN ~NYN2 MN_YNBN XYN MN_YNB ~NYN3 
 
 # well and substrate ties between the halves
 set tie_l [at [expr {[dp::x PB1 2] + [dp::node_end] + 2 * [dp::side_clearance]}]]
-set tie_r [at [expr {$tie_l + 0.71}]]
+set tie_r [at [expr {$tie_l + $tie_w}]]
 set x1 [at [expr {$tie_r + 2 * [dp::side_clearance] + [dp::node_end]}]]
 
 # half Z, p row
 dp::strip PA1Z p $x1 {MFZ MP_OZ VPWR MP_PZ XZ}
-set xz  [at [expr {$x1 + 4 * $c + $gap + 1.05}]]
-dp::strip PLZ p [at [expr {$xz - 1.05}]] \
+set xz  [at [expr {$x1 + 4 * $c + $gap + $kw}]]
+dp::strip PLZ p [at [expr {$xz - $kw}]] \
     {VPWR MP_KWZ XZ MP_KSZ VPWR MP_DZ ZZ MP_SZ Y2 MP_YZ VPWR}
 set cz [at [expr {$xz + 8 * $c + $gap}]]
 dp::strip CPZ p $cz {A_N2 MP_AZ VPWR MP_BZ B_N2}
@@ -160,8 +169,8 @@ set gp  [dp::track gp]
 set p0  [dp::track p0]
 set p1  [dp::track p1]
 
-# contacts of keeper gates under the narrow p strips, a grid step under p0
-# so that they keep licon.9 from the p diffusion
+# contacts of keeper gates under the narrow p strips, just under p0, where
+# they keep licon.9 from the p diffusion
 set pz  [dp::snap [expr {$dp::height - $dp::ndiff_bottom - $weak_w \
     - [dp::rule licon.9] - [dp::half licon.1]}] down]
 
