@@ -1903,6 +1903,32 @@ simulate the arcs from CK, whose sequences its vectors can't show, nor the
 energies of MFZ, CK and the output arcs. Section 9.6 compares those figures
 with a hand calculation or a second simulation.
 
+dp_sum has the same three settings for the same reasons, with ``legal``
+barring only a pair with both rails high, because MFY and CI come from
+different slices. dp_mf has two, given in the following table.
+
+.. list-table:: Sign-off settings of dp_mf
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``precharge``
+     - ``!CK``
+     - A and B must not move while CK is high. A move while CK is high
+       would discharge the gate of the new value after the other rail had
+       risen, and both rails of a pair would be high (DR-3).
+   * - ``vectors``
+     - A and B move only while CK is low, through 00, 10, 11, 01 and 00
+     - Each output rises and falls, and each arc from CK is shown in every
+       state of A and B that makes it rise, so that sign-off simulates the
+       slowest one, as the characteriser measures it.
+
+dp_mf has no ``legal`` setting, because every state of A and B is legal.
+Sign-off simulates again its arcs from CK, whose vectors show them, its pin
+capacitances, its leakage and its energies but that of CK.
+
 9.4 Verilog Delays
 ------------------
 
