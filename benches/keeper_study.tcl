@@ -229,11 +229,7 @@ proc study::mf_branch {text {cut 0}} {
         if {$role eq "switch"} {
             incr switches
             if {$cut} {
-                regexp {^(\S+\s+)(\S+)(\s+\S+\s+)(\S+)(.*)$} $line -> name drain gate source rest
-                set ends [lmap end [list $drain $source] {
-                    expr {[string tolower $end] eq "zzn" ? "zzn_cut" : $end}
-                }]
-                set line "$name[lindex $ends 0]$gate[lindex $ends 1]$rest"
+                regsub -nocase {\yzzn\y} $line zzn_cut line
             }
         }
         lappend lines $line

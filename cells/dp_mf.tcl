@@ -98,7 +98,6 @@ dp::begin dp_mf 73
 dp::frame
 set c [dp::column_pitch]
 set gap [expr {[dp::rule difftap.3] + 2 * [dp::node_end]}]
-proc at {x} {dp::snap $x}
 
 # the weak keeper's span from the VPWR node before it to X, which sets
 # where a keeper strip starts so that its X lies over the pull-down's X
@@ -112,13 +111,13 @@ set tie_w [expr {3 * $dp::site - 2 * [dp::side_clearance]}]
 # half Y, p row
 set x0 [dp::first_column]
 dp::strip PA1 p $x0 {MFY MP_OY VPWR MP_PY XY}
-set vy1 [at [expr {$x0 + 2 * $c + $gap}]]
-set xy  [at [expr {$vy1 + 6 * $c}]]
-dp::strip PLY p [at [expr {$xy - $kw}]] \
+set vy1 [dp::snap [expr {$x0 + 2 * $c + $gap}]]
+set xy  [dp::snap [expr {$vy1 + 6 * $c}]]
+dp::strip PLY p [dp::snap [expr {$xy - $kw}]] \
     {VPWR MP_KWY XY MP_KSY VPWR MP_DY ZY MP_SY Y1 MP_YY VPWR}
-set cy [at [expr {$xy + 8 * $c + $gap}]]
+set cy [dp::snap [expr {$xy + 8 * $c + $gap}]]
 dp::strip CPY p $cy {A_N1 MP_AY VPWR MP_BY B_N1}
-set ry [at [expr {$cy + 4 * $c + $gap}]]
+set ry [dp::snap [expr {$cy + 4 * $c + $gap}]]
 dp::strip PRY p $ry {Y1 MP_SYN ZYN MP_DYN VPWR MP_KSYN XYN MP_KWYN VPWR}
 set pby [dp::after PRY tight]
 dp::strip PB1 p $pby {XYN MP_PYN VPWR MP_OYN MFY_N}
@@ -127,25 +126,25 @@ dp::strip PB1 p $pby {XYN MP_PYN VPWR MP_OYN MFY_N}
 dp::strip NOY n $x0 {MFY MN_OY VGND}
 dp::strip NY n $vy1 {VGND MN_FY1 ~NY1 MN_YBN ~NY2 MN_YA XY MN_YAN ~NY3 MN_YB ~NY4 MN_FY2 VGND MN_YY Y1}
 dp::strip CNY n $cy {A_N1 MN_AY VGND MN_BY B_N1}
-set vy2 [at [expr {$pby - 10 * $c}]]
+set vy2 [dp::snap [expr {$pby - 10 * $c}]]
 dp::strip NYN n $vy2 {VGND MN_FYN1 ~NYN1 MN_YNAN ~NYN2 MN_YNBN XYN MN_YNB ~NYN3 MN_YNA ~NYN4 MN_FYN2 VGND MN_OYN MFY_N}
 
 # well and substrate ties between the halves
-set tie_l [at [expr {[dp::x PB1 2] + [dp::node_end] + 2 * [dp::side_clearance]}]]
-set tie_r [at [expr {$tie_l + $tie_w}]]
-set x1 [at [expr {$tie_r + 2 * [dp::side_clearance] + [dp::node_end]}]]
+set tie_l [dp::snap [expr {[dp::x PB1 2] + [dp::node_end] + 2 * [dp::side_clearance]}]]
+set tie_r [dp::snap [expr {$tie_l + $tie_w}]]
+set x1 [dp::snap [expr {$tie_r + 2 * [dp::side_clearance] + [dp::node_end]}]]
 
 # half Z, p row
 dp::strip PA1Z p $x1 {MFZ MP_OZ VPWR MP_PZ XZ}
-set xz  [at [expr {$x1 + 4 * $c + $gap + $kw}]]
-dp::strip PLZ p [at [expr {$xz - $kw}]] \
+set xz  [dp::snap [expr {$x1 + 4 * $c + $gap + $kw}]]
+dp::strip PLZ p [dp::snap [expr {$xz - $kw}]] \
     {VPWR MP_KWZ XZ MP_KSZ VPWR MP_DZ ZZ MP_SZ Y2 MP_YZ VPWR}
-set cz [at [expr {$xz + 8 * $c + $gap}]]
+set cz [dp::snap [expr {$xz + 8 * $c + $gap}]]
 dp::strip CPZ p $cz {A_N2 MP_AZ VPWR MP_BZ B_N2}
-set rz [at [expr {$cz + 4 * $c + $gap}]]
+set rz [dp::snap [expr {$cz + 4 * $c + $gap}]]
 dp::strip PRZ p $rz {Y2 MP_SZN ZZN MP_DZN VPWR MP_KSZN XZN MP_KWZN VPWR}
-set vz2 [at [expr {$rz + 5.5 * $c}]]
-dp::strip PB1Z p [at [expr {$vz2 + 6 * $c}]] {XZN MP_PZN VPWR MP_OZN MFZ_N}
+set vz2 [dp::snap [expr {$rz + 5.5 * $c}]]
+dp::strip PB1Z p [dp::snap [expr {$vz2 + 6 * $c}]] {XZN MP_PZN VPWR MP_OZN MFZ_N}
 
 # half Z, n row
 dp::strip NOZ n $x1 {MFZ MN_OZ VGND}
@@ -171,8 +170,7 @@ set p1  [dp::track p1]
 
 # contacts of keeper gates under the narrow p strips, just under p0, where
 # they keep licon.9 from the p diffusion
-set pz  [dp::snap [expr {$dp::height - $dp::ndiff_bottom - $weak_w \
-    - [dp::rule licon.9] - [dp::half licon.1]}] down]
+set pz  [dp::under_p $weak_w]
 
 # a foot whose poly can't reach gp: its contact on gn, li1 along gn to
 # column X and up to the clock on gp
@@ -222,12 +220,9 @@ dp::pin CK [dp::x PLY 4 gate] $gp
 dp::shared_gate CNY 0 CPY 0 $gn
 dp::cut mcon [dp::x CPY 0 gate] $gn [dp::rule ct.1]
 dp::pin A [dp::x CPY 0 gate] $gn
-dp::gate_contact NY 2 $gn
-dp::mcon [dp::x NY 2 gate] $gn
-dp::gate_contact NYN 4 $gn
-dp::mcon [dp::x NYN 4 gate] $gn
-dp::gate_contact NZ 0 $gn
-dp::mcon [dp::x NZ 0 gate] $gn
+dp::gate_to NY 2 $gn $gn
+dp::gate_to NYN 4 $gn $gn
+dp::gate_to NZ 0 $gn $gn
 dp::shared_gate CNZ 0 CPZ 0 $gn
 dp::mcon [dp::x CPZ 0 gate] $gn
 dp::m1h $gn [dp::x NY 2 gate] [dp::x CPZ 0 gate]
@@ -267,8 +262,7 @@ dp::m1h $n1 [dp::x CNZ 0] [dp::x NZN 1 gate]
 
 dp::join_nodes CNZ 2 CPZ 2
 dp::node_m1 CNZ 2 $gn
-dp::gate_contact NZN 2 $gn
-dp::mcon [dp::x NZN 2 gate] $gn
+dp::gate_to NZN 2 $gn $gn
 dp::m1h $gn [dp::x CNZ 2] [dp::x NZN 2 gate]
 
 # dynamic nodes: met1 along mid from the output inverter to the pull-down,

@@ -103,8 +103,7 @@ set p1  [dp::track p1]
 
 # The long weak keepers are contacted just under p0, so that the li1 up to
 # p1 does not run along their wide poly, where a second cut would fit
-set pz  [dp::snap [expr {$dp::height - $dp::ndiff_bottom - $weak_w \
-    - [dp::rule licon.9] - [dp::half licon.1]}] down]
+set pz  [dp::under_p $weak_w]
 
 # supplies
 foreach {strip index} {PA1 1 PL 0 PL 3 PL 5 PR 0 PR 2 PR 5 PB1 1} {
@@ -144,8 +143,7 @@ dp::m1h $n1 [dp::x NP 1 gate] [dp::x NP 5 gate]
 
 # CI along gn
 dp::gate_pin NP 2 $gn CI
-dp::gate_contact NP 6 $gn
-dp::mcon [dp::x NP 6 gate] $gn
+dp::gate_to NP 6 $gn $gn
 dp::m1h $gn [dp::x NP 2 gate] [dp::x NP 6 gate]
 
 # MFY_N: the two gates beside the middle VGND, li1 along gn, pin at mid

@@ -211,7 +211,7 @@ proc char::main {argv} {
                 dict set result supplies [char::supply_ports \
                     [char::read_netlist [file join ${-netlists} $cell.spice] $cell]]
             }
-            dict set result area [char::lef_area [file join ${-lef} $cell.lef]]
+            dict set result area [char::lef_area [file join ${-lef} $cell.lef] $cell]
             dict set results $cell $result
         }
         set library "datapath_[dict get $corner name]"

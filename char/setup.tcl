@@ -355,17 +355,49 @@ proc char::supply_ports {ports} {
     return $supplies
 }
 
-# Cell area from the SIZE statement of its LEF, in um2
-proc char::lef_area {path} {
+# Text of the file at PATH; WHAT names it when the file is missing
+proc char::slurp {path what} {
     if {![file isfile $path]} {
-        error "no LEF $path"
+        error "no $what $path"
     }
     set in [open $path]
     set text [read $in]
     close $in
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "$path has no SIZE"
+    return $text
+}
+
+# Width and height of MACRO in a LEF file that may hold many macros
+proc char::lef_size {path macro} {
+    set inside 0
+    set found 0
+    set sizes {}
+    foreach line [split [char::slurp $path LEF] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "MACRO"} {
+            set inside [expr {[lindex $words 1] eq $macro}]
+            incr found $inside
+        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
+            if {[llength $words] != 5 || [lindex $words 2] ne "BY" || [lindex $words 4] ne ";"
+                    || ![string is double -strict [lindex $words 1]]
+                    || ![string is double -strict [lindex $words 3]]} {
+                error "$path: unparsed SIZE of $macro: [string trim $line]"
+            }
+            lappend sizes [list [lindex $words 1] [lindex $words 3]]
+        } elseif {$inside && $words eq [list END $macro]} {
+            set inside 0
+        }
     }
+    if {$found != 1} {
+        error "$path holds $found macros $macro"
+    }
+    if {[llength $sizes] != 1} {
+        error "$path: macro $macro has [llength $sizes] SIZE statements"
+    }
+    lindex $sizes 0
+}
+
+# Area of CELL from the SIZE statement of its LEF, in um2
+proc char::lef_area {path cell} {
+    lassign [char::lef_size $path $cell] width height
     format %.4f [expr {$width * $height}]
 }

@@ -19,46 +19,6 @@ namespace eval char {
 # Area and devices
 # ---------------------------------------------------------------------------
 
-proc char::slurp {path what} {
-    if {![file isfile $path]} {
-        error "no $what $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
-# Width and height of MACRO in a LEF file that may hold many macros
-proc char::lef_size {path macro} {
-    set inside 0
-    set found 0
-    set sizes {}
-    foreach line [split [char::slurp $path LEF] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq "MACRO"} {
-            set inside [expr {[lindex $words 1] eq $macro}]
-            incr found $inside
-        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
-            if {[llength $words] != 5 || [lindex $words 2] ne "BY" || [lindex $words 4] ne ";"
-                    || ![string is double -strict [lindex $words 1]]
-                    || ![string is double -strict [lindex $words 3]]} {
-                error "$path: unparsed SIZE of $macro: [string trim $line]"
-            }
-            lappend sizes [list [lindex $words 1] [lindex $words 3]]
-        } elseif {$inside && $words eq [list END $macro]} {
-            set inside 0
-        }
-    }
-    if {$found != 1} {
-        error "$path holds $found macros $macro"
-    }
-    if {[llength $sizes] != 1} {
-        error "$path: macro $macro has [llength $sizes] SIZE statements"
-    }
-    lindex $sizes 0
-}
-
 # Transistors of subcircuit CELL in a SPICE netlist that may hold many.
 # Any other line inside the subcircuit fails.
 proc char::device_count {path cell} {

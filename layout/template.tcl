@@ -88,16 +88,21 @@ proc dp::track {name} {
         n1  {set y $n1}
         gn  {set y $gn}
         mid {set y [expr {$height / 2.0}]}
-        gp  {
-            set pdiff [expr {$height - $ndiff_bottom - $wmax}]
-            set y [expr {$pdiff - [dp::rule licon.9] - [dp::half licon.1]}]
-            return [dp::snap $y down]
-        }
+        gp  {return [dp::under_p $wmax]}
         p0  {set y [expr {$height - $n1}]}
         p1  {set y [expr {$height - $n0}]}
         default {error "no track '$name'"}
     }
     return [dp::snap $y up]
+}
+
+# y of a poly contact just under the diffusion of a p strip w wide, licon.9
+# from it; gp is this for the widest strip
+proc dp::under_p {w} {
+    variable ndiff_bottom
+    variable height
+    set pdiff [expr {$height - $ndiff_bottom - $w}]
+    return [dp::snap [expr {$pdiff - [dp::rule licon.9] - [dp::half licon.1]}] down]
 }
 
 # template spacings that hold for every slice

@@ -1034,15 +1034,19 @@ test char-describe-3 {a clock arc with no evaluating input is refused} -body {
 } -returnCodes error -result {dp_wrong_clock: clock arc to Y with no input to evaluate}
 
 test char-lef-1 {the area of a slice is its SIZE} {
-    char::lef_area tests/cases/char_cell.lef
+    char::lef_area tests/cases/char_cell.lef dp_pair
 } 7.5072
 
 test char-lef-2 {a LEF with no SIZE fails} -body {
-    char::lef_area tests/cases/char_cell_no_size.lef
-} -returnCodes error -result {tests/cases/char_cell_no_size.lef has no SIZE}
+    char::lef_area tests/cases/char_cell_no_size.lef dp_pair
+} -returnCodes error -result {tests/cases/char_cell_no_size.lef: macro dp_pair has 0 SIZE statements}
 
 test char-lef-3 {a missing LEF fails} -body {
-    char::lef_area tests/cases/char_cell_absent.lef
+    char::lef_area tests/cases/char_cell_absent.lef dp_pair
 } -returnCodes error -result {no LEF tests/cases/char_cell_absent.lef}
+
+test char-lef-4 {a LEF that holds another macro than the cell fails} -body {
+    char::lef_area tests/cases/char_cell.lef dp_other
+} -returnCodes error -result {tests/cases/char_cell.lef holds 0 macros dp_other}
 
 cleanupTests

@@ -8,6 +8,7 @@ configure {*}$argv
 
 source benches/keeper_study.tcl
 source char/liberty.tcl
+source char/stage.tcl
 
 set limits  tests/cases/study_limits.toml
 set scratch [file normalize [makeDirectory study_scratch]]
@@ -330,33 +331,6 @@ proc report_figure {text section row column} {
     return $value
 }
 
-# Table value at SLEW and LOAD, bilinear between the grid points around
-# them; a point off the grid fails
-proc interpolate {library table slew load} {
-    lassign [char::table_values $library $table] slews loads
-    set corners {}
-    foreach value [list $slew $load] grid [list $slews $loads] {
-        if {$value < [lindex $grid 0] || $value > [lindex $grid end]} {
-            error "Liberty: $value is off the grid [join $grid {, }]"
-        }
-        set upper 1
-        while {$upper < [llength $grid] - 1 && [lindex $grid $upper] < $value} {
-            incr upper
-        }
-        set low [lindex $grid [expr {$upper - 1}]]
-        set high [lindex $grid $upper]
-        lappend corners $low $high [expr {($value - $low) / ($high - $low)}]
-    }
-    lassign $corners slew_low slew_high s load_low load_high l
-    set near [char::table_lookup $library $table $slew_low $load_low]
-    set near_load [char::table_lookup $library $table $slew_low $load_high]
-    set far [char::table_lookup $library $table $slew_high $load_low]
-    set far_load [char::table_lookup $library $table $slew_high $load_high]
-    set low_edge [expr {$near + $l * ($near_load - $near)}]
-    set high_edge [expr {$far + $l * ($far_load - $far)}]
-    expr {$low_edge + $s * ($high_edge - $low_edge)}
-}
-
 # The KIND table of the timing group from RELATED to OUTPUT of CELL
 proc arc_table {library cell output related kind} {
     set pin [char::find_group [char::find_group $library cell $cell] pin $output]
@@ -386,7 +360,7 @@ set late_load [char::attribute [char::find_group [char::find_group $library cell
 
 test study-late-1 {the drawn cell's late CI to CO delay at tt agrees with the Liberty} {
     set reported [report_figure $report "## Late input" {tt drawn} CI-CO]
-    set liberty [expr {1000 * [interpolate $library [arc_table $library dp_carry CO CI cell_rise] \
+    set liberty [expr {1000 * [char::interpolate $library [arc_table $library dp_carry CO CI cell_rise] \
         $late_slew $late_load]}]
     puts [format "late CI to CO at tt, drawn keepers: report %.1f ps, Liberty %.1f ps at %.3f ns and %s pF" \
         $reported $liberty $late_slew $late_load]
@@ -394,15 +368,15 @@ test study-late-1 {the drawn cell's late CI to CO delay at tt agrees with the Li
 } 1
 
 test study-late-2 {twice or half the Liberty delay does not agree} {
-    set liberty [expr {1000 * [interpolate $library [arc_table $library dp_carry CO CI cell_rise] \
+    set liberty [expr {1000 * [char::interpolate $library [arc_table $library dp_carry CO CI cell_rise] \
         $late_slew $late_load]}]
     list [agrees [expr {2 * $liberty}] $liberty] [agrees [expr {$liberty / 2}] $liberty]
 } {0 0}
 
 test study-late-10 {the CK precharge fall of CO at the same point does not agree} {
-    set liberty [expr {1000 * [interpolate $library [arc_table $library dp_carry CO CI cell_rise] \
+    set liberty [expr {1000 * [char::interpolate $library [arc_table $library dp_carry CO CI cell_rise] \
         $late_slew $late_load]}]
-    set fall [expr {1000 * [interpolate $library [arc_table $library dp_carry CO CK cell_fall] \
+    set fall [expr {1000 * [char::interpolate $library [arc_table $library dp_carry CO CK cell_fall] \
         $late_slew $late_load]}]
     agrees $fall $liberty
 } 0
@@ -416,13 +390,13 @@ test study-late-3 {the CI to CO arc has no cell_fall} -body {
 
 test study-late-4 {the interpolation meets the table at a grid point and between two} {
     set table [arc_table $library dp_carry CO CI cell_rise]
-    list [interpolate $library $table 0.0230506 0.00130294] \
-        [format %.6f [interpolate $library $table 0.0230506 [expr {(0.00130294 + 0.0033953) / 2}]]]
+    list [char::interpolate $library $table 0.0230506 0.00130294] \
+        [format %.6f [char::interpolate $library $table 0.0230506 [expr {(0.00130294 + 0.0033953) / 2}]]]
 } {0.119534 0.126958}
 
 test study-late-5 {a point off the Liberty grid fails} -body {
-    interpolate $library [arc_table $library dp_carry CO CI cell_rise] 0.005 $late_load
-} -returnCodes error -result {Liberty: 0.005 is off the grid 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5}
+    char::interpolate $library [arc_table $library dp_carry CO CI cell_rise] 0.005 $late_load
+} -returnCodes error -result {Liberty: 0.005 is off the grid of cell_rise, input slew (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)}
 
 test study-late-6 {a report without the late input section fails} -body {
     report_figure [string map {"## Late input" "## Early input"} $report] "## Late input" {tt drawn} CI-CO
