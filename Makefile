@@ -11,7 +11,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PLATFORM   := $(FLOW_HOME)/platforms/sky130hd
 TECH_LEF   := $(PLATFORM)/lef/sky130_fd_sc_hd.tlef
 
-CELLS    := dp_carry dp_sum dp_mf dp_tap dp_end
+CELLS    := dp_carry dp_sum dp_mf dp_dualrail dp_clkdrv dp_tap dp_end
 LAYOUT   := layout/slice.tcl layout/template.tcl layout/strips.tcl layout/wiring.tcl layout/pins.tcl layout/netlist.tcl layout/build.tcl tech/rules.tcl
 
 CORNERS  := tt ss ff

@@ -20,7 +20,7 @@ namespace eval bench {
     # register input on each sum rail
     variable register 5f
 
-    variable order    {dp_carry dp_mf dp_sum}
+    variable order    {dp_carry dp_mf dp_sum dp_dualrail}
     variable cells    [dict create]
 }
 
@@ -81,6 +81,21 @@ dict set bench::cells dp_sum {
     gates    {S {CI MFY_N CI_N MFY} S_N {CI MFY CI_N MFY_N}}
     dynamic  {S XS S_N XSN}
     sharing  {{{0 0} {1 1}} {{1 1} {0 0}} {{1 0} {0 1}} {{0 1} {1 0}}}
+    supplies {vpwr vgnd vpwr vgnd}
+}
+
+# D comes from a flip-flop and D_N is made inside the slice, so D is the
+# only pin, and it moves only while CK is low
+dict set bench::cells dp_dualrail {
+    tag      _dr
+    static   1
+    ports    {D CK Q Q_N}
+    fields   {D}
+    states   {{0} {1}}
+    rails    {D $D}
+    outputs  {Q {$D} Q_N {!$D}}
+    dynamic  {Q XQ Q_N XQN}
+    sharing  every
     supplies {vpwr vgnd vpwr vgnd}
 }
 
@@ -421,6 +436,22 @@ proc bench::load_dp_mf {length carries} {
             [instance load_mf_sum dp_sum ckd_mf $sum]]
 }
 
+# The fanout of c4 in adder8: the carry in of a dp_carry and a dp_sum,
+# both on CKD_DR, with MFY and MFZ_N high, so that the dp_carry passes
+# both rails on
+proc bench::load_dp_dualrail {length carries} {
+    variable delay
+    set rails {MFZ load_dr_mfz MFZ_N load_dr_mfz_n MFY load_dr_mfy MFY_N load_dr_mfy_n
+               CI q CI_N q_n}
+    list "Vckd_dr ckd_dr 0 [clock_pwl [llength $carries] $length $delay]" \
+        "Vload_dr_mfy load_dr_mfy 0 {vdd}" \
+        "Vload_dr_mfz_n load_dr_mfz_n 0 {vdd}" \
+        "Vload_dr_mfz load_dr_mfz 0 0" \
+        "Vload_dr_mfy_n load_dr_mfy_n 0 0" \
+        [instance load_dr_carry dp_carry ckd_dr $rails] \
+        [instance load_dr_sum dp_sum ckd_dr $rails]
+}
+
 # A dp_carry that makes CI and CI_N of the cell under test from CARRIES:
 # MFZ makes its CO, MFZ_N with MFY_N its CO_N
 proc bench::driver {name carries length} {
@@ -533,6 +564,11 @@ proc bench::cascade {{cells dp_carry}} {
         "of a register flip-flop (1.7 fF on sky130_fd_sc_hd__dfxtp_1) and a short"
         "met3 wire."
         ""
+        "dp_dualrail takes D low, high and low again, changing 100 ps after CK_DR"
+        "is low and holding through evaluation. Its load is the fanout of c4 in"
+        "adder8, the carry in of a dp_carry and a dp_sum on CKD_DR, which falls"
+        "400 ps after CK_DR."
+        ""
         "A vector is wrong when an output of the cell under test or of a load is"
         "on the wrong side of 0.9 VDD or 0.1 VDD 150 ps before CK starts to fall"
         "(as the inputs of a footless cell start to fall) or as its own clock"
@@ -619,6 +655,24 @@ proc bench::cascade_dp_mf {} {
 }
 
 # Samples of every check in every vector, the wrong vectors and their count
+# D low, high and low again, so that each output rises and D moves both
+# ways; the load dp_carry's outputs follow Q and Q_N
+proc bench::cascade_dp_dualrail {} {
+    variable short
+    variable delay
+    set vectors {{0} {1} {0}}
+    set lines [concat [sources dut_dr [state_levels dp_dualrail $vectors] $short 1] \
+        [list [dut dp_dualrail]] [load_dp_dualrail $short [lrepeat [llength $vectors] 0]]]
+
+    set checks {}
+    foreach pin {Q Q_N} node {load_dr_carry_co load_dr_carry_co_n} {
+        set levels [expected dp_dualrail $pin $vectors]
+        lappend checks [list [string tolower $pin] $levels 0]
+        lappend checks [list $node $levels $delay]
+    }
+    cascade_part dp_dualrail $lines $checks
+}
+
 proc bench::cascade_part {name lines checks} {
     variable short
     variable high
@@ -667,8 +721,9 @@ proc bench::hold {{cells dp_carry}} {
     deck hold "domino keepers through a long evaluation" {
         "Every state of each cell in turn, each held for 1 us. The on rails of"
         "dp_carry and dp_sum sit at VDD and their off rails at noise times VDD."
-        "A pin of dp_mf that is low sits at noise times VDD and one that is high"
-        "at (1 - noise) times VDD, since A_N and B_N are made inside the slice."
+        "A pin of dp_mf or dp_dualrail that is low sits at noise times VDD and one"
+        "that is high at (1 - noise) times VDD, since A_N, B_N and D_N are made"
+        "inside the slice."
         "Each cell has the load of the cascade, and the loads of dp_mf have CI"
         "low. The figure of an output is the least voltage of its dynamic node,"
         "over the evaluations in which the output must stay low, as a share of"
@@ -716,12 +771,13 @@ proc bench::glitch {{cells dp_carry}} {
         "A triangle with a base of glitch_base_ps starts 100 ps after CK is high."
         "In dp_carry and dp_sum it rises from 0 to glitch_peak times VDD on each"
         "off input of the gate that must stay low, one input at a time, in every"
-        "state. In dp_mf it moves each pin in turn by glitch_peak times VDD away"
-        "from its level, in every state: a low pin rises to glitch_peak times VDD"
-        "and a high pin falls to (1 - glitch_peak) times VDD. Each cell has the"
-        "load of the cascade, and the loads of dp_mf have CI low. The figure of an"
-        "output is its highest voltage over the evaluations in which it must stay"
-        "low, as a share of VDD, plus 1 if it never rises above 0.9 VDD."
+        "state. In dp_mf and dp_dualrail it moves each pin in turn by glitch_peak"
+        "times VDD away from its level, in every state: a low pin rises to"
+        "glitch_peak times VDD and a high pin falls to (1 - glitch_peak) times"
+        "VDD. Each cell has the load of the cascade, and the loads of dp_mf have"
+        "CI low. The figure of an output is its highest voltage over the"
+        "evaluations in which it must stay low, as a share of VDD, plus 1 if it"
+        "never rises above 0.9 VDD."
     } $cells [lmap name $cells {glitch_part $name}] 5p
 }
 
@@ -799,6 +855,8 @@ proc bench::sharing {{cells dp_carry}} {
         "01 to 10 for S_N."
         "dp_mf: one walk of 13 evaluations through every ordered pair of"
         "distinct states of (A, B), with A and B changing only while CK_MF is low."
+        "dp_dualrail: D low to high and high to low, changing only while CK_DR is"
+        "low."
         ""
         "Each cell has the load of the cascade, and the loads of dp_mf have CI"
         "low. The figure of an output is its highest voltage over the second"
@@ -829,6 +887,168 @@ proc bench::sharing_part {name} {
     }
     lappend measures {*}[figures $name max $highest]
     part $name $count $short $lines $measures [dict get [cycle $count $short] start]
+}
+
+# ---------------------------------------------------------------------------
+# Clock order: dp_clkdrv driving the columns of eight bit rows
+# ---------------------------------------------------------------------------
+
+namespace eval bench {
+    # one 200 MHz cycle: CLK falls (evaluation), then rises (precharge)
+    variable clock_low   1e-9
+    variable clock_high  3.5e-9
+    variable clock_stop  6e-9
+    variable clock_edge  80e-12
+
+    # column wire of each clock, at the sky130hd platform's RC per um: a
+    # met3 run from the driver to the column top, then met2 down the rows
+    variable run_r  23.5
+    variable run_c  32.2e-15
+    variable row_r  3.64
+    variable row_c  0.556e-15
+
+    # A and B of each bit row, bottom up
+    variable clock_rows {{1 0} {1 1} {0 0} {0 1} {1 0} {1 1} {0 0} {0 1}}
+}
+
+# Wire lines of a column from NODE_drv down the rows: a pi section for the
+# run to row 8 and one for each row below it
+proc bench::column {node} {
+    variable run_r
+    variable run_c
+    variable row_r
+    variable row_c
+    set half_run [format %.4g [expr {$run_c / 2}]]
+    set half_row [format %.4g [expr {$row_c / 2}]]
+    set lines [list "R${node}_run ${node}_drv ${node}_8 $run_r" \
+        "C${node}_run_a ${node}_drv 0 $half_run" "C${node}_run_b ${node}_8 0 $half_run"]
+    for {set row 8} {$row > 0} {incr row -1} {
+        set below [expr {$row - 1}]
+        lappend lines "R${node}_$below ${node}_$row ${node}_$below $row_r" \
+            "C${node}_${below}_a ${node}_$row 0 $half_row" \
+            "C${node}_${below}_b ${node}_$below 0 $half_row"
+    }
+    return $lines
+}
+
+# Levels {MFZ MFZ_N MFY MFY_N CO CO_N S S_N} of a bit row with carry in CI
+proc bench::bit_levels {a b ci} {
+    set mfz [expr {$a && $b}]
+    set mfy [expr {$a != $b}]
+    set co  [expr {$mfz || ($ci && $mfy)}]
+    set s   [expr {$ci != $mfy}]
+    list $mfz [expr {!$mfz}] $mfy [expr {!$mfy}] $co [expr {!$co}] $s [expr {!$s}]
+}
+
+proc bench::clock_order {} {
+    variable clock_low
+    variable clock_high
+    variable clock_stop
+    variable clock_edge
+    variable clock_rows
+    variable register
+
+    set lines [list "* Clock order bench of dp_clkdrv" \
+        "* ===========================================================================" \
+        "* clock.spice: column clocks against the footed and footless gates" \
+        "* Generated by benches/decks.tcl; do not edit." \
+        "* ===========================================================================" \
+        "* dp_clkdrv sits in row 8 and drives CK and CKD down the columns of eight" \
+        "* bit rows, each a dp_mf on CK and a dp_carry and a dp_sum on CKD, with a" \
+        "* dp_dualrail on CK in row 8 that makes the carry in of row 0 from D high." \
+        "* Each clock runs 150 um of met3 to row 8 and 4.08 um of met2 a row, at" \
+        "* the sky130hd platform's RC per um. A and B take 10, 11, 00 and 01 up" \
+        "* the rows, twice, so that every MF, carry and sum rail rises somewhere." \
+        "* Each sum rail and the last carry carry 5 fF for a register input." \
+        "*" \
+        "* CLK falls at 1 ns and rises at 3.5 ns, with 80 ps edges. Times are 50 %" \
+        "* crossings after CLK rises. mf_fall_ps is the latest fall of a footed" \
+        "* output that was high, ckd_fall_ps the earliest fall of CKD at a" \
+        "* dp_carry, and order_ps their difference, the time for which every" \
+        "* footless gate stays in evaluation after its inputs have precharged." \
+        "* valid_ps is the earliest fall of a footless output that was high: the" \
+        "* time for which the outputs that the registers capture stay valid."]
+    lappend lines "" "Vpwr vpwr 0 {vdd}" "Vgnd vgnd 0 0"
+
+    # clock and driver
+    set edge [time $clock_edge]
+    set low  [time $clock_low]
+    set high [time $clock_high]
+    lappend lines "" "* clock driver in row 8" \
+        "Vclk clk 0 pwl(0 {vdd} $low {vdd} [time [expr {$clock_low + $clock_edge}]] 0\
+            $high 0 [time [expr {$clock_high + $clock_edge}]] {vdd})" \
+        "Xdrv clk ck_drv ckd_drv vpwr vgnd dp_clkdrv" \
+        {*}[column ck] {*}[column ckd] \
+        "Vd d 0 {vdd}" \
+        "Xdualrail d ck_8 q q_n vpwr vgnd vpwr vgnd dp_dualrail"
+
+    # bit rows
+    set footed {q}
+    set footless {}
+    set ci 1
+    set carry_in {q q_n}
+    set row 0
+    foreach operands $clock_rows {
+        lassign $operands a b
+        lassign [bit_levels $a $b $ci] mfz mfz_n mfy mfy_n co co_n s s_n
+        set mf [list mf${row}_mfz mf${row}_mfz_n mf${row}_mfy mf${row}_mfy_n]
+        lassign $carry_in cin cin_n
+        set carry [list carry${row}_co carry${row}_co_n]
+        set sum   [list sum${row}_s sum${row}_s_n]
+        lappend lines "" "* bit row $row: A = $a, B = $b, carry in $ci" \
+            "Va$row a$row 0 [expr {$a ? "{vdd}" : 0}]" \
+            "Vb$row b$row 0 [expr {$b ? "{vdd}" : 0}]" \
+            "Xmf$row a$row b$row ck_$row [join $mf] vpwr vgnd dp_mf" \
+            "Xcarry$row [join $mf] $cin $cin_n ckd_$row [join $carry] vpwr vgnd vpwr vgnd dp_carry" \
+            "Xsum$row [lindex $mf 2] [lindex $mf 3] $cin $cin_n ckd_$row [join $sum]\
+                vpwr vgnd vpwr vgnd dp_sum" \
+            "Csum${row}_s [lindex $sum 0] 0 $register" "Csum${row}_s_n [lindex $sum 1] 0 $register"
+        foreach node $mf level [list $mfz $mfz_n $mfy $mfy_n] {
+            if {$level} {
+                lappend footed $node
+            }
+        }
+        foreach node [concat $carry $sum] level [list $co $co_n $s $s_n] {
+            if {$level} {
+                lappend footless $node
+            }
+        }
+        set ci $co
+        set carry_in $carry
+        incr row
+    }
+    lappend lines "Ccarry_co [lindex $carry_in 0] 0 $register" \
+        "Ccarry_co_n [lindex $carry_in 1] 0 $register"
+
+    lappend lines "" ".tran 2p [time $clock_stop]" ""
+
+    # Every crossing is taken after CLK falls, so that a rail that never
+    # rose has no falling edge to find and its measure fails
+    set after "td=$low"
+    lappend lines ".meas tran clk_rise when v(clk)='vdd/2' rise=1 $after"
+    set names {}
+    foreach node $footed {
+        lappend lines ".meas tran ${node}_fall when v($node)='vdd/2' fall=1 $after"
+        lappend names ${node}_fall
+    }
+    set mf_fall [nested max $names]
+    set names {}
+    for {set row 0} {$row < [llength $clock_rows]} {incr row} {
+        lappend lines ".meas tran ckd${row}_fall when v(ckd_$row)='vdd/2' fall=1 $after"
+        lappend names ckd${row}_fall
+    }
+    set ckd_fall [nested min $names]
+    set names {}
+    foreach node $footless {
+        lappend lines ".meas tran ${node}_fall when v($node)='vdd/2' fall=1 $after"
+        lappend names ${node}_fall
+    }
+    set valid [nested min $names]
+    lappend lines ".meas tran mf_fall_ps param='($mf_fall - clk_rise)*1e12'" \
+        ".meas tran ckd_fall_ps param='($ckd_fall - clk_rise)*1e12'" \
+        ".meas tran order_ps param='ckd_fall_ps - mf_fall_ps'" \
+        ".meas tran valid_ps param='($valid - clk_rise)*1e12'" "" ".end"
+    join $lines \n
 }
 
 # ---------------------------------------------------------------------------
@@ -879,6 +1099,9 @@ proc bench::write {folder} {
         puts $out [$name $order]
         close $out
     }
+    set out [open [file join $folder clock.spice] w]
+    puts $out [clock_order]
+    close $out
 }
 
 if {[info script] eq $::argv0} {

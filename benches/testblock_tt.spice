@@ -13,21 +13,14 @@ Four-bit addition in the extracted test block at tt
 Vpwr VPWR 0 1.8
 Vgnd VGND 0 0
 
-* Clocks at 200 MHz, low for precharge in the first half of each cycle.
-* CKD rises with CK and falls one skew later, so that the footless gates
-* stay in evaluation until dp_mf has precharged.
-.param period=5n ramp=50p lag=100p skew=400p
-Vck  CK  0 pulse(0 1.8 {period/2} {ramp} {ramp} {period/2-ramp} {period})
-Vckd CKD 0 pulse(0 1.8 {period/2} {ramp} {ramp} {period/2-ramp+skew} {period})
+* Clock at 200 MHz, high for precharge in the first half of each cycle.
+* dp_clkdrv in the block makes CK and CKD from it.
+.param period=5n ramp=50p
+Vclk CLK 0 pulse(1.8 0 {period/2} {ramp} {ramp} {period/2-ramp} {period})
 
-* Carry in of bit 0 rises one lag after CK and falls 150 ps before it, so
-* that both rails are low throughout precharge. CI rises in cycles 1 and 3,
-* CI_N in 2 and 4.
-.param rise={period/2+lag} width={period/2-lag-150p-2*ramp}
-Vci  CI   0 pulse(0 1.8 {rise} {ramp} {ramp} {width} {2*period})
-Vcin CI_N 0 pulse(0 1.8 {rise+period} {ramp} {ramp} {width} {2*period})
-
-* Operands change 1 ns into precharge, while CK is low.
+* Operands and the carry in change 1 ns into precharge, while CLK is
+* high. D, which dp_dualrail makes into the carry in of bit 0, is high in
+* cycles 1 and 3.
 *   cycle 1  F + 0 + 1  every bit propagates, CO rises
 *   cycle 2  F + 0 + 0  every bit propagates, CO_N rises
 *   cycle 3  0 + 0 + 1  every bit kills, S = 1
@@ -42,9 +35,12 @@ Vb0 B0 0 pwl(0 0 {3*period+change} 0 {3*period+change+ramp} 1.8)
 Vb1 B1 0 0
 Vb2 B2 0 0
 Vb3 B3 0 0
+Vd D 0 pwl(0 1.8 {period+change} 1.8 {period+change+ramp} 0
++                {2*period+change} 0 {2*period+change+ramp} 1.8
++                {3*period+change} 1.8 {3*period+change+ramp} 0)
 
 * The pins are in name order, as macro/extract.tcl writes them.
-Xblock A0 A1 A2 A3 B0 B1 B2 B3 CI CI_N CK CKD CO CO_N
+Xblock A0 A1 A2 A3 B0 B1 B2 B3 CLK CO CO_N D
 +      S0 S1 S2 S3 S_N0 S_N1 S_N2 S_N3 VGND VPWR testblock
 
 * About one slice input of load
@@ -106,11 +102,11 @@ Csn3 S_N3 0 2f
 .meas tran sn2_high4  find v(S_N2) at={4*period-100p}
 .meas tran sn3_high4  find v(S_N3) at={4*period-100p}
 
-* Ripple delays from the CK edge
-.meas tran ck_co   trig v(CK) val=0.9 rise=1 targ v(CO)   val=0.9 rise=1
-.meas tran ck_co_n trig v(CK) val=0.9 rise=2 targ v(CO_N) val=0.9 rise=1
-.meas tran ck_sn3  trig v(CK) val=0.9 rise=1 targ v(S_N3) val=0.9 rise=1
-.meas tran ck_s3   trig v(CK) val=0.9 rise=2 targ v(S3)   val=0.9 rise=1
+* Ripple delays from the CLK edge, through the clock driver
+.meas tran clk_co   trig v(CLK) val=0.9 fall=1 targ v(CO)   val=0.9 rise=1
+.meas tran clk_co_n trig v(CLK) val=0.9 fall=2 targ v(CO_N) val=0.9 rise=1
+.meas tran clk_sn3  trig v(CLK) val=0.9 fall=1 targ v(S_N3) val=0.9 rise=1
+.meas tran clk_s3   trig v(CLK) val=0.9 fall=2 targ v(S3)   val=0.9 rise=1
 
 * One thread, so that run times compare between machines
 .control

@@ -172,19 +172,40 @@ set p1  [dp::track p1]
 # they keep licon.9 from the p diffusion
 set pz  [dp::under_p $weak_w]
 
-# a foot whose poly can't reach gp: its contact on gn, li1 along gn to
-# column X and up to the clock on gp
-proc foot_drop {strip index x} {
-    set gn [dp::track gn]
-    set gp [dp::track gp]
-    set g [dp::gate_contact $strip $index $gn]
-    set h [dp::half li.1]
-    set pad [expr {[dp::half licon.1] + [dp::rule li.5]}]
-    dp::draw locali [expr {min($g, $x) - $h}] [expr {$gn - $pad}] \
-        [expr {max($g, $x) + $h}] [expr {$gn + $pad}]
-    dp::liv $x $gn $gp
-    dp::mcon $x $gp
+# X of each keeper strip runs in li1 just under gp, low enough to pass
+# the Z pads at pz by li.3
+set xline [dp::snap [expr {$pz - [dp::half licon.1] - [dp::rule li.5] \
+    - [dp::rule li.3] - [dp::half li.1]}] down]
+
+# gate K of a strip contacted at y with its li1 pad along x, so that the
+# pad is no taller than a wire and clears li1 above and below by li.3
+proc side_contact {strip index y} {
+    set gate [lindex [dict get $dp::strips $strip gates] $index]
+    set x [dict get $gate x]
+    set l [dict get $gate l]
+    set row [dict get $dp::strips $strip row]
+    set edge [dict get $dp::strips $strip [expr {$row eq "n" ? "y2" : "y1"}]]
+    set h [dp::half licon.1]
+    set px [expr {max($l / 2.0, $h + [dp::rule licon.8a])}]
+    set py [expr {$h + [dp::rule licon.8]}]
+    set lx [expr {$h + [dp::rule li.5]}]
+    dp::draw poly [expr {$x - $l / 2.0}] $edge [expr {$x + $l / 2.0}] $y
+    dp::draw poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    dp::cut polycont $x $y
+    dp::draw locali [expr {$x - $lx}] [expr {$y - $h}] [expr {$x + $lx}] [expr {$y + $h}]
+    return $x
 }
+
+# the same, with its li1 run to a met1 track
+proc side_gate_to {strip index y track} {
+    set x [side_contact $strip $index $y]
+    set h [dp::half licon.1]
+    set c [dp::half ct.1]
+    dp::liv $x [expr {min($y - $h, $track - $c)}] [expr {max($y + $h, $track + $c)}]
+    dp::mcon $x $track
+    return $x
+}
+
 
 # supplies
 foreach {strip index} {PA1 1 PLY 0 PLY 2 PLY 5 CPY 1 PRY 2 PRY 4 PB1 1
@@ -198,18 +219,18 @@ foreach {strip index} {NOY 1 NY 0 NY 6 CNY 1 NYN 0 NYN 6
 
 # clock along gp: precharge devices, clock inverters and feet
 dp::gate_to PA1 1 $gp $gp
-foot_drop NY 0 [dp::x PA1 1 gate]
-foot_drop NY 5 [dp::x PLY 3]
+dp::clock_drop NY 0 [dp::x PA1 1 gate]
+dp::clock_drop NY 5 [dp::x PLY 4 gate]
 dp::shared_gate NY 6 PLY 4 $gp
 dp::mcon [dp::x PLY 4 gate] $gp
-foot_drop NYN 0 [dp::x PRY 0]
+dp::clock_drop NYN 0 [dp::x PRY 0]
 dp::shared_gate NYN 5 PB1 0 $gp
 dp::mcon [dp::x PB1 0 gate] $gp
 dp::gate_to PA1Z 1 $gp $gp
-foot_drop NZ 2 [dp::x PLZ 3]
+dp::clock_drop NZ 2 [dp::x PLZ 4 gate]
 dp::shared_gate NZ 3 PLZ 4 $gp
 dp::mcon [dp::x PLZ 4 gate] $gp
-foot_drop NZN 0 [dp::x PRZ 3 gate]
+dp::clock_drop NZN 0 [dp::x PRZ 3 gate]
 dp::shared_gate NZN 3 PB1Z 0 $gp
 dp::mcon [dp::x PB1Z 0 gate] $gp
 dp::m1h $gp [dp::x PA1 1 gate] [dp::x PB1Z 0 gate]
@@ -266,14 +287,14 @@ dp::gate_to NZN 2 $gn $gn
 dp::m1h $gn [dp::x CNZ 2] [dp::x NZN 2 gate]
 
 # dynamic nodes: met1 along mid from the output inverter to the pull-down,
-# li1 along gp to the keeper pull-up gate
+# li1 along xline to the keeper pull-up gate
 proc x_near {nstrip nindex pstrip pindex dstrip dindex} {
-    set gp [dp::track gp]
-    dp::node_to $nstrip $nindex $gp
-    dp::node_to $pstrip $pindex $gp
-    dp::gate_contact $dstrip $dindex $gp
+    global xline
+    dp::node_to $nstrip $nindex $xline
+    dp::node_to $pstrip $pindex $xline
+    side_contact $dstrip $dindex $xline
     set xs [list [dp::x $nstrip $nindex] [dp::x $pstrip $pindex] [dp::x $dstrip $dindex gate]]
-    dp::lih $gp [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    dp::lih $xline [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 dp::shared_gate NOY 0 PA1 0 $mid
@@ -285,8 +306,8 @@ dp::m1h $mid [dp::x PA1 0 gate] $xy
 x_near NY 3 PLY 1 PLY 2
 
 x_near NYN 3 PRY 3 PRY 1
-dp::node_to PB1 0 $gp
-dp::lih $gp [dp::x NYN 3] [dp::x PB1 0]
+dp::node_to PB1 0 $xline
+dp::lih $xline [dp::x NYN 3] [dp::x PB1 0]
 dp::node_to PB1 0 $mid
 dp::shared_gate NYN 6 PB1 1 $mid
 dp::lih $mid [dp::x PB1 0] [dp::x PB1 1 gate]
@@ -299,9 +320,9 @@ dp::mcon $xz $mid
 dp::m1h $mid [dp::x PA1Z 0 gate] $xz
 x_near NZ 0 PLZ 1 PLZ 2
 
-dp::gate_contact PRZ 1 $gp
-dp::node_to PRZ 3 $gp
-dp::lih $gp [dp::x PRZ 1 gate] [dp::x PRZ 3]
+side_contact PRZ 1 $xline
+dp::node_to PRZ 3 $xline
+dp::lih $xline [dp::x PRZ 1 gate] [dp::x PRZ 3]
 dp::node_m1 PRZ 3 $mid
 dp::node_m1 NZN 2 $mid
 dp::node_m1 PB1Z 0 $mid
@@ -318,21 +339,21 @@ foreach {gstrip gindex nstrip nindex} {PLY 1 PLY 3 PRY 2 PRY 1 PLZ 1 PLZ 3 PRZ 2
     dp::lih $pz [expr {min($a, $b)}] [expr {max($a, $b)}]
 }
 
-# outputs along p1, to the weak keepers and keeper switches
-foreach {out nstrip pstrip pindex keepers} {
-    MFY   {NOY 0} PA1  0 {PLY 0 PLY 3}
-    MFY_N {NYN 7} PB1  2 {PRY 0 PRY 3}
-    MFZ   {NOZ 0} PA1Z 0 {PLZ 0 PLZ 3}
-    MFZ_N {NZN 5} PB1Z 2 {PRZ 0 PRZ 3}
+# outputs along p1, to the weak keepers and keeper switches. The long
+# weak keeper gates take their pads along x, which keeps them clear of
+# the clock drop and of the X wire below.
+foreach {out nstrip pstrip pindex weak switch} {
+    MFY   {NOY 0} PA1  0 {PLY 0} {PLY 3}
+    MFY_N {NYN 7} PB1  2 {PRY 3} {PRY 0}
+    MFZ   {NOZ 0} PA1Z 0 {PLZ 0} {PLZ 3}
+    MFZ_N {NZN 5} PB1Z 2 {PRZ 3} {PRZ 0}
 } {
     lassign $nstrip nname nindex
     dp::join_nodes $nname $nindex $pstrip $pindex
     dp::node_m1 $pstrip $pindex $p1
-    set xs [list [dp::x $pstrip $pindex]]
-    foreach {kstrip kindex} $keepers {
-        dp::gate_to $kstrip $kindex $pz $p1
-        lappend xs [dp::x $kstrip $kindex gate]
-    }
+    side_gate_to {*}$weak $pz $p1
+    dp::gate_to {*}$switch $pz $p1
+    set xs [list [dp::x $pstrip $pindex] [dp::x {*}$weak gate] [dp::x {*}$switch gate]]
     dp::m1h $p1 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     dp::pin $out [dp::x $pstrip $pindex] $p1
 }

@@ -26,9 +26,9 @@ module dp_mf (
     assign MFY_N = CK & ~(A ^ B);
 
     specify
-        (CK => MFY) = (0.190, 0.155);
+        (CK => MFY) = (0.189, 0.154);
         (CK => MFY_N) = (0.184, 0.149);
-        (CK => MFZ) = (0.172, 0.148);
+        (CK => MFZ) = (0.171, 0.148);
         (CK => MFZ_N) = (0.153, 0.157);
     endspecify
 

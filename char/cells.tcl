@@ -91,6 +91,42 @@ char::describe dp_mf {
     char::leakage {CK A B}
 }
 
+# Footed dual-rail converter of a static D, which comes from a flip-flop
+# and holds through evaluation. As in dp_mf, D has no arc and its setup to
+# CK rising and hold after CK falling are left out, because sign-off does
+# not simulate the constraints of a cell with vectors.
+char::describe dp_dualrail {
+    char::inputs D CK
+    char::clock_input CK
+    char::static_inputs D
+    char::output Q   {CK & D}
+    char::output Q_N {CK & !D}
+
+    char::clock_arc Q   {{D}}
+    char::clock_arc Q_N {{}}
+
+    # precharge, then evaluated with D low and with D high
+    char::leakage {}
+    char::leakage {CK}
+    char::leakage {CK D}
+}
+
+# Column clock driver. CK and CKD are both the complement of CLK; CKD's
+# fall comes a delay chain after CK's.
+char::describe dp_clkdrv {
+    char::inputs CLK
+    char::clock_input CLK
+    char::inverting
+    char::output CK  {!CLK}
+    char::output CKD {!CLK}
+
+    char::clock_arc CK  {{}}
+    char::clock_arc CKD {{}}
+
+    char::leakage {}
+    char::leakage {CLK}
+}
+
 # Slices with no logic
 char::physical dp_tap
 char::physical dp_end

@@ -78,7 +78,7 @@ proc char::cell_result {cell corner work} {
         set tables {}
         for {set index 0} {$index < [llength $sides]} {incr index} {
             lappend tables [char::delay_table [file join $folder $output] \
-                ${related}_$output.$index rise $vdd]
+                ${related}_$output.$index rise $vdd [char::cell_loads $cell]]
         }
         set table [char::slowest $tables]
         char::check_slew_range "$cell $related to $output at $name" $table
@@ -90,7 +90,7 @@ proc char::cell_result {cell corner work} {
             set tables {}
             for {set index 0} {$index < [llength $sides]} {incr index} {
                 lappend tables [char::delay_table [file join $folder $output] \
-                    ${kind}_$output.$index $sense $vdd]
+                    ${kind}_$output.$index $sense $vdd [char::cell_loads $cell]]
             }
             set table [char::slowest $tables]
             char::check_slew_range "$cell clock $sense to $output at $name" $table
@@ -106,6 +106,9 @@ proc char::cell_result {cell corner work} {
     # own energy at that edge
     foreach pin [char::energy_to_arcs $cell] {
         dict set pins $pin rise_energy 0.0
+        if {$pin eq $clock} {
+            dict set pins $pin fall_energy 0.0
+        }
     }
     dict for {key table} [dict get $result arcs] {
         set own [dict get $pins [lindex $key 1] rise_energy]
@@ -124,10 +127,16 @@ proc char::cell_result {cell corner work} {
 
 # Data inputs whose rise alone makes an output rise while the clock is
 # high. Each leaves that energy to the output's arc. A static input never
-# rises with the clock high, so it has no arc and keeps its own.
+# rises with the clock high, so it has no arc and keeps its own. In a
+# cell with static inputs, and in a clock driver, every clock edge
+# switches an output, so the clock leaves the energy of both its edges
+# to the clock arcs.
 proc char::energy_to_arcs {cell} {
     set clock [char::cell_get $cell clock]
     set pins {}
+    if {[char::cell_get $cell invert] || [llength [char::cell_get $cell static]]} {
+        lappend pins $clock
+    }
     foreach pin [char::cell_get $cell inputs] {
         if {$pin eq $clock || $pin in [char::cell_get $cell static]} {
             continue
@@ -171,7 +180,7 @@ proc char::main {argv} {
     if {![llength $corners]} {
         error "no corner of ${-limits} is named in '${-corners}'"
     }
-    set cells [expr {${-cells} eq "" ? {dp_carry dp_sum dp_mf dp_tap dp_end} : ${-cells}}]
+    set cells [expr {${-cells} eq "" ? {dp_carry dp_sum dp_mf dp_dualrail dp_clkdrv dp_tap dp_end} : ${-cells}}]
 
     set start [clock milliseconds]
     if {${-extract}} {

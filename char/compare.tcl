@@ -9,6 +9,9 @@ if {[info commands handcalc::run] eq ""} {
 if {[info commands char::run_decks] eq ""} {
     source [file join $root char jobs.tcl]
 }
+if {[info commands char::clock_order] eq ""} {
+    source [file join $root char stage.tcl]
+}
 
 namespace eval compare {
     variable cell dp_carry
@@ -45,6 +48,14 @@ namespace eval compare {
     variable leakage_band 0.10
     variable time_band    0.05
     variable time_floor   0.002
+
+    # The clock bench against a sum of Liberty delays. The sum lumps each
+    # clock's wire without its resistance and takes the footed outputs'
+    # fall at CK's slew at the driver, which 15 % holds. An exchanged CKD
+    # edge moves the order by the whole delay chain, and a factor of two
+    # moves it by half.
+    variable order_band  0.15
+    variable order_cells {dp_clkdrv dp_mf dp_carry dp_sum dp_dualrail}
 }
 
 # ---------------------------------------------------------------------------
@@ -350,6 +361,53 @@ proc compare::clock_rows {library folder corner output states} {
     return $rows
 }
 
+# The clock bench on the extracted slices of CELLS in FOLDER, with the
+# corner's models, supply and temperature in place of sign-off's
+proc compare::order_deck {corner folder cells} {
+    set text [char::slurp benches/clock.spice "the clock bench"]
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines end] ne ".end"} {
+        error "benches/clock.spice does not end in .end"
+    }
+    set deck [list "* clock bench at [dict get $corner name] on the extracted slices" \
+        "* written by char/compare.tcl; do not edit"]
+    lappend deck ".lib \"[file join $::env(PDK_ROOT) $::env(PDK) $handcalc::kit_lib]\" [dict get $corner process]"
+    foreach cell $cells {
+        lappend deck ".include \"[file normalize [file join $folder $cell.spice]]\""
+    }
+    lappend deck ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    join [concat $deck [lrange $lines 1 end]] \n
+}
+
+# A time of the bench against the Liberty sum, both in ps
+proc compare::judge_order {value reference} {
+    variable order_band
+    compare::check_numbers $value $reference
+    if {$reference <= 0 || $value <= 0} {
+        return [list - fail]
+    }
+    set ratio [expr {$value / $reference}]
+    list $ratio [expr {abs($ratio - 1) <= $order_band ? "pass" : "fail"}]
+}
+
+# Rows of the clock bench's run in FOLDER against the Liberty sum
+proc compare::order_rows {library folder} {
+    set values [compare::read_measures [file join $folder deck.log] {mf_fall_ps ckd_fall_ps order_ps}]
+    set hand [char::clock_order $library]
+    set band "[expr {round(100 * $compare::order_band)}] %"
+    set rows {}
+    foreach {what key measure} {
+        "CLK rise to last footed fall (ps)" mf_fall   mf_fall_ps
+        "CLK rise to first CKD fall (ps)"   ckd_delay ckd_fall_ps
+        "clock order (ps)"                  order     order_ps
+    } {
+        set reference [expr {1000 * [dict get $hand $key]}]
+        set value [dict get $values $measure]
+        lappend rows [list $what $reference $value {*}[compare::judge_order $value $reference] $band]
+    }
+    return $rows
+}
+
 proc compare::energy_rows {result} {
     set band "ratio [join $handcalc::band { to }]"
     list [list "energy per cycle (pJ)" [dict get $result liberty] [dict get $result hand] \
@@ -433,6 +491,9 @@ proc compare::main {argv} {
         lassign [compare::clock_deck $corner ${-netlist} $ports $output $states $slew $load] deck
         dict set tasks $name [list [dict get $folders $name] $deck]
     }
+    dict set folders order [file join ${-work} order]
+    dict set tasks order [list [dict get $folders order] \
+        [compare::order_deck $corner [file dirname ${-netlist}] $compare::order_cells]]
 
     set rows {}
     set problems {}
@@ -465,6 +526,13 @@ proc compare::main {argv} {
         } else {
             lappend rows {*}$found
         }
+    }
+
+    if {[catch {compare::order_rows $library [dict get $folders order]} found]} {
+        lappend rows [list "clock order" - - - error]
+        lappend problems "clock order: $found"
+    } else {
+        lappend rows {*}$found
     }
 
     puts "$cell at [dict get $corner name] against ${-liberty},\

@@ -144,10 +144,10 @@ proc char::tran_line {stop {load 0}} {
 # result lines "point TAG I J delay slew energy level". KIND is data
 # (RELATED rises with SIDE high), clock_rise (CK and SIDE rise together),
 # clock_fall (CK falls after SIDE rose and fell), static_rise (CK rises
-# after SIDE was set) or static_fall (CK falls with SIDE still held).
+# after SIDE was set), static_fall (CK falls with SIDE still held),
+# invert_rise (the clock falls) or invert_fall (the clock rises).
 proc char::delay_lines {tag kind cell corner output related side} {
     variable slews
-    variable loads
     variable side_slew
     variable settle
     variable delay_level
@@ -166,6 +166,7 @@ proc char::delay_lines {tag kind cell corner output related side} {
     set out  [string tolower $output]
     set rel  [string tolower $related]
     set short [char::ramp $side_slew]
+    set loads [char::cell_loads $cell]
 
     set i 0
     foreach slew $slews {
@@ -229,18 +230,37 @@ proc char::delay_lines {tag kind cell corner output related side} {
                     set sense fall
                     set edge fall
                 }
+                invert_rise {
+                    set t1 $settle
+                    set t3 [expr {$t1 + 2 * $settle + [char::tail_ns $load]}]
+                    dict set edges $clock [list [list $t1 1 $short] [list $t3 0 $ramp]]
+                    set sense rise
+                    set edge fall
+                }
+                invert_fall {
+                    set t3 $settle
+                    dict set edges $clock [list [list $t3 1 $ramp]]
+                    set sense fall
+                    set edge rise
+                }
                 default {
                     error "unknown delay task kind '$kind'"
                 }
             }
             set stop [expr {$t3 + $ramp + [char::tail_ns $load]}]
+
+            # a clock driver's delayed fall comes a gate chain after the edge
+            if {[string match invert_* $kind]} {
+                set stop [expr {$stop + $settle}]
+            }
             set td [format %.6g [expr {($t3 - 0.5 * $settle) * 1e-9}]]
 
             lappend lines "* point $i $j: slew $slew ns, load $load pF"
             lappend lines {*}[char::set_waveforms $inputs $edges $vdd]
-            foreach pin $outputs {
-                lappend lines "alter cload_[string tolower $pin] = ${load}e-12"
-            }
+            # Only the measured output takes the grid load. The others keep
+            # their 1 fF, so that an output rising beside it, as both MF
+            # terms of dp_mf do, adds no second load's charge to the arc.
+            lappend lines "alter cload_$out = ${load}e-12"
             lappend lines [char::tran_line $stop $load]
             set first [expr {$sense eq "rise" ? $low : $high}]
             set last  [expr {$sense eq "rise" ? $high : $low}]
@@ -282,6 +302,9 @@ proc char::pin_lines {tag cell corner} {
     set ramp [char::ramp $slew]
     set short [char::ramp $side_slew]
     set window [expr {$ramp + 0.5 * $settle}]
+    if {[char::cell_get $cell invert]} {
+        set window [expr {$window + $settle}]
+    }
 
     set runs {}
     foreach pin $inputs {

@@ -105,16 +105,27 @@ proc char::liberty_text {library corner cells results} {
     lappend lines "  slew_derate_from_library : 1;"
     lappend lines "  default_max_transition : [lindex $slews end];" ""
 
+    # one pair of templates for each load grid that a cell uses
     set index_1 [join [lmap value $slews {char::number $value}] ", "]
-    set index_2 [join [lmap value $loads {char::number $value}] ", "]
-    lappend lines "  lu_table_template (delay_grid) \{" \
-        "    variable_1 : input_net_transition;" \
-        "    variable_2 : total_output_net_capacitance;" \
-        "    index_1 (\"$index_1\");" "    index_2 (\"$index_2\");" "  \}"
-    lappend lines "  power_lut_template (energy_grid) \{" \
-        "    variable_1 : input_transition_time;" \
-        "    variable_2 : total_output_net_capacitance;" \
-        "    index_1 (\"$index_1\");" "    index_2 (\"$index_2\");" "  \}"
+    set grids [list $loads {delay_grid energy_grid}]
+    foreach cell $cells {
+        if {[dict exists [dict get $results $cell] pins]
+                && [char::cell_templates $cell] ni $grids} {
+            lappend grids [char::cell_loads $cell] [char::cell_templates $cell]
+        }
+    }
+    foreach {grid names} $grids {
+        lassign $names delay energy
+        set index_2 [join [lmap value $grid {char::number $value}] ", "]
+        lappend lines "  lu_table_template ($delay) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 (\"$index_1\");" "    index_2 (\"$index_2\");" "  \}"
+        lappend lines "  power_lut_template ($energy) \{" \
+            "    variable_1 : input_transition_time;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 (\"$index_1\");" "    index_2 (\"$index_2\");" "  \}"
+    }
 
     foreach cell $cells {
         lappend lines "" {*}[char::cell_lines $cell [dict get $results $cell]]
@@ -124,7 +135,6 @@ proc char::liberty_text {library corner cells results} {
 }
 
 proc char::cell_lines {cell result} {
-    variable loads
     variable slews
     set lines [list "  cell ($cell) \{" "    area : [dict get $result area];"]
     if {[dict exists $result supplies]} {
@@ -167,6 +177,9 @@ proc char::cell_lines {cell result} {
     }
 
     set clock [char::cell_get $cell clock]
+    set loads [char::cell_loads $cell]
+    lassign [char::cell_templates $cell] delay_grid energy_grid
+    set sense [expr {[char::cell_get $cell invert] ? "negative_unate" : "positive_unate"}]
     foreach entry [char::cell_get $cell outputs] {
         lassign $entry output function
         lappend lines "    pin ($output) \{" "      direction : output;" \
@@ -179,14 +192,14 @@ proc char::cell_lines {cell result} {
         set rise [dict get $result clock_arcs $output rise]
         set fall [dict get $result clock_arcs $output fall]
         lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
-            "        timing_sense : positive_unate;" "        timing_type : combinational;" \
-            [char::table_group 8 cell_rise delay_grid [dict get $rise delay]] \
-            [char::table_group 8 rise_transition delay_grid [dict get $rise slew]] \
-            [char::table_group 8 cell_fall delay_grid [dict get $fall delay]] \
-            [char::table_group 8 fall_transition delay_grid [dict get $fall slew]] "      \}"
+            "        timing_sense : $sense;" "        timing_type : combinational;" \
+            [char::table_group 8 cell_rise $delay_grid [dict get $rise delay]] \
+            [char::table_group 8 rise_transition $delay_grid [dict get $rise slew]] \
+            [char::table_group 8 cell_fall $delay_grid [dict get $fall delay]] \
+            [char::table_group 8 fall_transition $delay_grid [dict get $fall slew]] "      \}"
         lappend lines "      internal_power () \{" "        related_pin : \"$clock\";" \
-            [char::table_group 8 rise_power energy_grid [dict get $rise energy]] \
-            [char::table_group 8 fall_power energy_grid [dict get $fall energy]] "      \}"
+            [char::table_group 8 rise_power $energy_grid [dict get $rise energy]] \
+            [char::table_group 8 fall_power $energy_grid [dict get $fall energy]] "      \}"
 
         # data inputs rise during evaluation only
         foreach arc [char::cell_get $cell arcs] {
@@ -197,10 +210,10 @@ proc char::cell_lines {cell result} {
             set table [dict get $result arcs "$output $related"]
             lappend lines "      timing () \{" "        related_pin : \"$related\";" \
                 "        timing_sense : positive_unate;" "        timing_type : combinational_rise;" \
-                [char::table_group 8 cell_rise delay_grid [dict get $table delay]] \
-                [char::table_group 8 rise_transition delay_grid [dict get $table slew]] "      \}"
+                [char::table_group 8 cell_rise $delay_grid [dict get $table delay]] \
+                [char::table_group 8 rise_transition $delay_grid [dict get $table slew]] "      \}"
             lappend lines "      internal_power () \{" "        related_pin : \"$related\";" \
-                [char::table_group 8 rise_power energy_grid [dict get $table energy]] "      \}"
+                [char::table_group 8 rise_power $energy_grid [dict get $table energy]] "      \}"
         }
         lappend lines "    \}"
     }

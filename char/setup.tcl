@@ -8,6 +8,10 @@ namespace eval char {
     variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
     variable loads {0.0005 0.00130294 0.0033953 0.00884774 0.0230561 0.0600815}
 
+    # Load grid of a clock driver, which drives a whole column: the same
+    # steps carried on to 0.4 pF, from the model point up
+    variable clock_loads {0.0033953 0.00884774 0.0230561 0.0600815 0.156 0.406}
+
     # Thresholds in fractions of VDD
     variable delay_level 0.5
     variable slew_low    0.2
@@ -118,7 +122,7 @@ proc char::describe {name body} {
     variable cells
     variable cell $name
     dict set cells $name [dict create clock "" outputs {} arcs {} clock_arcs {} \
-        leakage {} inputs {} static {}]
+        leakage {} inputs {} static {} invert 0 grid data]
     uplevel #0 $body
     set cell ""
     char::check_cell $name
@@ -152,14 +156,31 @@ proc char::cell_get {name key} {
     dict get $cells $name $key
 }
 
-# Task kinds of the clock arcs, rise then fall: the side inputs rise
-# with CK and fall before it, or in a cell with static inputs they are
-# set before CK rises and held while it falls
+# Task kinds of the clock arcs, output rise then fall: the side inputs
+# rise with CK and fall before it, or in a cell with static inputs they
+# are set before CK rises and held while it falls. In an inverting cell
+# the output rises as the clock falls.
 proc char::clock_kinds {name} {
+    if {[char::cell_get $name invert]} {
+        return {invert_rise invert_fall}
+    }
     if {[llength [char::cell_get $name static]]} {
         return {static_rise static_fall}
     }
     return {clock_rise clock_fall}
+}
+
+# Load grid of a cell's tables, and the names of its delay and energy
+# templates
+proc char::cell_loads {name} {
+    variable loads
+    variable clock_loads
+    expr {[char::cell_get $name grid] eq "clock" ? $clock_loads : $loads}
+}
+
+proc char::cell_templates {name} {
+    expr {[char::cell_get $name grid] eq "clock"
+        ? {clock_delay_grid clock_energy_grid} : {delay_grid energy_grid}}
 }
 
 # Output pins of a described cell, in order
@@ -189,6 +210,13 @@ proc char::clock_input {pin} {
 # are held through evaluation, such as those of a footed gate
 proc char::static_inputs {args} {
     char::cell_set static $args
+}
+
+# inverting: a static driver whose outputs are the clock's complement,
+# timed on the clock driver's load grid
+proc char::inverting {} {
+    char::cell_set invert 1
+    char::cell_set grid clock
 }
 
 proc char::output {pin function} {
@@ -252,13 +280,20 @@ proc char::check_cell {name} {
             }
         }
     }
+    set invert [char::cell_get $name invert]
+    if {$invert && ([llength $inputs] != 1 || [llength [char::cell_get $name arcs]])} {
+        error "$name: an inverting cell has its clock as the only input and no data arc"
+    }
     foreach arc [char::cell_get $name clock_arcs] {
         lassign $arc output sides
         if {$output ni $outputs} {
             error "$name: clock arc to '$output', which is not an output"
         }
+        if {$invert && $sides ne "{}"} {
+            error "$name: clock arc to $output of an inverting cell has a side state"
+        }
         foreach side $sides {
-            if {![llength $static] && ![llength $side]} {
+            if {!$invert && ![llength $static] && ![llength $side]} {
                 error "$name: clock arc to $output with no input to evaluate"
             }
             foreach pin $side {

@@ -11,8 +11,10 @@ namespace eval char {
     variable kit_cell   sky130_fd_sc_hd__fa_1
     variable kit_corner tt_025C_1v80
 
-    # slices of one bit of the adder, taps and ends left out
-    variable bit_slices {dp_mf dp_carry dp_sum}
+    # slices of one bit of the adder, taps and ends left out, and the
+    # slices of the clock row
+    variable bit_slices   {dp_mf dp_carry dp_sum}
+    variable clock_slices {dp_dualrail dp_clkdrv}
 }
 
 # ---------------------------------------------------------------------------
@@ -409,14 +411,16 @@ proc char::slice_lines {libraries corners cell} {
 # one is tried before the run fails.
 proc char::summary {root corners} {
     variable bit_slices
+    variable clock_slices
     set libraries [dict create]
     foreach corner $corners {
         dict set libraries $corner [char::parse_liberty \
             [char::slurp [file join $root lib datapath_$corner.lib] Liberty]]
     }
 
-    set tables [lmap cell $bit_slices {list char::slice_lines $libraries $corners $cell}]
-    lappend tables char::kit_lines [list char::area_lines $root] [list char::stage_report $libraries]
+    set tables [lmap cell [concat $bit_slices $clock_slices] {list char::slice_lines $libraries $corners $cell}]
+    lappend tables char::kit_lines [list char::area_lines $root] [list char::stage_report $libraries] \
+        [list char::order_lines $libraries]
     set failures {}
     foreach script $tables {
         if {[catch $script lines]} {

@@ -3,12 +3,15 @@
 # ===========================================================================
 
 # Reads the point lines of a delay task into a dict with keys delay,
-# slew and energy, each a list of rows over the slews, in ns and pJ. The
+# slew and energy, each a list of rows over the slews and LOADS (default
+# the data grid), in ns and pJ. The
 # energy is what the supplies gave, less leakage and, for a rising
 # output, the charge of the load.
-proc char::delay_table {folder tag sense vdd} {
+proc char::delay_table {folder tag sense vdd {loads ""}} {
     variable slews
-    variable loads
+    if {$loads eq ""} {
+        set loads $char::loads
+    }
     set rows [char::log_lines $folder point $tag]
     set expected [expr {[llength $slews] * [llength $loads]}]
     if {[llength $rows] != $expected} {

@@ -177,14 +177,14 @@ following table.
    * - VNB
      - substrate, the body of the NMOS devices
 
-The logic slices are tapless, except dp_mf. The wells and the substrate are
-tied by dp_tap, and dp_end, which closes the wells at each row end, carries
-ties as well. Ties stand at most 28 um apart in each row, the top row
-included, so that no device lies more than 15 um from a tap, as the
-latch-up rules LU.2 and LU.3 of the PDK require. dp_mf is wider than that
-and carries a tie of its own between its halves, which the tiler counts
-(Section 4.3). Its ties join the wells to the rails, so dp_mf has VPWR and
-VGND only, like dp_tap and dp_end.
+The logic slices are tapless, except dp_mf and dp_clkdrv. The wells and the
+substrate are tied by dp_tap, and dp_end, which closes the wells at each row
+end, carries ties as well. Ties stand at most 28 um apart in each row, the
+top row included, so that no device lies more than 15 um from a tap, as the
+latch-up rules LU.2 and LU.3 of the PDK require. dp_mf and dp_clkdrv are
+wider than that and carry a tie of their own between their halves, which
+the tiler counts (Sections 4.3 and 8.3). Their ties join the wells to the
+rails, so they have VPWR and VGND only, like dp_tap and dp_end.
 
 2.4 Yield Rules
 ---------------
@@ -206,7 +206,7 @@ connections with a single cut are counted, together with those among them that
 could have held two, and the second count must be zero. The routing between
 slices follows the same table, with signal nets under a non-default rule of
 the table's spacings and two-cut via2, and any shortfall that the router
-leaves is listed as unmet (Section 8).
+leaves is listed as unmet (Section 10).
 
 The rules are listed in the following table, which ``tclsh tech/rules.tcl``
 prints and the build writes to ``doc/rules_table.rst``.
@@ -441,7 +441,7 @@ in ``lib/``. Delays are from 50 % to 50 %, slews from 20 % to 80 %.
      - 152.3
      - 129.1
      - 219.7
-     - 180.2
+     - 180.1
      - 116.9
      - 101.2
    * - MFZ to CO
@@ -590,10 +590,10 @@ the same run. The ss corner is the leakiest because it is characterised at
 
 The domino benches run on the extracted slices at tt, ss and ff, as
 ``[[bench]]`` entries of ``signoff/datapath.toml``, and read their levels from
-the locked specification rows. ``benches/decks.tcl`` writes the four decks.
-Each deck holds one part for each of dp_carry, dp_mf and dp_sum, side by
-side in one transient, with its own clock and sources (Sections 4.7 and
-5.7). An output that never rises above 0.9 VDD in a part makes its hold
+the locked specification rows. ``benches/decks.tcl`` writes the four domino
+decks and the clock deck (Section 8.6). Each domino deck holds one part for
+each of dp_carry, dp_mf, dp_sum and dp_dualrail, side by side in one
+transient, with its own clock and sources (Sections 4.7, 5.7 and 7.6). An output that never rises above 0.9 VDD in a part makes its hold
 figure 0 and adds 1 to its glitch and sharing figures, so that a gate that
 can't evaluate never passes. The dp_carry part steps through the six legal
 states of (MFZ, MFY, CI), because MFZ and MFY come from one dp_mf and are
@@ -808,11 +808,17 @@ on gn and a short li1 column up to gp. Inside the slice, A runs on gn, B on mid 
 on n0 beyond it, and the complements on n0, n1 and gn. The pins of A and B
 lie on the middle of the MFY half.
 
+Under each keeper strip the dynamic node runs in li1 just below gp, and the
+gates of P4 and of the weak keepers are contacted with pads that lie along
+the wire, so that every li1 gap to the keeper-gate wire above is at least
+the table's 0.19 um (DR-17). The slice was first drawn with ten li1 gaps of
+0.17 um there, the PDK minimum, which both DRC decks pass.
+
 The slice is wider than the 28 um that two ties may stand apart, because no
 arrangement in one row of 58 sites or less routed with li1 and met1 only
 (DR-15). Its own tie keeps every device within 15 um of a tie once a tie or
 end slice stands on each side, and the tiler counts that tie from the slice
-model (Section 8.1). Because the tie joins the wells to the rails, the bulk
+model (Section 10.1). Because the tie joins the wells to the rails, the bulk
 terminals of the devices are VPWR and VGND, and the slice has no VPB or VNB
 pin.
 
@@ -853,33 +859,33 @@ is committed in ``lib/``.
      - ff rise
      - ff fall
    * - MFZ
-     - 171.5
-     - 148.1
-     - 261.8
-     - 203.8
-     - 124.4
-     - 117.7
+     - 171.2
+     - 147.7
+     - 261.1
+     - 203.2
+     - 124.1
+     - 117.3
    * - MFZ_N
      - 153.1
      - 156.9
-     - 227.8
-     - 218.4
+     - 227.7
+     - 218.3
      - 114.1
-     - 123.5
+     - 123.4
    * - MFY
-     - 189.5
-     - 154.7
-     - 292.5
-     - 213.9
-     - 135.2
-     - 122.1
+     - 189.2
+     - 154.3
+     - 291.9
+     - 213.4
+     - 135.0
+     - 121.9
    * - MFY_N
-     - 183.8
-     - 149.4
-     - 285.4
-     - 206.4
+     - 183.7
+     - 149.2
+     - 285.2
+     - 206.3
      - 130.7
-     - 118.1
+     - 118.0
 
 MFY and MFY_N are the slowest, because each of their branches holds two
 inputs and a foot in series. MFZ_N, two single inputs in parallel above
@@ -903,17 +909,17 @@ inverses, one in each half, so it is 3.8 times the CK pin of dp_carry.
      - ss
      - ff
    * - A
-     - 10.09
-     - 10.02
-     - 10.14
+     - 10.10
+     - 10.03
+     - 10.15
    * - B
+     - 10.40
+     - 10.34
      - 10.44
-     - 10.38
-     - 10.48
    * - CK
-     - 25.43
-     - 25.02
-     - 25.78
+     - 25.55
+     - 25.13
+     - 25.90
 
 Leakage is given for four static states in the following table from the
 same run.
@@ -979,10 +985,11 @@ the four states of A and B. The part is described in the following table.
        states, with A and B changing only while CK is low. The figure is the
        highest output that must stay low in the evaluation after a change.
 
-The results of ``signoff run signoff/datapath.toml`` in the CI run of
-commit 1256cc7 on a clean clone (2026-12-20, 15:29 UTC) are given in the
-following table. Every row is met at every corner. A run of 14:56 UTC on
-the same views, before the test block was grown, gave the same figures.
+The results of ``signoff run signoff/datapath.toml`` on the committed views
+of this release (2026-12-20, 18:59 UTC, with dp_mf redrawn to the table's
+li1 spacing, Section 4.3) are given in the following table. Every row is met
+at every corner. The CI run of commit 1256cc7 (15:29 UTC), on the drawing
+before, gave the same figures.
 
 .. list-table:: dp_mf specification rows
    :header-rows: 1
@@ -1385,7 +1392,7 @@ small node at most, and both outputs stay below 0.01 VDD at every corner.
 ================
 
 One bit of a stage of adder8 is a dp_mf, a dp_carry and a dp_sum in one bit
-row, with a dp_tap between each pair (Section 8.1). The figures of this
+row, with a dp_tap between each pair (Section 10.1). The figures of this
 section were printed by the ``make summary`` run of Section 4.5.
 
 6.1 Area and Devices
@@ -1457,14 +1464,16 @@ is given in Section 6.2 and, for the carry, in Section 3.5.
 ------------------
 
 Stage 1 of adder8 evaluates while CLK is low, half of the 5 ns period of the
-200 MHz comparison clock. The figure below takes CK to MFY of dp_mf, four CI
-to CO arcs of dp_carry in a ripple and CI to S of dp_sum, which is one arc
-more than either real path of stage 1 (to c4, or through c3 to S3). Each
-delay is read from the committed Liberty with the output slew of the arc
-before as its input slew, starting at 53 ps, and each load is the rise
-capacitance of the pins that the output drives in adder8 plus 5 fF of
-wire, with 5 fF of register on S. The figure is given in the following
-table.
+200 MHz comparison clock. The figure below takes CLK to CK of dp_clkdrv, CK
+to MFY of dp_mf, four CI to CO arcs of dp_carry in a ripple and CI to S of
+dp_sum, which is one arc more than either real path of stage 1 (to c4, or
+through c3 to S3). Each delay is read from the committed Liberty with the
+output slew of the arc before as its input slew, starting at 53 ps on CLK.
+CK drives its whole column, the rise capacitance of eight dp_mf and one
+dp_dualrail with the wire of the clock bench (Section 8.5). Every other
+load is the rise capacitance of the pins that the output drives in adder8
+plus 5 fF of wire, with 5 fF of register on S. The figure was printed by the
+``make summary`` run of Section 4.5 and is given in the following table.
 
 .. list-table:: Stage-1 evaluation on the rising rails (ps)
    :header-rows: 1
@@ -1474,14 +1483,18 @@ table.
      - Load (fF, tt)
      - tt
      - ss
+   * - dp_clkdrv CLK to CK
+     - 252.71
+     - 220.5
+     - 297.3
    * - dp_mf CK to MFY
      - 10.41
-     - 239.0
-     - 357.9
+     - 256.0
+     - 391.4
    * - dp_carry CI to CO, bit 0
      - 9.47
      - 221.2
-     - 327.1
+     - 327.2
    * - dp_carry CI to CO, bits 1 to 3
      - 9.47
      - 218.1 each
@@ -1492,22 +1505,570 @@ table.
      - 317.4
    * - total
      -
-     - 1330.3
-     - 1964.8
+     - 1568.0
+     - 2295.6
    * - margin to 2500 ps
      -
-     - 1169.7
-     - 535.2
+     - 932.0
+     - 204.4
 
-The complement rails take 1334.7 ps at tt and 1976.1 ps at ss, 523.9 ps
-under 2.5 ns. The figure leaves out the clock driver, which is not drawn
-yet, and the setup of the register. With the plan's allowance of 0.3 ns for
-the driver and 0.15 ns for the setup (Architecture, Section 4.1), stage 1
-at ss takes about 2.43 ns, 74 ps under half a period. It fits, with little
-to spare at ss, and the pipeline bench on the extracted macro is still to
-confirm it (DR-9).
+The complement rails take 1574.0 ps at tt and 2309.7 ps at ss, 190.3 ps
+under 2.5 ns. CK reaches dp_mf with a slew of 147 ps at tt and 190 ps at
+ss, so CK to MFY takes 17 ps and 34 ps more than at the grid's 53 ps. With
+the plan's 0.15 ns for the setup of the register (Architecture, Section
+4.1), stage 1 at ss takes about 2.46 ns on the complement rails, 40 ps under
+half a period. It fits, with little to spare at ss, and the pipeline bench
+on the extracted macro is still to confirm it (DR-9).
 
-7. Tap and End Slices
+7. dp_dualrail
+==============
+
+dp_dualrail makes the registered carry c4 dual-rail for stage 2 of adder8.
+It takes D, a static signal from a flip-flop, and gives Q = D and Q_N = not
+D, both low during precharge, as the carry in of bit 4. Each output is a
+footed domino gate on CK with the differential-controlled keeper of dp_mf
+(Section 4), and the complement D_N of the Q_N pull-down comes from a static
+inverter inside the slice. As for A and B of dp_mf, the static complement is
+safe only because D does not move while CK is high (DR-3). D changes just
+after CLK rises, while CK is low, and holds through the next evaluation.
+
+7.1 Pins
+--------
+
+The pins of dp_dualrail are listed in the following table. Every signal pin
+is a met1 pad that a via1 can land on.
+
+.. list-table:: dp_dualrail pins
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - D
+     - input
+     - static data, stable while CK is high
+   * - CK
+     - input
+     - evaluation clock, high during evaluation
+   * - Q, Q_N
+     - output
+     - D and its complement, dual-rail, both low during precharge
+   * - VPWR, VGND
+     - inout
+     - supply and ground rails
+   * - VPB, VNB
+     - inout
+     - n-well and substrate, tied by the tap slices
+
+7.2 Devices
+-----------
+
+Each gate has the devices of a dp_mf gate, named with the suffix Q or QN,
+and a pull-down of its data device next to X and its own foot next to VGND,
+all 0.84/0.15. The other devices are listed in the following table.
+
+.. list-table:: dp_dualrail pull-downs and inverters
+   :header-rows: 1
+   :widths: 30 18 16 36
+
+   * - Devices
+     - W/L (um)
+     - Drives
+     - Role
+   * - MN_D, MN_FQ
+     - 0.84/0.15
+     - XQ
+     - D, then the foot on CK
+   * - MN_DN, MN_FQN
+     - 0.84/0.15
+     - XQN
+     - D_N, then the foot on CK
+   * - MN_ID, MP_ID
+     - 0.42/0.15
+     - D_N
+     - complement of D
+   * - MN_Y, MP_Y
+     - 0.84/0.15, 0.42/0.15
+     - Y
+     - clock inverse for both keeper switches
+
+The keepers have the sizes of dp_carry, K = 0.10 for the weak keeper and
+0.395 for the strong one against one evaluation device. Each branch has one
+off device above its foot, as the single-input gates of dp_mf do, so the
+keeper study's worst branch of two off devices in parallel bounds it.
+
+7.3 Layout
+----------
+
+dp_dualrail is 30 sites wide, 13.80 um by 4.08 um, 56.30 um\ :sup:`2` as
+the lvs check reports it. The output inverter and precharge device of each
+rail stand at the outer ends of the p row. Between them one strip of
+0.42 um devices holds both rails' keepers, with Y between the two keeper
+switches, the pfet of the D inverter at its left end and the pfet of the
+clock inverter at its right end. Each foot shares its poly with the
+precharge device above it. D runs along gn and D_N along p0 and n1. The gate
+of each P4 is contacted on mid, with the dynamic node, so that no li1 pad at
+gp comes near the keeper-gate wire under the narrow strip. The last break
+of the p row is the least diffusion spacing, because a break on the column
+grid would overrun 30 sites by 0.04 um.
+
+7.4 Function Check
+------------------
+
+The logic check of sign-off drives dp_dualrail through the vectors of its
+entry in ``signoff/datapath.toml``. D moves only while CK is low, and walks
+0, 1 and 0, with one evaluation in each state, so that each output rises and
+falls.
+
+7.5 Timing, Loads and Leakage
+-----------------------------
+
+Q rises through the arc from CK when CK rises with D already high, and Q_N
+when D is low. Both fall through the arc from CK when CK falls. D has no arc
+and no setup or hold in the Liberty, for the reason given for A and B of
+dp_mf (Section 4.5). The figures at 53 ps and 3.4 fF from the ``make
+summary`` run of Section 4.5 are given in the following table.
+
+.. list-table:: dp_dualrail delays from CK at 53 ps and 3.4 fF (ps)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Output
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+     - ff rise
+     - ff fall
+   * - Q
+     - 146.5
+     - 138.6
+     - 214.1
+     - 192.1
+     - 111.2
+     - 109.6
+   * - Q_N
+     - 152.3
+     - 138.3
+     - 224.5
+     - 192.3
+     - 114.6
+     - 108.8
+
+Q_N rises about 6 ps after Q at tt, and both are faster than the MF
+outputs of dp_mf, whose branches hold two inputs in series above the foot.
+The output slews at the same point are 84 ps to 86 ps at tt. The pin capacitances and the leakage of the same
+run are given in the following tables. CK drives two precharge devices, two
+feet and the clock inverter, 1.56 times the CK pin of dp_carry.
+
+.. list-table:: dp_dualrail input capacitance (fF)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pin
+     - tt
+     - ss
+     - ff
+   * - D
+     - 3.14
+     - 3.10
+     - 3.17
+   * - CK
+     - 10.37
+     - 10.21
+     - 10.50
+
+.. list-table:: dp_dualrail leakage (nW)
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - State
+     - tt
+     - ss
+     - ff
+   * - precharge, D low
+     - 0.785
+     - 4.503
+     - 0.186
+   * - evaluated, D low
+     - 0.868
+     - 5.110
+     - 0.226
+   * - evaluated, D high
+     - 0.890
+     - 5.301
+     - 0.230
+
+7.6 Noise Margins
+-----------------
+
+The domino benches hold a part for dp_dualrail, with D low and high. Its
+load in each bench is the fanout of c4 in adder8, the carry in of a
+dp_carry and of a dp_sum on a second clock that falls 400 ps after CK. In
+the cascade D walks 0, 1 and 0, changing 100 ps after CK falls, and the
+errors are counted on Q, Q_N and the outputs of the loading dp_carry. The
+hold, glitch and sharing parts work as for dp_mf (Section 4.7): D sits at
+``noise`` times VDD when low and (1 - ``noise``) times VDD when high, each
+glitch moves D away from its level, and the sharing run takes D from low to
+high and from high to low. The results of the sign-off run of Section 4.7
+are given in the following table.
+
+.. list-table:: dp_dualrail specification rows
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - cascade_dp_dualrail (vectors)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - hold_dp_dualrail_q (VDD)
+     - at least 0.9
+     - 0.987
+     - 0.995
+     - 0.972
+   * - hold_dp_dualrail_q_n (VDD)
+     - at least 0.9
+     - 1.000
+     - 1.000
+     - 1.000
+   * - glitch_dp_dualrail_q (VDD)
+     - at most 0.1
+     - 0.003
+     - 0.012
+     - 0.002
+   * - glitch_dp_dualrail_q_n (VDD)
+     - at most 0.1
+     - 0.002
+     - 0.002
+     - 0.001
+   * - sharing_dp_dualrail_q (VDD)
+     - at most 0.1
+     - 0.002
+     - 0.010
+     - 0.001
+   * - sharing_dp_dualrail_q_n (VDD)
+     - at most 0.1
+     - 0.002
+     - 0.002
+     - 0.001
+
+Every row is met at every corner. Q_N holds 1.000 VDD for the reason that
+MFZ_N of dp_mf does: its off device is driven by D_N, which the inverter
+holds near VGND whatever noise D carries.
+
+8. dp_clkdrv
+============
+
+dp_clkdrv makes the two column clocks of adder8 from the block clock CLK.
+The domino logic evaluates while CLK is low and precharges while CLK is
+high, and the clocks are listed in the following table.
+
+.. list-table:: Column clocks
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Clock
+     - Edges
+     - Drives in adder8
+   * - CK
+     - the complement of CLK: rises after CLK falls, falls after CLK rises
+     - the footed gates, eight dp_mf and one dp_dualrail
+   * - CKD
+     - rises with CK, falls one delay chain after CK
+     - the footless gates, eight dp_carry and eight dp_sum
+
+CKD holds the footless gates in evaluation until their MF inputs and the
+dual-rail carry in have precharged low, so that no footless gate sees a high
+input while it precharges (Section 8.6). Every branch of a carry or sum
+pull-down holds an MF term, so the carry chain precharges in parallel once
+CKD falls. The late fall of CKD also keeps the footless outputs valid past
+the rising edge of CLK, which is the hold margin of the registers that
+capture them.
+
+8.1 Pins
+--------
+
+The pins of dp_clkdrv are listed in the following table. CLK is a met1 pad,
+and CK and CKD are met1 straps the length of their drivers.
+
+.. list-table:: dp_clkdrv pins
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - block clock, high during precharge
+   * - CK
+     - output
+     - clock of the footed gates, the complement of CLK
+   * - CKD
+     - output
+     - clock of the footless gates, the complement of CLK with a late fall
+   * - VPWR, VGND
+     - inout
+     - supply and ground rails, which also bias the n-well and the substrate
+
+8.2 Devices
+-----------
+
+The driver is static CMOS. CK takes three inversions from CLK (I1, I2 and
+I3). CKD takes three as well: I1, the NOR of CB and its delayed copy DB, and
+I5. CKD rises as soon as CB rises, through the NOR's parallel nfets, and
+falls only after DB has fallen too, so the two-inverter chain from CB to DB
+sets the lag of CKD's fall behind CK's. Only the late edge runs through the
+NOR's series pfets, so they need not be wide. Every device is 0.84 um wide,
+and the groups are given in the following table.
+
+.. list-table:: dp_clkdrv devices
+   :header-rows: 1
+   :widths: 22 16 16 14 32
+
+   * - Group
+     - n fingers
+     - p fingers
+     - L (um)
+     - Nets
+   * - I1
+     - 3
+     - 7
+     - 0.15
+     - CLK to CB
+   * - I2
+     - 4
+     - 6
+     - 0.15
+     - CB to C2
+   * - I3
+     - 9
+     - 18
+     - 0.15
+     - C2 to CK
+   * - chain, first inverter
+     - 1
+     - 1
+     - 0.15
+     - CB to D1
+   * - chain, second inverter
+     - 1 (MN_DB)
+     - 1
+     - 1.05 (n), 0.15 (p)
+     - D1 to DB
+   * - NOR
+     - 2 on CB, 2 on DB
+     - two stacks of CB over DB
+     - 0.15
+     - CB, DB to W
+   * - I5
+     - 8
+     - 12
+     - 0.15
+     - W to CKD
+
+The late edge of the chain is D1 rising and DB falling, so its long channel
+is in MN_DB alone, in the n row, which has room. Its length of 1.05 um sets
+the lag, and it was chosen in a sweep on the extracted slice so that the lag
+is about 500 ps at tt and stays above 330 ps at ff (Section 8.6). The slice
+has 79 devices.
+
+8.3 Layout
+----------
+
+dp_clkdrv is 90 sites wide, 41.40 um by 4.08 um, 168.91 um\ :sup:`2` as the
+lvs check reports it. Its drivers need more p fingers than a slice between
+two ties 28 um apart can hold, so the slice is drawn in two halves with a
+well and substrate tie between them, as dp_mf is (DR-15). The left half
+holds the delay chain, the NOR and I5, and the right half I1, I2 and I3, with
+no device more than about 12.8 um from the inner tie or a slice edge. The
+bulk terminals are VPWR and VGND, and the slice has no VPB or VNB pin. CB
+crosses the tie on mid. CK and CKD each have met1 straps on n0 and p1 over
+their fingers, with the CK pin on p1 and the CKD pin on n0.
+
+8.4 Function Check
+------------------
+
+dp_clkdrv has no entry of its own in ``signoff/datapath.toml``. Its logic
+check steps CLK through both levels, and CK and CKD must settle to the
+complement of CLK.
+
+8.5 Timing and Loads
+--------------------
+
+The arcs from CLK to CK and from CLK to CKD are negative unate. They are
+characterised on a load grid of their own, six loads from 3.4 fF to 406 fF,
+which holds the column loads (Section 11.1). The loads of the columns in
+adder8 are the fall capacitances of the pins that each clock drives, from
+the committed Liberty, plus the wire of the clock bench, 150 um of met3 to
+the top row and 4.08 um of met2 in each of nine rows (37.2 fF at the
+sky130hd platform's 0.215 fF/um and 0.136 fF/um). The loads and the
+resulting edges, at a CLK slew of 48 ps, were printed by the ``make
+summary`` run of Section 4.5 and are given in the following table.
+
+.. list-table:: dp_clkdrv column loads and edges at 48 ps CLK slew (fF, ps)
+   :header-rows: 1
+   :widths: 12 12 12 16 16 16 16
+
+   * - Corner
+     - Clock
+     - Load
+     - Rise delay
+     - Rise slew
+     - Fall delay
+     - Fall slew
+   * - tt
+     - CK
+     - 251.2
+     - 218.0
+     - 146.2
+     - 221.9
+     - 104.3
+   * - tt
+     - CKD
+     - 156.4
+     - 239.7
+     - 140.0
+     - 735.6
+     - 134.3
+   * - ss
+     - CK
+     - 247.6
+     - 294.5
+     - 188.6
+     - 319.5
+     - 154.2
+   * - ss
+     - CKD
+     - 155.2
+     - 330.0
+     - 183.0
+     - 1079.5
+     - 190.8
+   * - ff
+     - CK
+     - 254.3
+     - 178.1
+     - 125.3
+     - 168.7
+     - 77.6
+   * - ff
+     - CKD
+     - 157.4
+     - 192.2
+     - 119.0
+     - 544.1
+     - 104.7
+
+The CLK pin takes 13.9 fF at tt, so CLK must come from a clock buffer of
+its own outside the macro. CK rises 218 ps after CLK falls at tt and 295 ps
+at ss, within the 0.3 ns that the plan allows the driver at ss
+(Architecture, Section 4.1), and the stage-1 figure of Section 6.2 takes
+this arc at its real load.
+
+8.6 Clock Order
+---------------
+
+A footless gate that starts to precharge while one of its inputs is still
+high fights its own pull-down and may lose its state. The clock bench
+(``benches/clock.spice``, written by ``benches/decks.tcl``) shows that this
+does not happen at any corner. It holds the extracted dp_clkdrv in the
+clock row driving the columns of eight bit rows, each a dp_mf on CK and a
+dp_carry and a dp_sum on CKD, with a dp_dualrail on CK that makes the carry
+in of row 0 from D high. Each clock runs through an RC ladder of the wire
+of Section 8.5, so that the bottom row sees its clock last. A and B take 10,
+11, 00 and 01 up the rows, twice, so that every MF rail, both carry rails
+and both sum rails rise somewhere, and each sum rail and the last carry
+carry 5 fF of register. CLK falls at 1 ns and rises at 3.5 ns, with 80 ps
+edges. The bench prints the figures in the following table, each a 50 %
+crossing after CLK rises.
+
+.. list-table:: Clock bench figures
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - mf_fall_ps
+     - latest fall of a footed output that was high (MF rails and Q)
+   * - ckd_fall_ps
+     - earliest fall of CKD at a dp_carry
+   * - order_ps
+     - ckd_fall_ps less mf_fall_ps: how long every footless gate stays in
+       evaluation after its inputs have precharged
+   * - valid_ps
+     - earliest fall of a footless output that was high: how long the
+       outputs that the registers capture stay valid after CLK rises
+
+The row ``clock_order`` of ``signoff/datapath.toml`` bounds order_ps at
+every corner from below by 150 ps. The 50 % points leave the last MF
+nfet still conducting and CKD's precharge pfet already on, because a
+footless gate starts to precharge once CKD falls below VDD less the pfet's
+threshold and an MF device stops once its gate falls below the nfet's
+threshold, each about a quarter of VDD from the 50 % point, which is about
+0.42 of a 20 % to 80 % slew. At ss the Liberty gives 70 ps for the fall
+slew of MFY into its fanout (4.9 fF, at CK's slew of 154 ps) and 191 ps for
+CKD's fall into its column, so the two edges take about 110 ps between
+their 50 % points and the thresholds. The other 40 ps are kept for mismatch
+between the two clock paths of the driver and for the resistance of the
+real columns beyond the bench's ladder.
+
+The results of the sign-off run of Section 4.7, and the other figures that
+the bench prints there, are given in the following table.
+
+.. list-table:: Clock bench results (ps)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - mf_fall_ps
+     -
+     - 411.5
+     - 596.4
+     - 311.5
+   * - ckd_fall_ps
+     -
+     - 725.7
+     - 1065.8
+     - 536.8
+   * - order_ps (row clock_order)
+     - at least 150
+     - 314.1
+     - 469.4
+     - 225.3
+   * - valid_ps
+     -
+     - 890.3
+     - 1308.7
+     - 658.7
+
+The order is met at every corner, and it is least at ff, 75 ps over the
+margin. At tt the latest footed output is MFY of row 3 and the earliest
+CKD fall is at row 7, next to the driver. The ladder of the columns moves
+each by less than 1 ps, so the order is set by the driver and the gates,
+not by the rows. The footless outputs stay valid for at least 659 ps after CLK
+rises, at ff, which is the hold margin that the registers of adder8 will
+be set against. One run of the bench at tt took 69 s of ngspice analysis
+for its 6 ns.
+
+The bench is compared with a sum of Liberty delays at tt by ``make
+compare`` (Section 11.6): CLK to CKD's fall at the CKD column load, less CLK
+to CK's fall at the CK column load and the slowest footed output's fall
+from CK at CK's slew. A CKD rise taken for its fall would make the order
+negative, and a factor of two moves it by half.
+
+9. Tap and End Slices
 =====================
 
 dp_tap and dp_end tie the n-well to VPWR and the substrate to VGND. Their pins
@@ -1533,23 +2094,26 @@ following table, with the areas reported by the same sign-off run.
      - 5.63
      - each row end, with two columns of cuts in each tie
 
-8. Routed Test Block
-====================
+10. Routed Test Block
+=====================
 
 The routed test block proves the row slices in a real block, and sign-off's
-routed check runs on it. It is a four-bit stage-1 column, one bit a row: in
-each row a dp_mf makes the MF terms of the bit from its pins A and B, a
-dp_carry makes the carry, and a dp_sum makes the sum, and the carry chain
-runs from row to row. CK drives the dp_mf slices and CKD the footless
-slices, as in adder8, and bit 0 takes CI and CI_N from pins. The tiler (``macro/tiler.tcl``)
+routed check runs on it. It is a four-bit stage-1 column, one bit a row,
+under a clock row: in each bit row a dp_mf makes the MF terms of the bit
+from its pins A and B, a dp_carry makes the carry, and a dp_sum makes the
+sum, and the carry chain runs from row to row. In the clock row dp_clkdrv
+makes CK and CKD from the block pin CLK, and dp_dualrail makes the carry in
+of bit 0 dual-rail from the block pin D, as it makes c4 in stage 2 of
+adder8. CK drives the dp_mf slices and dp_dualrail, and CKD the footless
+slices. The tiler (``macro/tiler.tcl``)
 builds it in OpenROAD from the floorplan ``macro/testblock.fp`` and the netlist
 ``macro/testblock.v``, and ``macro/stream.py`` streams the GDS in KLayout with
 each slice's own GDS in place of its LEF abstract. ``make block`` runs both.
 The tiler will grow into the tiler of adder8, so the floorplan stays a
 description that it reads.
 
-8.1 Floorplan
--------------
+10.1 Floorplan
+--------------
 
 A floorplan names the design, its netlist, the die margin around the rows and
 the rows from the bottom up, each as its slices from left to right. A slice
@@ -1565,6 +2129,9 @@ in the LEF. The rows of the test block are given in the following table.
    * - Row
      - Orientation
      - Slices from left to right
+   * - 4
+     - N
+     - dp_end, dp_clkdrv (clkdrv), dp_tap, dp_dualrail (dualrail), dp_end
    * - 3
      - FS
      - dp_end, dp_mf (mf3), dp_tap, dp_carry (carry3), dp_tap, dp_sum (sum3),
@@ -1586,21 +2153,22 @@ The tiler measures the tie distance of every row before it places anything.
 The ties are the slices of class CORE WELLTAP, which are dp_tap and dp_end,
 and the ties drawn inside a logic slice, whose centres the build writes into
 the slice model ``build/model/NAME.tcl``, at 16.61 um from the left edge of
-dp_mf. Neighbouring tie centres may stand at most 28 um apart, and each row
+dp_mf and 15.51 um from the left edge of dp_clkdrv. Neighbouring tie centres may stand at most 28 um apart, and each row
 end at most 14 um from the nearest tie centre, so that every device lies
 within 15 um of a tie (LU.2, LU.3). A floorplan that breaks either limit is
 refused with the row and the gap. On the 0.46 um site grid the widest legal
 tap spacing is 27.60 um, and the next, 28.06 um, is refused, as the tests
 floorplan-ties-1 and floorplan-ties-2 show. floorplan-inner-1 to
 floorplan-inner-9 do the same for a tie inside a slice. In the test block
-the gaps of every row are 17.30 um, 17.43 um, 15.64 um and 16.79 um, and the
+the gaps of every bit row are 17.30 um, 17.43 um, 15.64 um and 16.79 um, and the
 widest, 17.43 um, lies between the tie of dp_mf and the dp_tap after it, as
-the tiler prints and the test floorplan-ties-8 finds. Without the dp_tap
-between dp_carry and dp_sum the gap would be 31.51 um, which the test
-floorplan-ties-9 refuses.
+the tiler prints and the test floorplan-ties-8 finds. In the clock row the
+widest gap is 26.35 um, between the tie of dp_clkdrv and the dp_tap after
+it. Without the dp_tap between dp_carry and dp_sum the gap would be
+31.51 um, which the test floorplan-ties-9 refuses.
 
-8.2 Power, Pins and Routing
----------------------------
+10.2 Power, Pins and Routing
+----------------------------
 
 The met1 rails of the slices are the power grid's bottom layer. VPWR and
 VGND straps on met4, 1.6 um wide at a 9.2 um pitch, reach the die edge and are
@@ -1625,18 +2193,18 @@ and an mfz net at those pads. The router
 runs on two threads with a fixed seed, so that every machine routes the block
 alike.
 
-8.3 Sign-off of the Block
--------------------------
+10.3 Sign-off of the Block
+--------------------------
 
 The routed check of ``signoff run signoff/datapath.toml`` passes on the block.
 Every slice is used as now drawn, Magic's full rules and the KLayout deck of
-the PDK find no violation, and LVS matches 428 devices. The block holds 28
-instances (figure ``routed_instances``) on a die of 72.22 um by 19.04 um, the
+the PDK find no violation, and LVS matches 529 devices. The block holds 33
+instances (figure ``routed_instances``) on a die of 72.22 um by 23.12 um, the
 DIEAREA of the DEF that ``make block`` writes. The router leaves no
-violation, on two threads with its fixed seed, in about 2.5 minutes.
+violation, on two threads with its fixed seed, in about 1.5 minutes.
 
-8.4 Single Cuts
----------------
+10.4 Single Cuts
+----------------
 
 ``tech/cuts.py`` counts the connections of each cut layer, and among those
 with a single cut the ones that could have held two. A connection is the set
@@ -1674,8 +2242,8 @@ The counts of the report are given in the following table.
      - 0
    * - dp_mf
      - mcon
-     - 62
      - 60
+     - 58
      - 0
    * - dp_sum
      - licon
@@ -1686,6 +2254,26 @@ The counts of the report are given in the following table.
      - mcon
      - 33
      - 31
+     - 0
+   * - dp_dualrail
+     - licon
+     - 45
+     - 31
+     - 0
+   * - dp_dualrail
+     - mcon
+     - 31
+     - 29
+     - 0
+   * - dp_clkdrv
+     - licon
+     - 135
+     - 49
+     - 0
+   * - dp_clkdrv
+     - mcon
+     - 87
+     - 85
      - 0
    * - dp_tap
      - licon, mcon
@@ -1699,22 +2287,22 @@ The counts of the report are given in the following table.
      - 0, 0
    * - testblock
      - licon
-     - 896
-     - 608
+     - 1082
+     - 688
      - 0
    * - testblock
      - mcon
-     - 489
-     - 484
+     - 596
+     - 590
      - 0
    * - testblock
      - via
-     - 133
+     - 152
      - 8
      - 0
    * - testblock
      - via2
-     - 123
+     - 136
      - 0
      - 0
 
@@ -1727,7 +2315,7 @@ pads one cut wide. The 8 single vias of the block lie on the mfz nets, two
 on each, one at the MFZ pad of dp_carry and one at the MFZ bar of dp_mf.
 Each counts as unable to hold two, because the router's met2 landing is one
 cut wide, although the bar of dp_mf has room for two. They are the
-shortfall that the router leaves (Section 8.2), and they stand in
+shortfall that the router leaves (Section 10.2), and they stand in
 ``signoff/pending`` as ``brief:two_cut_via1_inputs`` until the MFZ and CI
 pads of dp_carry are respaced. Rails that
 run across abutting slices merge their mcons into one connection for each
@@ -1744,25 +2332,25 @@ project and compares every verdict of the two reports, which must be equal.
 The LEF, schematic and Verilog model of dp_carry must be unchanged, and the
 single licon count must rise by one in dp_carry and by four in the block.
 
-8.5 Transient of the Extracted Block
-------------------------------------
+10.5 Transient of the Extracted Block
+-------------------------------------
 
 One transient of the extracted block is timed, so that the CI budget of the
 macro (DR-7) can be set from run counts. ``macro/extract.tcl`` extracts the
 block GDS flat in Magic with capacitance only, as the macro will be judged,
 and ``benches/testblock_tt.spice`` clocks it at 200 MHz at tt, 1.80 V and
-25 C, with the combined models of the PDK and one thread. CKD rises with CK
-and falls 400 ps after it, CI and CI_N of bit 0 are low throughout
-precharge, and A and B change 1 ns into precharge and hold through the
-evaluation. The four cycles add F + 0 + 1 and F + 0 + 0, where every bit
-propagates and the carry ripples through all four rows on CO and then on
-CO_N, 0 + 0 + 1, where every bit kills, and F + 1 + 0, where bit 0
-generates. ``make time-block`` (``benches/time_testblock.tcl``) runs both,
-fails when any of the 40 output levels or the four delays is wrong or when
-the deck's block instance does not list the netlist's ports, and prints the
-figures. Four runs of ``make time-block`` on 2026-12-20, on the 8-core
-machine shared with other runs, on the block as committed, gave the figures
-in the following table.
+25 C, with the combined models of the PDK and one thread. CLK is high for
+the first half of each cycle, and dp_clkdrv in the block makes CK and CKD
+from it. D, which dp_dualrail makes into the carry in of bit 0, and A and B
+change 1 ns into precharge and hold through the evaluation. The four cycles
+add F + 0 + 1 and F + 0 + 0, where every bit propagates and the carry
+ripples through all four rows on CO and then on CO_N, 0 + 0 + 1, where
+every bit kills, and F + 1 + 0, where bit 0 generates. ``make time-block``
+(``benches/time_testblock.tcl``) runs both, fails when any of the 40 output
+levels or the four delays is wrong or when the deck's block instance does
+not list the netlist's ports, and prints the figures. The run of
+2026-12-20 at 19:01 UTC, on the 8-core machine shared with a sign-off run,
+on the block as committed, gave the figures in the following table.
 
 .. list-table:: Timed transient of the test block (tt)
    :header-rows: 1
@@ -1771,30 +2359,31 @@ in the following table.
    * - Figure
      - Value
    * - Devices, extracted capacitors
-     - 428, 3006
+     - 529, 3419
    * - Simulated time, time step, largest step
      - 22.5 ns, 2 ps, 10 ps
    * - Extraction
-     - 1.1 s to 1.4 s
+     - 1.6 s
    * - ngspice, wall
-     - 32.3 s to 46.1 s
+     - 49.9 s
    * - of which the transient analysis
-     - 20.5 s to 31.2 s
-   * - CK to CO, four-bit ripple (cycle 1)
-     - 1185.5 ps
-   * - CK to CO_N, four-bit ripple (cycle 2)
-     - 976.7 ps
-   * - CK to S_N3 (cycle 1), CK to S3 (cycle 2)
-     - 1178.1 ps, 985.6 ps
+     - 36.9 s
+   * - CLK to CO, four-bit ripple (cycle 1)
+     - 1358.1 ps
+   * - CLK to CO_N, four-bit ripple (cycle 2)
+     - 1195.4 ps
+   * - CLK to S_N3 (cycle 1), CLK to S3 (cycle 2)
+     - 1344.6 ps, 1203.1 ps
 
-The delays run from CK, through dp_mf, four carries and the sum, and
-include the 100 ps by which CI follows CK in the bench. Each output drives
-its block pin only. About 5 s of each ngspice run loads the models, which
-every process pays once.
+The delays run from CLK falling, through dp_clkdrv, dp_mf or dp_dualrail,
+four carries and the sum, to 0.9 V. Each output drives its block pin only.
+The stage-1 figure of Section 6.2 holds one arc more, the sum after the
+fourth carry, with wire loads of its own. About 5 s of each ngspice run
+loads the models, which every process pays once.
 
 
-9. Characterisation
-===================
+11. Characterisation
+====================
 
 The Liberty views ``lib/datapath_tt.lib``, ``lib/datapath_ss.lib`` and
 ``lib/datapath_ff.lib`` are characterised by ``char/char.tcl``, which
@@ -1811,8 +2400,8 @@ measure that fails, an ngspice error, a missing point, an output that does
 not reach its rail, or an output slew past the grid's largest input slew
 stops the run with no Liberty written.
 
-9.1 Corners and Grid
---------------------
+11.1 Corners and Grid
+---------------------
 
 The corners are read from the locked limits file
 (``signoff/datapath.limits.toml``), and are listed in the following table
@@ -1850,17 +2439,29 @@ is the index slew. The inputs that are not the related pin switch with a
 50 ps slew, 1 ns apart, and the measured edge follows the last of them by
 1 ns. For the precharge arc the inputs fall only once the output has
 settled into its load, so that the energy of the rise stays out of the
-precharge energy.
+precharge energy. Only the measured output takes the grid's load, and the
+other outputs keep 1 fF, so that an output that rises beside it, as both MF
+terms of dp_mf do, adds no second load's charge to the arc's energy.
 
-9.2 Energy and Leakage
-----------------------
+dp_clkdrv drives whole columns, so its tables use a grid of their own, the
+same seven slews and six loads from 3.4 fF to 406 fF (3.4 fF, 8.8 fF, 23 fF,
+60 fF, 156 fF and 406 fF), under the templates ``clock_delay_grid`` and
+``clock_energy_grid``. Its arcs are negative unate: an output rises as CLK
+falls and falls as CLK rises, and the transient runs 1 ns longer than for
+the other slices, so that CKD's late fall lies inside it.
+
+11.2 Energy and Leakage
+-----------------------
 
 Energies are taken from the supplies (VPWR and VPB) over the edge, less the
 current that flowed just before it, and less the load's C times VDD squared
 where the output rises. An input pin carries the energy of its own edges
 with every other input low and CK high, which switch no output. MFZ is the
 exception, because its rise alone makes CO rise, so that energy stays in the
-arc to CO and MFZ's rise energy is zero. Each arc carries the energy of its
+arc to CO and MFZ's rise energy is zero. In dp_mf, dp_dualrail and
+dp_clkdrv every edge of the clock switches an output, so the clock pin
+carries no energy and the arcs from it carry all that its edges draw, as
+sign-off's arcs check simulates them. Each arc carries the energy of its
 event less the related pin's own energy for that edge. Small negative pin
 energies at some inputs are charge that the input's coupling returns to the
 supply. Leakage is the supply current of a DC operating point with the
@@ -1868,8 +2469,8 @@ inputs at their levels, times VDD. The characteriser checks that each
 output sits at the rail that its function gives in that state, because a
 dynamic node could settle on the wrong side.
 
-9.3 Sign-off Settings
----------------------
+11.3 Sign-off Settings
+----------------------
 
 The entry of dp_carry in ``signoff/datapath.toml`` carries three settings
 for its dynamic logic, each given in the following table with its reason.
@@ -1900,7 +2501,7 @@ for its dynamic logic, each given in the following table with its reason.
 Sign-off simulates again the data arcs, the pin capacitances, three of the
 four leakage states and the energies of the input pins but MFZ. It does not
 simulate the arcs from CK, whose sequences its vectors can't show, nor the
-energies of MFZ, CK and the output arcs. Section 9.6 compares those figures
+energies of MFZ, CK and the output arcs. Section 11.6 compares those figures
 with a hand calculation or a second simulation.
 
 dp_sum has the same three settings for the same reasons, with ``legal``
@@ -1926,11 +2527,18 @@ different slices. dp_mf has two, given in the following table.
        slowest one, as the characteriser measures it.
 
 dp_mf has no ``legal`` setting, because every state of A and B is legal.
-Sign-off simulates again its arcs from CK, whose vectors show them, its pin
-capacitances, its leakage and its energies but that of CK.
+Sign-off simulates again its arcs from CK, whose vectors show them, with
+their energies, its pin capacitances and its leakage.
 
-9.4 Verilog Delays
-------------------
+dp_dualrail has the two settings of dp_mf for the same reasons, with D
+walking 0, 1 and 0 while CK is low. dp_clkdrv is static and has no entry:
+its logic check steps CLK through both levels, and sign-off simulates again
+both arcs, their energies, the CLK pin capacitance and both leakage states.
+The clock order, which no Liberty figure states, is the row
+``clock_order`` of the clock bench (Section 8.6).
+
+11.4 Verilog Delays
+-------------------
 
 The Verilog model of each slice is written by ``char/verilog.tcl`` from the
 slice description and the committed tt Liberty. Each arc gets one delay in
@@ -1940,27 +2548,27 @@ the committed Liberty rather than the one just built, so that it is the same
 on every machine, and sign-off's rebuilt check holds the committed Liberty
 within 1 % of the rebuilt one.
 
-9.5 Run Time
-------------
+11.5 Run Time
+-------------
 
-``make liberty`` ran the 33 ngspice decks of dp_mf, dp_carry and dp_sum at
-three corners in 271.1 s on 8 jobs in the CI run of commit 1256cc7 on a
-clean clone (2026-12-20, 15:29 UTC), on the 8-core machine of Section 8.5,
-against 66 s for the 9 decks of dp_carry alone before. Most of it is the
-5 ps step limit of the tables with loads up to 8.8 fF, and the decks of dp_mf
-are the longest, with four outputs and the largest netlist. CI prints the
-time of its own run after the step minutes, and the whole build step, which
-took 4.6 minutes in that run, includes it.
+``make views`` ran the 51 ngspice decks of dp_carry, dp_sum, dp_mf,
+dp_dualrail and dp_clkdrv at three corners in 305.6 s on 8 jobs on
+2026-12-20 at 18:50 UTC, on the 8-core machine of Section 10.5 shared with
+other runs, against 271.1 s for the 33 decks of the first three slices in
+the CI run of commit 1256cc7. Most of it is the 5 ps step limit of the
+tables with loads up to 8.8 fF, and the decks of dp_mf are the longest,
+with four outputs and the largest netlist. CI prints the time of its own run
+after the step minutes, and the whole build step includes it.
 
-9.6 Comparisons
----------------
+11.6 Comparisons
+----------------
 
 Each kind of figure in the Liberty that sign-off does not simulate again is
 compared at the grid point of 53 ps and 3.4 fF at tt with a hand calculation
 or a second simulation. ``make compare`` (``char/compare.tcl`` with
 ``char/handcalc.tcl``) runs the comparisons and fails on any figure outside
 its band. The tests of ``tests/test_compare.tcl``, which ``make test`` runs,
-make the same run and print its table. The run of 2026-12-20 10:22 on the
+make the same run and print its table. The run of 2026-12-20 19:01 on the
 committed Liberty gave the figures in the following table.
 
 .. list-table:: Liberty figures against a second method (tt)
@@ -2042,3 +2650,42 @@ them again at every corner. The stage-1 figure of Section 6.2 is compared
 with a reading of the committed Liberty by hand in the tests
 summary-hand-1 to summary-hand-3, which also fail on the falling table of
 the clock arc or on twice or half the total.
+
+The clock bench's figures (Section 8.6) are not Liberty figures, and sign-off
+judges only the order. ``make compare`` runs the bench at tt on the
+extracted slices with a deck of its own and sets its three times beside a
+sum of Liberty delays (``char::clock_order``): CLK to CK's fall at the CK
+column load plus the slowest footed output's fall from CK at CK's slew, CLK
+to CKD's fall at the CKD column load, and their difference. The band is
+15 %, because the sum lumps each column without its resistance and reads
+the footed outputs at CK's slew at the driver. The same run of 2026-12-20
+at 19:01 UTC gave the figures in the following table.
+
+.. list-table:: Clock bench against the Liberty sum (tt, ps)
+   :header-rows: 1
+   :widths: 40 15 15 12 18
+
+   * - Figure
+     - Liberty sum
+     - Bench
+     - Ratio
+     - Band
+   * - CLK rise to the last footed fall
+     - 401.4
+     - 411.5
+     - 1.025
+     - 15 %
+   * - CLK rise to the first CKD fall
+     - 735.6
+     - 725.7
+     - 0.987
+     - 15 %
+   * - clock order
+     - 334.3
+     - 314.1
+     - 0.940
+     - 15 %
+
+CKD's rise taken for its fall makes the Liberty order negative, and the
+comparison fails (test real-order-2). Twice or half the order lies outside
+the band.

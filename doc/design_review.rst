@@ -16,15 +16,16 @@ Where the covering test or run is not built, the row gives the key in
 ``signoff/pending`` that holds the finding open until it is.
 
 The slice template (site dp12t), the rule table, the Magic generator
-procedures, the slices dp_mf, dp_carry, dp_sum, dp_tap and dp_end, the tiler
-with its routed test block of four stage-1 bit rows, the single-cut count and
-the characterisation of the slices at tt, ss and ff are built. Sign-off's
-logic, liberty and arcs checks pass on the three logic slices, and so do
-their cascade, hold, glitch and charge-sharing rows at every corner, with the
-keeper study behind the keeper sizes. DR-2, DR-4, DR-6, DR-8, DR-10, DR-11
-and DR-12 are covered by the runs, tests and planted faults named in their
-rows, and DR-3 and DR-9 in part. dp_dualrail, dp_clkdrv and the registers are
-not drawn yet, and their rows stay open.
+procedures, the slices dp_mf, dp_carry, dp_sum, dp_dualrail, dp_clkdrv,
+dp_tap and dp_end, the tiler with its routed test block of four stage-1 bit
+rows under a clock row, the single-cut count and the characterisation of the
+slices at tt, ss and ff are built. Sign-off's logic, liberty and arcs checks
+pass on the five logic slices, and so do the cascade, hold, glitch and
+charge-sharing rows of the four domino slices and the clock-order row of the
+driver at every corner, with the keeper study behind the keeper sizes. DR-2,
+DR-4, DR-6, DR-8, DR-10, DR-11 and DR-12 are covered by the runs, tests and
+planted faults named in their rows, and DR-3 and DR-9 in part. The
+registers are not drawn yet, and the rows that need them stay open.
 
 The findings on ordinary operation, limits and budgets are listed in the
 following table.
@@ -55,9 +56,10 @@ following table.
      - dp_end carries well and substrate ties. Tap columns stand at most 28 um
        apart in every row, and the tiler refuses a floorplan that breaks this.
      - The routed check of ``signoff run signoff/datapath.toml``, which passes
-       on the four-row stage-1 test block with two dp_tap and two dp_end in
-       every row and dp_mf's own tie between its halves (LVS of 428 devices,
-       both DRC decks clean). The floorplan tests
+       on the test block of four stage-1 bit rows, each with two dp_tap and
+       two dp_end and dp_mf's own tie between its halves, and a clock row of
+       dp_clkdrv, with its own tie, dp_tap, dp_dualrail and two dp_end (LVS
+       of 529 devices, both DRC decks clean). The floorplan tests
        floorplan-ties-1 and floorplan-ties-2 take ties 27.60 um apart and
        refuse them at 28.06 um, floorplan-ties-3 to floorplan-ties-5 do the
        same for a row end at 13.80 um and 14.26 um on either side, and
@@ -79,9 +81,10 @@ following table.
        stable while CK is high. dp_carry's and dp_sum's logic checks and the
        arcs check run on explicit vectors that keep every input low while CK
        is low and raise one input at a time during evaluation, and their
-       Liberty has arcs for rising inputs only (Sections 3.5 and 5.5). Held
-       for the rest by ``brief:dp_dualrail``, ``adder8:*`` and
-       ``brief:hazard_study``.
+       Liberty has arcs for rising inputs only (Sections 3.5 and 5.5).
+       dp_dualrail's logic check moves D only while CK is low, and its
+       Liberty times Q and Q_N from CK alone (Sections 7.4 and 7.5). Held
+       for the rest by ``adder8:*`` and ``brief:hazard_study``.
    * - DR-4
      - The slices kept the yield rules, but the routing between them used the
        single-cut vias and minimum spacing of the technology LEF, while the
@@ -95,8 +98,9 @@ following table.
        cuts-check-1 and cuts-check-2 plant one single via with room for two
        among good connections. The block is routed under the table's spacings
        with two-cut via2 on every net and two-cut via1 on the clock and carry
-       nets. The 16 single via1 on the MF input pads of dp_carry, which stand
-       too close for two-cut vias, are held open by
+       nets. The 8 single via1 of the mfz nets, at the MFZ pads of dp_carry,
+       which stand too close to the CI pads for two-cut vias, and at the MFZ
+       bars of dp_mf on the same nets, are held open by
        ``brief:two_cut_via1_inputs``. The macro itself is held by
        ``brief:adder8_macro``.
    * - DR-5
@@ -132,10 +136,10 @@ following table.
        transient is timed first and the budget is set from run counts.
      - The step times that CI prints, and a budget of measured figures. One
        transient of the extracted test block at tt is timed by
-       ``make time-block`` (428 devices, 32 s to 46 s of ngspice on a
-       shared 8-core machine, datasheet Section 8.5). The characterisation
-       of the slices at three corners is timed in every CI run (datasheet
-       Section 9.5). Held by ``brief:ci_budget`` and
+       ``make time-block`` (529 devices with the clock row, 49.9 s of
+       ngspice on a shared 8-core machine, datasheet Section 10.5). The
+       characterisation of the slices at three corners is timed in every CI
+       run (datasheet Section 11.5). Held by ``brief:ci_budget`` and
        ``brief:adder8_macro`` until adder8 is timed.
    * - DR-8
      - A planted fault only shows that something fails, so nothing showed that
@@ -159,10 +163,12 @@ following table.
        contention and the driver, and the least period is reported at each
        corner.
      - The stage-1 figure of ``make summary``, from the committed Liberty:
-       CK to MFY, four CI to CO arcs and CI to S take 1330 ps at tt and
-       1965 ps at ss on the rising rails (1335 ps and 1976 ps on the
-       complement rails), 524 ps under 2.5 ns at ss without the clock driver
-       and the register setup (datasheet Section 6.2). The pipeline bench at
+       CLK to CK of the drawn dp_clkdrv at its column load, CK to MFY, four
+       CI to CO arcs and CI to S take 1568 ps at tt and 2296 ps at ss on the
+       rising rails (1574 ps and 2310 ps on the complement rails), 190 ps
+       under 2.5 ns at ss, or 40 ps with the plan's 0.15 ns of register setup
+       (datasheet Section 6.2). The driver takes 297 ps at ss, within the
+       plan's 0.3 ns (DR-16). The pipeline bench at
        200 MHz at tt and ss, and the least periods of the comparison study,
        still hold the finding. Held by ``brief:bench_pipeline`` and
        ``brief:comparison_study``.
@@ -324,3 +330,72 @@ Drawing dp_mf raised the finding in the following table.
        tests floorplan-inner-1 to floorplan-inner-9, which take the 33.58 um
        slice with its tie between two ties and refuse it without the tie or
        with the tie 28.07 um from the next.
+
+6. Findings of the Clock Row
+============================
+
+Drawing dp_dualrail and dp_clkdrv, and signing them off, raised the
+findings in the following table.
+
+.. list-table:: Findings DR-16 to DR-18
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - The first dp_clkdrv was drawn tapless, so it could be 58 sites wide at
+       most, and its p row held only 14 output fingers for CK and 10 for
+       CKD, with one pfet finger in I2 driving the 24 fingers of I3. On the
+       extracted slice CLK to CK took 616 ps at ss into its column, twice the
+       plan's 0.3 ns, and the stage-1 figure came to 2647 ps at ss on the
+       complement rails, over the 2.5 ns of half a period before any setup.
+     - high
+     - dp_clkdrv is drawn in two halves with a tie between them, as dp_mf is,
+       90 sites wide, with I1 of 3/7 fingers, I2 of 4/6 and I3 of 9/18, and
+       I5 of 8/12 for CKD. The CLK pin grows to 13.9 fF, which a clock buffer
+       outside the macro drives.
+     - The stage-1 figure of ``make summary`` and the tests summary-hand-1 to
+       summary-hand-3, which now hold the arc from CLK to CK (datasheet
+       Sections 6.2 and 8.5), and the row ``clock_order`` of the clock bench
+       at every corner (Section 8.6). The pipeline bench on the extracted
+       macro is still to confirm it (``brief:bench_pipeline``).
+   * - DR-17
+     - dp_mf was drawn with ten li1 gaps of 0.17 um between its keeper-gate
+       wires and the pads of P4 and of the clock drops at gp. That is the
+       PDK minimum, which both DRC decks pass, but not the rule table's
+       0.19 um, which the slices are meant to keep everywhere. A spacing run
+       in KLayout at the table's values on every slice, made while drawing
+       dp_dualrail, found them.
+     - medium
+     - The dynamic node runs in li1 just below gp under each keeper strip, and
+       the P4 and weak-keeper gates are contacted with pads along the wire,
+       so that every li1 gap is at least 0.19 um. Width, pins, devices and
+       schematic are unchanged, and the hold, glitch and sharing figures and
+       the keeper study are the same to the places printed.
+     - The same spacing run on every slice as committed (2026-12-20,
+       19:05 UTC), which finds no gap under the table on li1, met1, poly,
+       diffusion, licon or mcon, and sign-off's
+       drc, lvs, lef and abutment checks. The project has no check of its
+       own at the table's values, so a new gap under the table would pass
+       its tests and sign-off.
+   * - DR-18
+     - In dp_mf, dp_dualrail and dp_clkdrv every clock edge switches an
+       output, yet the characteriser took the clock pin's own energy, which
+       already held that switching, away from the clock arcs, and loaded
+       every output with the grid load where two outputs rise together. The
+       arcs check of sign-off found the arcs of dp_dualrail and dp_clkdrv
+       near 0 fJ against 73 fJ to 648 fJ in ngspice, and those of dp_mf
+       twice ngspice's figure.
+     - medium
+     - The clock of such a cell leaves the energy of both its edges to the
+       clock arcs, and only the measured output of a delay task takes the
+       grid load, the others keeping 1 fF (datasheet Sections 11.1 and
+       11.2).
+     - The arcs check of ``signoff run signoff/datapath.toml``, which
+       simulates the energies of the clock arcs of dp_mf, dp_dualrail and
+       dp_clkdrv at every corner, and the tests char-static-11, char-load-1
+       and char-invert-2.

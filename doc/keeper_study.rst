@@ -65,8 +65,10 @@ K = 0.395 for P2. The paper uses 0.1 and 0.4.
 =========
 
 Every figure of this study comes from one run of ``make study``
-(``benches/keeper_study.tcl``) on 2026-12-20 at 14:45 UTC, 306 ngspice runs in
-842 s, three at a time. The run extracts dp_carry and dp_mf with
+(``benches/keeper_study.tcl``) on 2026-12-20 at 18:47 UTC, 306 ngspice runs in
+635 s, three at a time, on dp_mf as redrawn to the rule table's li1 spacing
+(datasheet, Section 4.3). A run of 14:45 UTC the same day on the earlier
+drawing gave the same figures to the places printed. The run extracts dp_carry and dp_mf with
 ``signoff extract``, as sign-off does, and makes variants of the extracted
 netlists by editing the keeper and pull-down devices. A resized keeper keeps
 the parasitic capacitance of the drawn one, so the sweeps away from the drawn
@@ -386,7 +388,7 @@ VDD, and CK is high for 1 us at 125 C after one precharge. For the weak keeper
 alone, P3 of MFZ_N is cut as in the DR-6 fault. The least XZN is given in the
 following table beside the CO gate of dp_carry at the same noise level
 (Section 6). The figures are from the run of ``make study`` on 2026-12-20 at
-14:45 UTC.
+18:47 UTC.
 
 .. list-table:: Two off devices in parallel, noise 0.33 VDD, 125 C
    :header-rows: 1

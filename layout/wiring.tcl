@@ -72,6 +72,20 @@ proc dp::gate_to {strip index y track} {
     return $x
 }
 
+# an n gate whose poly can't reach gp: its contact on gn, li1 along gn to
+# column x, and up to the clock on gp
+proc dp::clock_drop {strip index x} {
+    set gn [dp::track gn]
+    set gp [dp::track gp]
+    set g [dp::gate_contact $strip $index $gn]
+    set h [dp::half li.1]
+    set pad [expr {[dp::half licon.1] + [dp::rule li.5]}]
+    dp::draw locali [expr {min($g, $x) - $h}] [expr {$gn - $pad}] \
+        [expr {max($g, $x) + $h}] [expr {$gn + $pad}]
+    dp::liv $x $gn $gp
+    dp::mcon $x $gp
+}
+
 # one poly shared by an N and a P device in the same column, contacted at y
 proc dp::shared_gate {nstrip nindex pstrip pindex y} {
     variable strips

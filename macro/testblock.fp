@@ -15,9 +15,10 @@ margin  1.84 1.36
 # spacing violation between them in every row, so the carry keeps the two
 # cuts and the mfz nets keep the single via1. A non-default rule holds for
 # a whole net, so that includes the mfz end at dp_mf.
-twocut  CK CKD A* B* CI CI_N CO CO_N c1 c1_n c2 c2_n c3 c3_n S* mfy* mfz_n*
+twocut  CLK D ck ckd c0 c0_n A* B* CO CO_N c1 c1_n c2 c2_n c3 c3_n S* mfy* mfz_n*
 
 row dp_end mf0:dp_mf dp_tap carry0:dp_carry dp_tap sum0:dp_sum dp_end
 row dp_end mf1:dp_mf dp_tap carry1:dp_carry dp_tap sum1:dp_sum dp_end
 row dp_end mf2:dp_mf dp_tap carry2:dp_carry dp_tap sum2:dp_sum dp_end
 row dp_end mf3:dp_mf dp_tap carry3:dp_carry dp_tap sum3:dp_sum dp_end
+row dp_end clkdrv:dp_clkdrv dp_tap dualrail:dp_dualrail dp_end

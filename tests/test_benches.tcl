@@ -15,9 +15,10 @@ set stubs 0
 
 # Stand-in templates of each cell
 set templates [dict create \
-    dp_carry {logic bench_logic.spice    waves bench_waves.spice} \
-    dp_mf    {logic bench_mf_logic.spice  waves bench_mf_waves.spice} \
-    dp_sum   {logic bench_sum_logic.spice waves bench_sum_waves.spice}]
+    dp_carry    {logic bench_logic.spice     waves bench_waves.spice} \
+    dp_mf       {logic bench_mf_logic.spice  waves bench_mf_waves.spice} \
+    dp_sum      {logic bench_sum_logic.spice waves bench_sum_waves.spice} \
+    dp_dualrail {logic bench_dr_logic.spice  waves bench_dr_waves.spice}]
 
 proc slurp {path} {
     set channel [open $path]
@@ -50,7 +51,7 @@ proc run {deck {stubs {}}} {
         error "$deck: the deck does not end in .end"
     }
     set includes {}
-    foreach name $bench::order {
+    foreach name [concat $bench::order dp_clkdrv] {
         set path [dict get [dict merge $defaults $stubs] $name]
         lappend includes ".include [file normalize $path]"
     }
@@ -226,7 +227,7 @@ proc fault_stub {faults} {
     stub bench_faults.spice $fields
 }
 
-# Logic stub of dp_mf or dp_sum with FAULTS {pin share cycle phase}, each
+# Logic stub of dp_mf, dp_sum or dp_dualrail with FAULTS {pin share cycle phase}, each
 # forcing PIN to SHARE of VDD in every instance
 proc logic_stub {name faults} {
     global templates
@@ -258,8 +259,19 @@ proc low_cycle {pin} {
     }
 }
 
+# dp_clkdrv stub with CK and CKD edges starting at the times given, in
+# seconds, each taking the bench's ramp
+proc clock_stub {ck_rise ck_fall ckd_rise ckd_fall} {
+    set fields {}
+    foreach key {@CK@ @CKD@} rise [list $ck_rise $ckd_rise] fall [list $ck_fall $ckd_fall] {
+        dict set fields $key [pwl 0 [list [pulse $rise $fall 1 0]]]
+    }
+    stub bench_clkdrv.spice $fields
+}
+
 set defaults [dict create dp_carry tests/cases/bench_logic.spice \
-    dp_mf [logic_stub dp_mf {}] dp_sum [logic_stub dp_sum {}]]
+    dp_mf [logic_stub dp_mf {}] dp_sum [logic_stub dp_sum {}] \
+    dp_dualrail [logic_stub dp_dualrail {}] dp_clkdrv [clock_stub 1.1e-9 3.6e-9 1.1e-9 4.0e-9]]
 
 # ---------------------------------------------------------------------------
 # Decks against their generator
@@ -270,7 +282,7 @@ test bench-decks-1 {the committed decks are what the generator writes now} {
     file mkdir $folder
     bench::write $folder
     set differ {}
-    foreach name {cascade hold glitch sharing} {
+    foreach name {cascade hold glitch sharing clock} {
         if {[slurp benches/$name.spice] ne [slurp [file join $folder $name.spice]]} {
             lappend differ $name
         }
@@ -374,14 +386,14 @@ foreach deck {cascade hold glitch sharing} {
     }
 }
 
-test bench-decks-14 {a pin of dp_mf that changes after CK_MF rises is found} -body {
+test bench-decks-18 {a pin of dp_mf that changes after CK_MF rises is found} -body {
     set bench::lag 1.2e-9
     lsort -unique [lmap found [misplaced [bench::hold $bench::order] dp_mf] {lindex [split $found :] 0}]
 } -cleanup {
     set bench::lag 100e-12
 } -result {A B}
 
-test bench-decks-15 {a rail of dp_sum that is high while CK_SUM is low is found} -body {
+test bench-decks-19 {a rail of dp_sum that is high while CK_SUM is low is found} -body {
     set bench::lag -100e-12
     lsort -unique [lmap found [misplaced [bench::hold $bench::order] dp_sum] {lindex [split $found :] 0}]
 } -cleanup {
@@ -643,15 +655,15 @@ proc logic_figures {deck} {
 
 test bench-stimulus-1 {the noise levels of the hold run stay on their side of VDD/2} {
     logic_figures hold
-} {1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0}
+} {1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0}
 
 test bench-stimulus-2 {every glitch run has a case that crosses VDD/2 into a gate that must stay low} {
     lmap figure [logic_figures glitch] {expr {$figure > 0.5}}
-} {1 1 1 1 1 1 1 1}
+} {1 1 1 1 1 1 1 1 1 1}
 
 test bench-stimulus-3 {no output of a logic stand-in rises where the sharing run says it must stay low} {
     logic_figures sharing
-} {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
+} {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
 
 # ---------------------------------------------------------------------------
 # Hold
@@ -713,6 +725,7 @@ foreach name $bench::order {
         set slot  [lsearch $pins $pin]
         set first [lindex [indices $name $cases $pin] 0]
         set last  [lindex [indices $name $cases $pin] end]
+        lassign [places $first $last] one early two late
 
         test bench-glitch-$node-1 "$pin at 0.101 VDD in one case where it holds gives 0.101" {
             lindex [figures glitch $name [wave_stub $name $cases $bench::short [list [list $node $first 0.101 0.5]]]] $slot
@@ -720,12 +733,12 @@ foreach name $bench::order {
 
         test bench-glitch-$node-2 "$pin at 0.05 then 0.08 VDD gives 0.08" {
             lindex [figures glitch $name [wave_stub $name $cases $bench::short \
-                [list [list $node $first 0.05 0.5] [list $node $last 0.08 0.5]]]] $slot
+                [list [list $node $one 0.05 $early] [list $node $two 0.08 $late]]]] $slot
         } 0.080
 
         test bench-glitch-$node-3 "$pin at 0.08 then 0.05 VDD gives 0.08" {
             lindex [figures glitch $name [wave_stub $name $cases $bench::short \
-                [list [list $node $first 0.08 0.5] [list $node $last 0.05 0.5]]]] $slot
+                [list [list $node $one 0.08 $early] [list $node $two 0.05 $late]]]] $slot
         } 0.080
     }
 
@@ -804,7 +817,7 @@ test bench-broken-5 {a figure that is not a number fails} -body {
 } -returnCodes error -result {dp_carry_co is 'nan'}
 
 # ---------------------------------------------------------------------------
-# Missing and garbled stubs of dp_mf and dp_sum
+# Missing and garbled stubs of dp_mf, dp_sum and dp_dualrail
 # ---------------------------------------------------------------------------
 
 # A stub of cell NAME that passes the bench DECK: set waveforms, or the
@@ -818,7 +831,7 @@ proc passing {name deck} {
     }
 }
 
-foreach name {dp_mf dp_sum} short {mf sum} {
+foreach name {dp_mf dp_sum dp_dualrail} short {mf sum dr} {
     set tag [bench::cell $name tag]
     foreach deck {cascade hold glitch sharing} {
         test bench-broken-$short-ports-$deck "a $name stub with one port too few fails the $deck run" -body {
@@ -883,5 +896,157 @@ test bench-dead-6 {CO that is held at 0 adds 1 in the glitch run of dp_carry} {
     figures glitch dp_carry [without [wave_stub dp_carry \
         [lmap case [bench::glitch_cases dp_carry] {lindex $case 0}] $bench::short {}] Bco {Bco CO VGND V = 0}]
 } {1.000 0.000}
+
+# ---------------------------------------------------------------------------
+# Cascade and hold of dp_dualrail
+# ---------------------------------------------------------------------------
+
+# Vector 1 has D low: Q and the carry load's CO must stay low
+test bench-cascade-dr-1 {the logic stubs make no error} {
+    errors dp_dualrail [logic_stub dp_dualrail {}]
+} 0
+
+test bench-cascade-dr-2 {Q high in one vector where it must be low counts 1} {
+    errors dp_dualrail [logic_stub dp_dualrail {{Q 1 0 evaluation}}]
+} 1
+
+test bench-cascade-dr-3 {Q_N at 0.89 VDD in one vector where it must be high counts 1} {
+    errors dp_dualrail [logic_stub dp_dualrail {{Q_N 0.89 0 evaluation}}]
+} 1
+
+test bench-cascade-dr-4 {Q_N at 0.91 VDD where it must be high counts 0} {
+    errors dp_dualrail [logic_stub dp_dualrail {{Q_N 0.91 0 evaluation}}]
+} 0
+
+test bench-cascade-dr-5 {the carry load follows Q in the vector of D high and Q_N in the others} {
+    set log [run cascade [dict create dp_dualrail [logic_stub dp_dualrail {}]]]
+    lmap name {load_dr_carry_co_1 load_dr_carry_co_2 load_dr_carry_co_n_1 load_dr_carry_co_n_3} {
+        expr {[value $log $name] > 0.9 * 1.8}
+    }
+} {0 1 1 1}
+
+test bench-dead-dr-1 {Q that never rises above 0.89 VDD gives 0 in the hold run} {
+    figures hold dp_dualrail [wave_stub dp_dualrail [bench::cell dp_dualrail states] $bench::hold {} {Q 0.89}]
+} {0.000 1.000}
+
+# ---------------------------------------------------------------------------
+# Clock order
+# ---------------------------------------------------------------------------
+
+# Least order of the clock_order row of signoff/datapath.toml, in ps
+proc clock_margin {} {
+    set text [slurp signoff/datapath.toml]
+    if {![regexp {\[\[spec\]\]\s*\nname\s*=\s*"clock_order"\s*\n(?:[^\[\n]*\n)*?min\s*=\s*([0-9.]+)} \
+            $text -> margin]} {
+        error "signoff/datapath.toml has no clock_order row with a min"
+    }
+    return $margin
+}
+
+# Times of a clock run in ps after CLK rises, from the dp_clkdrv stub's
+# CK and CKD falls and STUBS for the other cells
+proc clock_figures {ck_fall ckd_fall {stubs {}}} {
+    set clock [dict create dp_clkdrv [clock_stub 1.1e-9 $ck_fall 1.1e-9 $ckd_fall]]
+    set log [run clock [dict merge $clock $stubs]]
+    lmap name {mf_fall_ps ckd_fall_ps order_ps valid_ps} {format %.1f [value $log $name]}
+}
+
+# CKD's fall start that gives an order of ORDER ps, with the footed
+# outputs falling MF ps after CLK rises; the bench's ramp puts the 50 %
+# point half a ramp after the start
+proc ckd_start {mf order} {
+    set rise [expr {$bench::clock_high + $bench::clock_edge / 2}]
+    expr {$rise + ($mf + $order) * 1e-12 - $bench::ramp / 2}
+}
+
+# A stub of NAME whose output PIN is held at LEVEL of VDD from FROM to
+# UNTIL, in seconds
+proc held_stub {name pin level from until} {
+    global templates
+    set fields [dict create]
+    foreach other [dict keys [bench::cell $name dynamic]] {
+        dict set fields @${other}_LEVEL@ 0
+        dict set fields @${other}_FORCE@ [pwl 0 {}]
+    }
+    dict set fields @${pin}_LEVEL@ $level
+    dict set fields @${pin}_FORCE@ [pwl 0 [list [pulse $from $until 1 0]]]
+    stub [dict get $templates $name logic] $fields
+}
+
+set clock_nominal [clock_figures 3.6e-9 4.0e-9]
+
+test bench-clock-1 {the stand-ins give the times of their edges, and the order is their difference} {
+    lassign $clock_nominal mf ckd order valid
+    list [expr {abs($mf - 92) < 3}] [expr {abs($ckd - 485) < 3}] \
+        [expr {abs($order - ($ckd - $mf)) < 0.2}] [expr {abs($valid - 492) < 3}]
+} {1 1 1 1}
+
+test bench-clock-2 {CKD falling 2 ps short of the margin gives an order just under it} {
+    set margin [clock_margin]
+    set mf [lindex $clock_nominal 0]
+    set order [lindex [clock_figures 3.6e-9 [ckd_start $mf [expr {$margin - 2}]]] 2]
+    list [expr {$order < $margin}] [expr {$order > $margin - 4}]
+} {1 1}
+
+test bench-clock-3 {CKD falling 2 ps past the margin gives an order just over it} {
+    set margin [clock_margin]
+    set mf [lindex $clock_nominal 0]
+    set order [lindex [clock_figures 3.6e-9 [ckd_start $mf [expr {$margin + 2}]]] 2]
+    list [expr {$order >= $margin}] [expr {$order < $margin + 4}]
+} {1 1}
+
+test bench-clock-4 {CKD falling before CK gives a negative order} {
+    lassign [clock_figures 3.6e-9 3.5e-9] mf ckd order
+    list [expr {$order < 0}] [expr {$ckd < $mf}]
+} {1 1}
+
+test bench-clock-5 {CK falling late against CKD takes the order down by as much} {
+    set order [lindex [clock_figures 3.8e-9 4.0e-9] 2]
+    expr {abs([lindex $clock_nominal 2] - $order - 200) < 2}
+} 1
+
+test bench-clock-6 {Q, the first footed output, falling late sets the latest fall} {
+    set mf [lindex [clock_figures 3.6e-9 4.0e-9 [dict create dp_dualrail \
+        [held_stub dp_dualrail Q 1 3e-9 3.9e-9]]] 0]
+    expr {abs($mf - (3.925e-9 - 3.54e-9) * 1e12) < 3}
+} 1
+
+test bench-clock-7 {MFY, which the last bit row holds, falling late sets the latest fall} {
+    set mf [lindex [clock_figures 3.6e-9 4.0e-9 [dict create dp_mf \
+        [held_stub dp_mf MFY 1 3e-9 3.9e-9]]] 0]
+    expr {abs($mf - (3.925e-9 - 3.54e-9) * 1e12) < 3}
+} 1
+
+test bench-clock-8 {a footed output that never rises fails the run} -body {
+    clock_figures 3.6e-9 4.0e-9 [dict create dp_dualrail [held_stub dp_dualrail Q 0 0.5e-9 5.9e-9]]
+} -returnCodes error -match glob -result {clock: *q_fall*}
+
+test bench-clock-9 {CKD that never falls fails the run} -body {
+    clock_figures 3.6e-9 7e-9
+} -returnCodes error -match glob -result {clock: *ckd*_fall*}
+
+# The value that ngspice gives bench::nested of FUNCTION over VALUES
+proc nested_value {function values} {
+    global scratch runs
+    set names {}
+    set lines [list "* nested $function" "R1 a 0 1k" "V1 a 0 1" ".tran 1p 10p" \
+        ".meas tran level find v(a) at=5p"]
+    set index 0
+    foreach value $values {
+        lappend lines ".meas tran value[incr index] param='$value'"
+        lappend names value$index
+    }
+    lappend lines ".meas tran picked param='[bench::nested $function $names]'" ".end"
+    set folder [file join $scratch run[incr runs]_nested]
+    char::run_decks [dict create nested [list $folder [join $lines \n]]] 1
+    set log [slurp [file join $folder deck.log]]
+    char::check_log $log nested
+    format %g [value $log picked]
+}
+
+test bench-clock-10 {the latest and earliest falls are picked in either order} {
+    list [nested_value max {3 5 4}] [nested_value max {5 3 4}] [nested_value max {3 4 5}] \
+        [nested_value min {3 5 4}] [nested_value min {5 4 3}]
+} {5 5 5 3 3}
 
 cleanupTests

@@ -876,10 +876,10 @@ test char-static-10 {a static input's pin run keeps CK low and has no side run} 
         [llength [lsearch -all -glob $lines {\* side *}]]
 } {{* pin A: rises at 2.0 ns, falls at 4.0 ns, high: } {alter @vck[pwl] = [ 0 0 1 0.0 ]} 0}
 
-test char-static-11 {a static input keeps its rise energy, where a dynamic one leaves it to the arc} {
+test char-static-11 {a static input keeps its rise energy, a dynamic one and a static cell's clock leave theirs to the arcs} {
     list [char::energy_to_arcs dp_foot] [char::energy_to_arcs dp_pair] \
         [char::energy_to_arcs dp_carry] [char::energy_to_arcs dp_sum]
-} {{} {A B} MFZ {}}
+} {CK {A B} MFZ {}}
 
 test char-static-12 {the tasks of dp_mf on the stand-in, which has no VPB or VNB} -body {
     set tasks [char::cell_tasks dp_mf $tt tests/cases/char_mf_standin.spice [file join $scratch mf_tasks]]
@@ -1048,5 +1048,117 @@ test char-lef-3 {a missing LEF fails} -body {
 test char-lef-4 {a LEF that holds another macro than the cell fails} -body {
     char::lef_area tests/cases/char_cell.lef dp_other
 } -returnCodes error -result {tests/cases/char_cell.lef holds 0 macros dp_other}
+
+# ---------------------------------------------------------------------------
+# Inverting clock drivers
+# ---------------------------------------------------------------------------
+
+# Two inverted copies of a clock, the second one slower to fall
+char::describe dp_invert {
+    char::inputs C
+    char::clock_input C
+    char::inverting
+    char::output Y  {!C}
+    char::output YD {!C}
+    char::clock_arc Y  {{}}
+    char::clock_arc YD {{}}
+    char::leakage {}
+    char::leakage {C}
+}
+
+# PWL points of input PIN in the first grid point of deck LINES
+proc invert_pwl {lines pin} {
+    set line [lsearch -inline -glob $lines "alter @v[string tolower $pin]\\\[pwl\\\] = *"]
+    regexp {\[ (.*) \]} $line -> points
+    return $points
+}
+
+test char-invert-1 {an inverting cell takes the inverting task kinds and the clock load grid} {
+    list [char::clock_kinds dp_invert] [char::cell_loads dp_invert] [char::cell_templates dp_invert] \
+        [char::cell_loads dp_pair] [char::cell_templates dp_pair]
+} [list {invert_rise invert_fall} $char::clock_loads {clock_delay_grid clock_energy_grid} \
+    $char::loads {delay_grid energy_grid}]
+
+test char-invert-2 {the clock of an inverting cell leaves both edges' energy to the arcs} {
+    char::energy_to_arcs dp_invert
+} C
+
+test char-invert-3 {an inverting cell with a data input is refused} -body {
+    char::describe dp_wrong_invert {
+        char::inputs A C
+        char::clock_input C
+        char::inverting
+        char::output Y {!C}
+        char::clock_arc Y {{}}
+    }
+} -returnCodes error -result {dp_wrong_invert: an inverting cell has its clock as the only input and no data arc}
+
+test char-invert-4 {a clock arc of an inverting cell with a side state is refused} -body {
+    char::describe dp_wrong_side_invert {
+        char::inputs C
+        char::clock_input C
+        char::inverting
+        char::output Y {!C}
+        char::clock_arc Y {{C}}
+    }
+} -returnCodes error -result {dp_wrong_side_invert: clock arc to Y of an inverting cell has a side state}
+
+# The clock rises at 1 ns and falls at 1 ns + 2 settles + the first load's
+# tail of 1.2037 ns; the measures start half a settle before the fall
+test char-invert-5 {the output rises as the clock falls: trigger on the fall, target on the rise} {
+    set lines [char::delay_lines t invert_rise dp_invert $tt Y C {}]
+    list [invert_pwl $lines C] [lsearch -inline -glob $lines "meas tran delay *"]
+} {{0 0 1e-09 0.0 1.08333e-09 1.8 4.20372e-09 1.8 4.22038e-09 0.0 1 0.0} {meas tran delay trig v(c) val=0.9 td=3.70372e-09 fall=1 targ v(y) val=0.9 td=3.70372e-09 rise=1}}
+
+test char-invert-6 {the output falls as the clock rises, and the transient runs a settle past the load's tail} {
+    set lines [char::delay_lines t invert_fall dp_invert $tt YD C {}]
+    list [invert_pwl $lines C] [lsearch -inline -glob $lines "meas tran delay *"] \
+        [lsearch -inline -glob $lines "tran *"]
+} {{0 0 1e-09 0.0 1.01667e-09 1.8 1 1.8} {meas tran delay trig v(c) val=0.9 td=5e-10 rise=1 targ v(yd) val=0.9 td=5e-10 fall=1} {tran 1p 3.22038e-09 0 5p}}
+
+test char-invert-7 {only the measured output takes the grid load} {
+    set lines [char::delay_lines t invert_fall dp_invert $tt YD C {}]
+    lsort -unique [lmap line [lsearch -all -inline -glob $lines "alter cload_*"] {lindex $line 1}]
+} cload_yd
+
+test char-load-1 {a cell with two outputs rising together loads only the measured one} {
+    set lines [char::delay_lines t static_rise dp_foot $tt Y_N CK {}]
+    lsort -unique [lmap line [lsearch -all -inline -glob $lines "alter cload_*"] {lindex $line 1}]
+} cload_y_n
+
+test char-invert-8 {the clock driver's delay tables span the clock load grid} {
+    set lines [char::delay_lines t invert_fall dp_invert $tt YD C {}]
+    list [llength [lsearch -all -glob $lines "echo *"]] \
+        [expr {[llength $char::slews] * [llength $char::clock_loads]}]
+} {42 42}
+
+test char-invert-9 {the Liberty of an inverting cell is negative unate on the clock load template} {
+    set results [pair_results]
+    set table [dict create]
+    foreach key {delay slew energy} {
+        dict set table $key [lrepeat [llength $char::slews] [lrepeat [llength $char::clock_loads] 0.1]]
+    }
+    set pins [dict create C [dict create capacitance 0.01 rise_capacitance 0.01 \
+        fall_capacitance 0.01 rise_energy 0.0 fall_energy 0.0]]
+    dict set results dp_invert [dict create area 20.0 pins $pins leakage {0.5 0.6} \
+        clock_arcs [dict create Y [dict create rise $table fall $table] YD [dict create rise $table fall $table]]]
+    set library [char::parse_liberty [char::liberty_text datapath_tt $tt {dp_pair dp_invert dp_tap} $results]]
+    set cell [char::find_group $library cell dp_invert]
+    set timing [lindex [char::children [char::find_group $cell pin YD] timing] 0]
+    list [char::attribute $timing timing_sense] [lindex [char::find_group $timing cell_fall clock_delay_grid] 1] \
+        [llength [lindex [char::table_values $library [char::find_group $timing cell_fall clock_delay_grid]] 1]] \
+        [char::attribute [char::find_group $cell pin YD] max_capacitance] \
+        [llength [char::children $library lu_table_template]]
+} {negative_unate clock_delay_grid 6 0.406 2}
+
+test char-invert-10 {a library of data-grid cells alone writes one pair of templates} {
+    set library [char::parse_liberty [char::liberty_text datapath_tt $tt {dp_pair dp_tap} [pair_results]]]
+    list [llength [char::children $library lu_table_template]] [llength [char::children $library power_lut_template]]
+} {1 1}
+
+test char-invert-11 {a clock driver's delay table must hold the clock grid's point count} -body {
+    char::delay_table [edited_log invert_short "point A_Y.0 4 1 1E-10 1E-10 2.42E-13 1.8" ""] \
+        A_Y.0 rise 1.8 $char::clock_loads
+} -returnCodes error -match glob -result {*: 41 grid points in the log, not 42}
 
 cleanupTests

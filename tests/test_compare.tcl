@@ -368,6 +368,39 @@ test driver-4 {the hand calculation alone fails on a missing netlist} {
 } [list 1 "handcalc: no extracted netlist [file join $scratch nothere.spice]"]
 
 # ---------------------------------------------------------------------------
+# Clock order: judgement
+# ---------------------------------------------------------------------------
+
+test order-judge-1 {a bench time 14.9 % over the Liberty sum passes} {
+    lindex [compare::judge_order 114.9 100] 1
+} pass
+
+test order-judge-2 {a bench time 15.1 % over the Liberty sum fails} {
+    lindex [compare::judge_order 115.1 100] 1
+} fail
+
+test order-judge-3 {a bench time 14.9 % under the Liberty sum passes} {
+    lindex [compare::judge_order 85.1 100] 1
+} pass
+
+test order-judge-4 {a bench time 15.1 % under the Liberty sum fails} {
+    lindex [compare::judge_order 84.9 100] 1
+} fail
+
+test order-judge-5 {a negative order fails, however near} {
+    list [lindex [compare::judge_order -100 -100] 1] [lindex [compare::judge_order 100 -100] 1]
+} {fail fail}
+
+test order-judge-6 {a bench time that is not a number is an error} -body {
+    compare::judge_order nan 100
+} -returnCodes error -result {'nan' is not a number}
+
+test order-rows-1 {a clock bench log without the order fails} -body {
+    compare::order_rows [handcalc::read_liberty lib/datapath_tt.lib] \
+        [log_folder order_missing "mf_fall_ps = 1.5e+02\nckd_fall_ps = 4.5e+02\n"]
+} -returnCodes error -match glob -result {*measure order_ps failed}
+
+# ---------------------------------------------------------------------------
 # Real runs at tt
 # ---------------------------------------------------------------------------
 
@@ -395,7 +428,7 @@ proc real_verdicts {prefix} {
 
 test real-1 {the run at tt exits 0 with every figure passing} {
     list [lindex [outcome] 0] [regexp -line -inline {^\d+ figures: .*$} [lindex [outcome] 1]]
-} {0 {{12 figures: 12 pass, 0 fail, 0 not compared}}}
+} {0 {{15 figures: 15 pass, 0 fail, 0 not compared}}}
 
 test real-energy-1 {the hand calculation agrees with the Liberty cycle} {
     real_verdicts "energy per cycle"
@@ -454,5 +487,19 @@ test real-clock-3 {the real Liberty with the transitions exchanged fails} {
     outcome
     verdicts [compare::clock_rows [handcalc::read_liberty $path] [file join $real clock_co] $tt CO {{MFZ} {CI MFY}}]
 } {pass fail pass fail}
+
+test real-order-1 {the clock bench agrees with the Liberty sum} {
+    concat [real_verdicts "CLK rise to "] [real_verdicts "clock order"]
+} {pass pass pass}
+
+test real-order-2 {the real Liberty with CKD's rise taken for its fall fails the order} {
+    set text [slurp lib/datapath_tt.lib]
+    set start [string first "pin (CKD) \{" $text]
+    set end [string first "internal_power" $text $start]
+    set swapped [string map {cell_rise cell_fall cell_fall cell_rise} [string range $text $start $end]]
+    set path [spit swapped_ckd.lib [string replace $text $start $end $swapped]]
+    outcome
+    verdicts [compare::order_rows [handcalc::read_liberty $path] [file join $real order]]
+} {pass fail fail}
 
 cleanupTests

@@ -59,7 +59,7 @@ test floorplan-ties-7 {a row with no tie is refused} -body {
 
 # The test block's slices with the ties drawn inside dp_mf, as built
 proc block_slices {} {
-    set cells {dp_mf dp_carry dp_sum dp_tap dp_end}
+    set cells {dp_mf dp_carry dp_sum dp_dualrail dp_clkdrv dp_tap dp_end}
     fp::add_ties [fp::read_lef [lmap cell $cells { file join lef $cell.lef }]] \
         [fp::read_models [lmap cell $cells { file join build model $cell.tcl }]]
 }
@@ -69,7 +69,7 @@ test floorplan-ties-8 {the test block keeps every row within the tie distance} {
     set slices [block_slices]
     list [llength [dict get [fp::place $plan $slices] placements]] \
         [lmap row [dict get $plan rows] { fp::check_ties $slices $row row }]
-} {28 {17.430 17.430 17.430 17.430}}
+} {33 {17.430 17.430 17.430 17.430 26.350}}
 
 test floorplan-ties-9 {a test block row without the tap between dp_carry and dp_sum is refused} -body {
     fp::check_ties [block_slices] \
@@ -139,7 +139,7 @@ test floorplan-input-10 {twocut with no net pattern is refused} -body {
 
 test floorplan-twocut-1 {twocut patterns of the test block are read in order} {
     dict get [fp::read_plan macro/testblock.fp] twocut
-} {CK CKD A* B* CI CI_N CO CO_N c1 c1_n c2 c2_n c3 c3_n S* mfy* mfz_n*}
+} {CLK D ck ckd c0 c0_n A* B* CO CO_N c1 c1_n c2 c2_n c3 c3_n S* mfy* mfz_n*}
 
 test floorplan-input-7 {a missing LEF is refused} -body {
     fp::read_lef [file join $scratch none.lef]

@@ -235,18 +235,23 @@ test summary-path-5 {a total past half the period does not fit} -setup {
 # ---------------------------------------------------------------------------
 
 # Tables read from the Liberty text line by line, apart from the parser:
-# "cell pin related kind" -> rows, "cell pin" -> rise capacitance, and the
-# two axes, which no table may override
+# "cell pin related kind" -> rows, "cell pin related kind axes" -> the
+# slews and loads of its template, and "cell pin" -> rise capacitance
 proc hand_tables {text} {
-    set axes [regexp -all -inline {index_[12] \("[^"]*"\)} $text]
-    if {[llength [lsort -unique $axes]] != 2} {
-        error "hand: the Liberty has [llength [lsort -unique $axes]] different axes"
+    set templates [dict create]
+    foreach {-> name slews loads} [regexp -all -inline \
+            {(?:lu_table_template|power_lut_template) \((\S+)\) \{\s*variable_1[^;]*;\s*variable_2[^;]*;\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);} \
+            $text] {
+        if {[dict exists $templates $name]} {
+            error "hand: template $name is defined twice"
+        }
+        dict set templates $name [list [split [string map {" " ""} $slews] ,] \
+            [split [string map {" " ""} $loads] ,]]
+    }
+    if {![dict size $templates]} {
+        error "hand: the Liberty has no template"
     }
     set tables [dict create]
-    foreach axis [lsort -unique $axes] {
-        regexp {"([^"]*)"} $axis -> numbers
-        dict lappend tables axes [split [string map {" " ""} $numbers] ,]
-    }
     set cell ""
     set pin ""
     set related ""
@@ -259,6 +264,7 @@ proc hand_tables {text} {
                     split [string map {" " "" \" ""} $row] ,
                 }]
                 dict set tables "$cell $pin $related $kind" $rows
+                dict set tables "$cell $pin $related $kind axes" [dict get $templates $template]
                 set kind ""
             }
         } elseif {[regexp {^\s*cell \((\S+)\)} $line -> cell]} {
@@ -269,7 +275,11 @@ proc hand_tables {text} {
         } elseif {[regexp {^\s*rise_capacitance : (\S+);} $line -> value]} {
             dict set tables "$cell $pin" $value
         } elseif {[regexp {^\s*related_pin : "(\S+)";} $line -> related]} {
-        } elseif {[regexp {^\s*(cell_rise|rise_transition|cell_fall|fall_transition) } $line -> kind]} {
+        } elseif {[regexp {^\s*(cell_rise|rise_transition|cell_fall|fall_transition) \((\S+)\)} $line \
+                -> kind template]} {
+            if {![dict exists $templates $template]} {
+                error "hand: table $kind of $cell $pin uses the unknown template $template"
+            }
             set values ""
         }
     }
@@ -279,7 +289,7 @@ proc hand_tables {text} {
 # Linear along the loads on the two slew rows around SLEW, then along
 # the slews
 proc hand_value {tables key slew load} {
-    lassign [dict get $tables axes] slews loads
+    lassign [dict get $tables "$key axes"] slews loads
     set rows [dict get $tables $key]
     set on_rows {}
     for {set i 0} {$i < [llength $slews] - 1} {incr i} {
@@ -306,17 +316,20 @@ proc hand_value {tables key slew load} {
         / ([lindex $slews $i+1] - [lindex $slews $i])}
 }
 
-# Stage 1 by hand, in ps: dp_mf CK to MFY at 53.1329 ps into MFY of
-# dp_carry and dp_sum, four dp_carry CI to CO into CI of dp_carry and
-# dp_sum, dp_sum CI to S into the register, 5 fF of wire on each net.
-# FIRST names the table of the clock arc.
+# Stage 1 by hand, in ps: dp_clkdrv CLK to CK at 53.1329 ps into eight
+# dp_mf, a dp_dualrail and 37.204 fF of column wire, dp_mf CK to MFY into
+# MFY of dp_carry and dp_sum, four dp_carry CI to CO into CI of dp_carry
+# and dp_sum, dp_sum CI to S into the register, 5 fF of wire on each net
+# after the column. FIRST names the table of the clock arc of dp_mf.
 proc hand_stage {path {first cell_rise}} {
     set tables [hand_tables [slurp $path]]
     set wire 0.005
     set slew 0.0531329
     set total 0.0
-    set arcs [list [list dp_mf MFY CK $first \
-        [expr {[dict get $tables "dp_carry MFY"] + [dict get $tables "dp_sum MFY"] + $wire}]]]
+    set column [expr {8 * [dict get $tables "dp_mf CK"] + [dict get $tables "dp_dualrail CK"] + 0.037204}]
+    set arcs [list [list dp_clkdrv CK CLK cell_rise $column]]
+    lappend arcs [list dp_mf MFY CK $first \
+        [expr {[dict get $tables "dp_carry MFY"] + [dict get $tables "dp_sum MFY"] + $wire}]]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend arcs [list dp_carry CO CI cell_rise \
             [expr {[dict get $tables "dp_carry CI"] + [dict get $tables "dp_sum CI"] + $wire}]]
@@ -537,10 +550,11 @@ file mkdir [file join $tree lib]
 file copy -force $cells_lib [file join $tree lib datapath_tt.lib]
 
 set slices_setup {
-    set saved_slices $char::bit_slices
+    set saved_slices [list $char::bit_slices $char::clock_slices]
+    set char::clock_slices {}
 }
 set slices_cleanup {
-    set char::bit_slices $saved_slices
+    lassign $saved_slices char::bit_slices char::clock_slices
 }
 
 test summary-slices-1 {every slice prints its tables in turn, and the kit line follows} -setup $slices_setup -body {
@@ -558,6 +572,7 @@ Leakage of case_sum, in nW
 Kit full adder at its tt_025C_1v80 point, in ps
   sky130_fd_sc_hd__fa_1 CIN to COUT    157.5    361.3
 } -result {no LEF */tree/lef/case_gate.lef
+summary: Liberty: no cell (dp_clkdrv) in library (summary_cells)
 summary: Liberty: no cell (dp_mf) in library (summary_cells)}
 
 test summary-slices-2 {a slice missing from the Liberty fails, and the others still print} -setup $slices_setup -body {
@@ -572,15 +587,16 @@ Leakage of case_sum, in nW
 Kit full adder at its tt_025C_1v80 point, in ps
 *} -result {Liberty: no cell (case_none) in library (summary_cells)
 summary: no LEF */tree/lef/case_gate.lef
+summary: Liberty: no cell (dp_clkdrv) in library (summary_cells)
 summary: Liberty: no cell (dp_mf) in library (summary_cells)}
 
 test summary-slices-3 {a corner with no Liberty fails before any table} -body {
     char::summary $tree {tt ss}
 } -returnCodes error -match glob -output {} -result {no Liberty */tree/lib/datapath_ss.lib}
 
-test summary-slices-4 {the slices of one bit in the order of the datasheet} {
-    set char::bit_slices
-} {dp_mf dp_carry dp_sum}
+test summary-slices-4 {the slices of one bit and of the clock row in the order of the datasheet} {
+    list $char::bit_slices $char::clock_slices
+} {{dp_mf dp_carry dp_sum} {dp_dualrail dp_clkdrv}}
 
 # ---------------------------------------------------------------------------
 # Sizes, devices and strip rows
@@ -695,5 +711,56 @@ test summary-kit-1 {fa_1 from the kit's LEF and netlist: 20.02 um2 and 28 device
 test summary-kit-2 {a cell name that the kit lacks fails} -body {
     char::kit_figures sky130_fd_sc_hd__nokit
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd.lef holds 0 macros sky130_fd_sc_hd__nokit}
+
+# ---------------------------------------------------------------------------
+# Clock order from the Liberty
+# ---------------------------------------------------------------------------
+
+set order_tt [char::parse_liberty [slurp lib/datapath_tt.lib]]
+set order_setup {
+    set saved_footed $char::order_footed
+}
+set order_cleanup {
+    set char::order_footed $saved_footed
+}
+
+test summary-order-1 {the order is the CKD fall less the CK fall and the slowest footed fall} {
+    set order [char::clock_order $order_tt]
+    expr {abs([dict get $order order] - ([dict get $order ckd_delay] - [dict get $order ck_delay]
+        - [dict get $order footed_delay])) < 1e-9
+        && abs([dict get $order mf_fall] - [dict get $order ck_delay] - [dict get $order footed_delay]) < 1e-9}
+} 1
+
+test summary-order-2 {the footed output with the largest load is the slowest, taken last} -setup $order_setup -body {
+    set char::order_footed {
+        {dp_mf MFZ {dp_carry MFZ}}
+        {dp_mf MFY {dp_carry MFY dp_sum MFY dp_carry MFY dp_sum MFY dp_carry MFY dp_sum MFY}}
+    }
+    dict get [char::clock_order $order_tt] footed
+} -cleanup $order_cleanup -result {dp_mf MFY}
+
+test summary-order-3 {the footed output with the largest load is the slowest, taken first} -setup $order_setup -body {
+    set char::order_footed {
+        {dp_mf MFY {dp_carry MFY dp_sum MFY dp_carry MFY dp_sum MFY dp_carry MFY dp_sum MFY}}
+        {dp_mf MFZ {dp_carry MFZ}}
+    }
+    dict get [char::clock_order $order_tt] footed
+} -cleanup $order_cleanup -result {dp_mf MFY}
+
+test summary-order-4 {a library without the clock driver fails} -body {
+    char::clock_order [char::parse_liberty [string map {"cell (dp_clkdrv)" "cell (dp_other)"} \
+        [slurp lib/datapath_tt.lib]]]
+} -returnCodes error -result {Liberty: no cell (dp_clkdrv) in library (datapath_tt)}
+
+test summary-order-5 {the CKD load is eight dp_carry and eight dp_sum CK pins and the wire} {
+    set library $order_tt
+    set hand [expr {0.037204 + 8 * [char::input_fall_capacitance $library dp_carry CK]
+        + 8 * [char::input_fall_capacitance $library dp_sum CK]}]
+    expr {abs([dict get [char::clock_order $library] ckd_load] - $hand) < 1e-9}
+} 1
+
+test summary-order-6 {a clock edge that is neither rise nor fall fails} -body {
+    char::column_load $order_tt $char::order_ck up
+} -returnCodes error -result {edge 'up' is neither rise nor fall}
 
 cleanupTests

@@ -13,13 +13,15 @@ The parts built so far are listed in the following table.
 | `dp_mf`    | `cells/dp_mf.tcl`    | MF terms of a bit in footed domino, with a tie between its halves |
 | `dp_carry` | `cells/dp_carry.tcl` | carry slice in footless dual-rail domino                        |
 | `dp_sum`   | `cells/dp_sum.tcl`   | sum slice in footless dual-rail domino                          |
+| `dp_dualrail` | `cells/dp_dualrail.tcl` | footed domino that makes a static D (the registered carry) dual-rail |
+| `dp_clkdrv` | `cells/dp_clkdrv.tcl` | driver of the column clocks CK and CKD from CLK                |
 | `dp_tap`   | `cells/dp_tap.tcl`   | well and substrate ties                                         |
 | `dp_end`   | `cells/dp_end.tcl`   | row end, which closes the wells                                 |
 | tiler      | `macro/tiler.tcl`    | places and routes a floorplan of slices in OpenROAD             |
-| test block | `macro/testblock.fp` | four-bit stage-1 column of dp_mf, dp_carry and dp_sum, the block of the routed check |
+| test block | `macro/testblock.fp` | four-bit stage-1 column of dp_mf, dp_carry and dp_sum under a clock row of dp_clkdrv and dp_dualrail, the block of the routed check |
 | cut count  | `tech/cuts.py`       | single cuts, and those with room for two, of slices and block   |
 | characteriser | `char/char.tcl`   | Liberty of the slices at tt, ss and ff from ngspice runs        |
-| domino benches | `benches/decks.tcl` | cascade, hold, glitch and charge-sharing decks of dp_carry, dp_mf and dp_sum, run by sign-off |
+| domino benches | `benches/decks.tcl` | cascade, hold, glitch and charge-sharing decks of dp_carry, dp_mf, dp_sum and dp_dualrail, and the clock-order deck of dp_clkdrv, run by sign-off |
 | keeper study | `benches/keeper_study.tcl` | keeper sweeps of the extracted dp_carry and the worst branch of dp_mf, written to `reports/keeper_study.txt` |
 
 The datasheet (`doc/datasheet.rst`), the keeper study (`doc/keeper_study.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
@@ -33,10 +35,10 @@ The commands are given in the following table. Each is run from the top of the r
 | `make`         | builds every view under `build/`, the routed test block, `reports/cuts.csv` and the Liberty |
 | `make liberty` | extracts the slices with `signoff extract` and characterises them (`char/char.tcl`) into `build/lib/` |
 | `make views`   | copies the built LEF, schematics, Liberty and Verilog models over the committed ones |
-| `make summary` | prints the datasheet's delay, capacitance, leakage, area and stage-1 timing tables from the committed Liberty |
-| `make benches` | rewrites the four domino bench decks under `benches/` from `benches/decks.tcl` |
+| `make summary` | prints the datasheet's delay, capacitance, leakage, area, stage-1 timing and clock-column tables from the committed Liberty |
+| `make benches` | rewrites the five bench decks under `benches/` from `benches/decks.tcl` |
 | `make study`   | runs the keeper study on the extracted dp_carry and dp_mf (306 ngspice runs, 14 minutes on three jobs) and rewrites `reports/keeper_study.txt` |
-| `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again with a hand calculation or a second simulation |
+| `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again, and the clock bench's order, with a hand calculation or a second simulation |
 | `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, then `signoff run signoff/datapath.toml` |
 
 Sign-off is the installed `signoff` command, and the last line of its output is the verdict. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`. Its reports are written to `build/signoff/`.
