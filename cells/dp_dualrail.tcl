@@ -28,26 +28,16 @@ set weak_w   0.42
 set weak_l   0.75
 set strong_w 0.42
 set strong_l 0.19
-
-# precharge, keepers and output inverter of one gate: SUFFIX X OUT Z
-proc dualrail_gate {suffix x out z} {
-    global weak_w weak_l strong_w strong_l
-    dp::mos MP_P$suffix  pfet     $x   CK   VPWR VPB 0.84 0.15
-    dp::mos MP_KW$suffix pfet_hvt $x   $out VPWR VPB $weak_w $weak_l
-    dp::mos MP_KS$suffix pfet     $x   $z   VPWR VPB $strong_w $strong_l
-    dp::mos MP_S$suffix  pfet     $z   $out Y   VPB 0.42 0.15
-    dp::mos MP_D$suffix  pfet     $z   $x   VPWR VPB 0.42 0.15
-    dp::mos MN_O$suffix  nfet     $out $x   VGND VNB 0.84 0.15
-    dp::mos MP_O$suffix  pfet     $out $x   VPWR VPB 0.84 0.15
-}
+set weak     [list $weak_w $weak_l]
+set strong   [list $strong_w $strong_l]
 
 # true rail: XQ falls when D is high
-dualrail_gate Q  XQ  Q   ZQ
+dp::keeper_gate Q  XQ  Q   ZQ  Y VPB VNB $weak $strong
 dp::mos MN_D    nfet XQ   D    NQ   VNB 0.84 0.15
 dp::mos MN_FQ   nfet NQ   CK   VGND VNB 0.84 0.15
 
 # complement rail: XQN falls when D is low
-dualrail_gate QN XQN Q_N ZQN
+dp::keeper_gate QN XQN Q_N ZQN Y VPB VNB $weak $strong
 dp::mos MN_DN   nfet XQN  D_N  NQN  VNB 0.84 0.15
 dp::mos MN_FQN  nfet NQN  CK   VGND VNB 0.84 0.15
 

@@ -34,17 +34,8 @@ set weak_l   0.75
 set strong_w 0.42
 set strong_l 0.19
 
-# precharge, keepers and output inverter of one gate: SUFFIX X Q Z Y
-proc mf_gate {suffix x q z y} {
-    global weak_w weak_l strong_w strong_l
-    dp::mos MP_P$suffix  pfet     $x CK   VPWR VPWR 0.84 0.15
-    dp::mos MP_KW$suffix pfet_hvt $x $q   VPWR VPWR $weak_w $weak_l
-    dp::mos MP_KS$suffix pfet     $x $z   VPWR VPWR $strong_w $strong_l
-    dp::mos MP_S$suffix  pfet     $z $q   $y   VPWR 0.42 0.15
-    dp::mos MP_D$suffix  pfet     $z $x   VPWR VPWR 0.42 0.15
-    dp::mos MN_O$suffix  nfet     $q $x   VGND VGND 0.84 0.15
-    dp::mos MP_O$suffix  pfet     $q $x   VPWR VPWR 0.84 0.15
-}
+set weak   [list $weak_w $weak_l]
+set strong [list $strong_w $strong_l]
 
 # static complements and clock inverse of one half: SUFFIX A_N B_N Y
 proc mf_inverters {suffix an bn y} {
@@ -58,8 +49,8 @@ proc mf_inverters {suffix an bn y} {
 
 # MFY half: XY falls when A and B_N or A_N and B, XYN when A and B or
 # A_N and B_N. Each branch has its own foot at VGND.
-mf_gate Y  XY  MFY   ZY  Y1
-mf_gate YN XYN MFY_N ZYN Y1
+dp::keeper_gate Y  XY  MFY   ZY  Y1 VPWR VGND $weak $strong
+dp::keeper_gate YN XYN MFY_N ZYN Y1 VPWR VGND $weak $strong
 mf_inverters Y A_N1 B_N1 Y1
 dp::mos MN_FY1  nfet NY1  CK   VGND VGND 0.84 0.15
 dp::mos MN_YBN  nfet NY2  B_N1 NY1  VGND 0.84 0.15
@@ -75,8 +66,8 @@ dp::mos MN_YNA  nfet NYN3 A    NYN4 VGND 0.84 0.15
 dp::mos MN_FYN2 nfet NYN4 CK   VGND VGND 0.84 0.15
 
 # MFZ half: XZ falls when A and B, XZN when A_N or B_N
-mf_gate Z  XZ  MFZ   ZZ  Y2
-mf_gate ZN XZN MFZ_N ZZN Y2
+dp::keeper_gate Z  XZ  MFZ   ZZ  Y2 VPWR VGND $weak $strong
+dp::keeper_gate ZN XZN MFZ_N ZZN Y2 VPWR VGND $weak $strong
 mf_inverters Z A_N2 B_N2 Y2
 dp::mos MN_ZA   nfet XZ   A    NZ1  VGND 0.84 0.15
 dp::mos MN_ZB   nfet NZ1  B    NZ2  VGND 0.84 0.15

@@ -133,13 +133,17 @@ proc char::rise_tables {library cell output related} {
     char::edge_tables $library $cell $output $related rise
 }
 
-# Every pin of the path rises in evaluation, so it loads its driver with
-# its rise capacitance
-proc char::input_rise_capacitance {library cell pin} {
+# Capacitance in pF of an input pin for an EDGE, rise or fall. Every pin
+# of the stage path rises in evaluation, so it loads its driver with its
+# rise capacitance; the clocks of the clock order fall.
+proc char::input_capacitance {library cell pin edge} {
+    if {$edge ni {rise fall}} {
+        error "edge '$edge' is neither rise nor fall"
+    }
     set value [char::attribute [char::find_group [char::find_group $library cell $cell] pin $pin] \
-        rise_capacitance]
+        ${edge}_capacitance]
     if {![string is double -strict $value] || $value <= 0} {
-        error "Liberty: rise_capacitance '$value' of $cell $pin is not a positive number"
+        error "Liberty: ${edge}_capacitance '$value' of $cell $pin is not a positive number"
     }
     return $value
 }
@@ -158,7 +162,7 @@ proc char::arc_load {library driven fixed} {
     }
     set load [expr {$fixed + $stage_wire}]
     foreach {cell pin} $driven {
-        set load [expr {$load + [char::input_rise_capacitance $library $cell $pin]}]
+        set load [expr {$load + [char::input_capacitance $library $cell $pin rise]}]
     }
     return $load
 }
@@ -241,14 +245,18 @@ proc char::stage_report {libraries} {
 # Clock order
 # ---------------------------------------------------------------------------
 
-namespace eval char {
-    # CLK edge of the clock bench, 80 ps from rail to rail, as a 20 % to
-    # 80 % slew in ns
-    variable order_clock_slew 0.048
+# The clock bench sets the CLK edge and the column wire of the sum
+if {[info commands bench::clock_order] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] benches decks.tcl]
+}
 
-    # Wire of each clock in the bench, in pF: 150 um of met3 to the top
-    # row and 4.08 um of met2 in each of nine rows
-    variable order_wire 0.037204
+namespace eval char {
+    # CLK edge of the clock bench as a 20 % to 80 % slew in ns
+    variable order_clock_slew [expr {($slew_high - $slew_low) * $bench::clock_edge * 1e9}]
+
+    # Wire of each clock in the bench, in pF: the run to the top row and a
+    # section for each bit row
+    variable order_wire [expr {($bench::run_c + [llength $bench::clock_rows] * $bench::row_c) * 1e12}]
 
     # Pins on each column, {cell pin count}
     variable order_ck  {{dp_mf CK 8} {dp_dualrail CK 1}}
@@ -265,27 +273,14 @@ namespace eval char {
     }
 }
 
-# Fall capacitance of a pin in pF
-proc char::input_fall_capacitance {library cell pin} {
-    set value [char::attribute [char::find_group [char::find_group $library cell $cell] pin $pin] \
-        fall_capacitance]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "Liberty: fall_capacitance '$value' of $cell $pin is not a positive number"
-    }
-    return $value
-}
-
 # Load in pF of a column of {cell pin count} with the bench's wire, for a
 # clock edge that rises or falls
 proc char::column_load {library column edge} {
     variable order_wire
-    if {$edge ni {rise fall}} {
-        error "edge '$edge' is neither rise nor fall"
-    }
     set load $order_wire
     foreach entry $column {
         lassign $entry cell pin count
-        set load [expr {$load + $count * [char::input_${edge}_capacitance $library $cell $pin]}]
+        set load [expr {$load + $count * [char::input_capacitance $library $cell $pin $edge]}]
     }
     return $load
 }
@@ -314,7 +309,7 @@ proc char::clock_order {library} {
         lassign $entry cell output driven
         set load 0.0
         foreach {other pin} $driven {
-            set load [expr {$load + [char::input_fall_capacitance $library $other $pin]}]
+            set load [expr {$load + [char::input_capacitance $library $other $pin fall]}]
         }
         set delay [char::interpolate $library [lindex [char::edge_tables $library $cell $output CK fall] 0] \
             $ck_slew $load "$cell CK to $output cell_fall"]

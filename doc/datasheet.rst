@@ -1472,8 +1472,9 @@ output slew of the arc before as its input slew, starting at 53 ps on CLK.
 CK drives its whole column, the rise capacitance of eight dp_mf and one
 dp_dualrail with the wire of the clock bench (Section 8.5). Every other
 load is the rise capacitance of the pins that the output drives in adder8
-plus 5 fF of wire, with 5 fF of register on S. The figure was printed by the
-``make summary`` run of Section 4.5 and is given in the following table.
+plus 5 fF of wire, with 5 fF of register on S. The figure was printed by
+``make summary`` on 2026-12-20 at 19:40 UTC and is given in the following
+table.
 
 .. list-table:: Stage-1 evaluation on the rising rails (ps)
    :header-rows: 1
@@ -1484,9 +1485,9 @@ plus 5 fF of wire, with 5 fF of register on S. The figure was printed by the
      - tt
      - ss
    * - dp_clkdrv CLK to CK
-     - 252.71
-     - 220.5
-     - 297.3
+     - 252.15
+     - 220.3
+     - 297.0
    * - dp_mf CK to MFY
      - 10.41
      - 256.0
@@ -1505,18 +1506,18 @@ plus 5 fF of wire, with 5 fF of register on S. The figure was printed by the
      - 317.4
    * - total
      -
-     - 1568.0
-     - 2295.6
+     - 1567.7
+     - 2295.2
    * - margin to 2500 ps
      -
-     - 932.0
-     - 204.4
+     - 932.3
+     - 204.8
 
-The complement rails take 1574.0 ps at tt and 2309.7 ps at ss, 190.3 ps
-under 2.5 ns. CK reaches dp_mf with a slew of 147 ps at tt and 190 ps at
-ss, so CK to MFY takes 17 ps and 34 ps more than at the grid's 53 ps. With
+The complement rails take 1573.7 ps at tt and 2309.3 ps at ss, 190.7 ps
+under 2.5 ns. CK reaches dp_mf with a slew of 147 ps at tt and 189 ps at
+ss, so CK to MFY takes 17 ps and 33 ps more than at the grid's 53 ps. With
 the plan's 0.15 ns for the setup of the register (Architecture, Section
-4.1), stage 1 at ss takes about 2.46 ns on the complement rails, 40 ps under
+4.1), stage 1 at ss takes about 2.46 ns on the complement rails, 41 ps under
 half a period. It fits, with little to spare at ss, and the pipeline bench
 on the extracted macro is still to confirm it (DR-9).
 
@@ -1908,10 +1909,12 @@ characterised on a load grid of their own, six loads from 3.4 fF to 406 fF,
 which holds the column loads (Section 11.1). The loads of the columns in
 adder8 are the fall capacitances of the pins that each clock drives, from
 the committed Liberty, plus the wire of the clock bench, 150 um of met3 to
-the top row and 4.08 um of met2 in each of nine rows (37.2 fF at the
-sky130hd platform's 0.215 fF/um and 0.136 fF/um). The loads and the
-resulting edges, at a CLK slew of 48 ps, were printed by the ``make
-summary`` run of Section 4.5 and are given in the following table.
+the top row and 4.08 um of met2 for each of the eight bit rows (36.6 fF at
+the sky130hd platform's 0.215 fF/um and 0.136 fF/um). The sum reads the
+wire from the bench's own figures, so that the two can't drift apart. The loads and the
+resulting edges, at a CLK slew of 48 ps, were printed by ``make summary``
+on 2026-12-20 at 19:40 UTC from the committed Liberty and are given in the
+following table.
 
 .. list-table:: dp_clkdrv column loads and edges at 48 ps CLK slew (fF, ps)
    :header-rows: 1
@@ -1926,49 +1929,49 @@ summary`` run of Section 4.5 and are given in the following table.
      - Fall slew
    * - tt
      - CK
-     - 251.2
-     - 218.0
-     - 146.2
-     - 221.9
-     - 104.3
+     - 250.7
+     - 217.8
+     - 145.9
+     - 221.7
+     - 104.1
    * - tt
      - CKD
-     - 156.4
-     - 239.7
-     - 140.0
-     - 735.6
-     - 134.3
+     - 155.8
+     - 239.4
+     - 139.6
+     - 735.4
+     - 134.1
    * - ss
      - CK
-     - 247.6
-     - 294.5
-     - 188.6
-     - 319.5
-     - 154.2
+     - 247.1
+     - 294.2
+     - 188.2
+     - 319.2
+     - 154.0
    * - ss
      - CKD
-     - 155.2
-     - 330.0
-     - 183.0
-     - 1079.5
-     - 190.8
+     - 154.7
+     - 329.6
+     - 182.4
+     - 1079.0
+     - 190.4
    * - ff
      - CK
-     - 254.3
-     - 178.1
-     - 125.3
-     - 168.7
-     - 77.6
+     - 253.8
+     - 177.9
+     - 125.0
+     - 168.6
+     - 77.5
    * - ff
      - CKD
-     - 157.4
-     - 192.2
-     - 119.0
-     - 544.1
-     - 104.7
+     - 156.8
+     - 191.9
+     - 118.6
+     - 543.9
+     - 104.5
 
 The CLK pin takes 13.9 fF at tt, so CLK must come from a clock buffer of
-its own outside the macro. CK rises 218 ps after CLK falls at tt and 295 ps
+its own outside the macro. CK rises 218 ps after CLK falls at tt and 294 ps
 at ss, within the 0.3 ns that the plan allows the driver at ss
 (Architecture, Section 4.1), and the stage-1 figure of Section 6.2 takes
 this arc at its real load.
@@ -2014,7 +2017,7 @@ footless gate starts to precharge once CKD falls below VDD less the pfet's
 threshold and an MF device stops once its gate falls below the nfet's
 threshold, each about a quarter of VDD from the 50 % point, which is about
 0.42 of a 20 % to 80 % slew. At ss the Liberty gives 70 ps for the fall
-slew of MFY into its fanout (4.9 fF, at CK's slew of 154 ps) and 191 ps for
+slew of MFY into its fanout (4.9 fF, at CK's slew of 154 ps) and 190 ps for
 CKD's fall into its column, so the two edges take about 110 ps between
 their 50 % points and the thresholds. The other 40 ps are kept for mismatch
 between the two clock paths of the driver and for the resistance of the
@@ -2568,7 +2571,7 @@ compared at the grid point of 53 ps and 3.4 fF at tt with a hand calculation
 or a second simulation. ``make compare`` (``char/compare.tcl`` with
 ``char/handcalc.tcl``) runs the comparisons and fails on any figure outside
 its band. The tests of ``tests/test_compare.tcl``, which ``make test`` runs,
-make the same run and print its table. The run of 2026-12-20 19:01 on the
+make the same run and print its table. The run of 2026-12-20 19:41 on the
 committed Liberty gave the figures in the following table.
 
 .. list-table:: Liberty figures against a second method (tt)
@@ -2659,7 +2662,7 @@ column load plus the slowest footed output's fall from CK at CK's slew, CLK
 to CKD's fall at the CKD column load, and their difference. The band is
 15 %, because the sum lumps each column without its resistance and reads
 the footed outputs at CK's slew at the driver. The same run of 2026-12-20
-at 19:01 UTC gave the figures in the following table.
+at 19:41 UTC gave the figures in the following table.
 
 .. list-table:: Clock bench against the Liberty sum (tt, ps)
    :header-rows: 1
@@ -2671,17 +2674,17 @@ at 19:01 UTC gave the figures in the following table.
      - Ratio
      - Band
    * - CLK rise to the last footed fall
-     - 401.4
+     - 401.2
      - 411.5
-     - 1.025
+     - 1.026
      - 15 %
    * - CLK rise to the first CKD fall
-     - 735.6
+     - 735.4
      - 725.7
      - 0.987
      - 15 %
    * - clock order
-     - 334.3
+     - 334.2
      - 314.1
      - 0.940
      - 15 %

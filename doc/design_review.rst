@@ -164,11 +164,11 @@ following table.
        corner.
      - The stage-1 figure of ``make summary``, from the committed Liberty:
        CLK to CK of the drawn dp_clkdrv at its column load, CK to MFY, four
-       CI to CO arcs and CI to S take 1568 ps at tt and 2296 ps at ss on the
-       rising rails (1574 ps and 2310 ps on the complement rails), 190 ps
-       under 2.5 ns at ss, or 40 ps with the plan's 0.15 ns of register setup
-       (datasheet Section 6.2). The driver takes 297 ps at ss, within the
-       plan's 0.3 ns (DR-16). The pipeline bench at
+       CI to CO arcs and CI to S take 1568 ps at tt and 2295 ps at ss on the
+       rising rails (1574 ps and 2309 ps on the complement rails), 191 ps
+       under 2.5 ns at ss, or 41 ps with the plan's 0.15 ns of register setup
+       (datasheet Section 6.2, ``make summary`` of 2026-12-20 at 19:40 UTC).
+       The driver takes 297 ps at ss, within the plan's 0.3 ns (DR-16). The pipeline bench at
        200 MHz at tt and ss, and the least periods of the comparison study,
        still hold the finding. Held by ``brief:bench_pipeline`` and
        ``brief:comparison_study``.
@@ -352,7 +352,9 @@ findings in the following table.
        CKD, with one pfet finger in I2 driving the 24 fingers of I3. On the
        extracted slice CLK to CK took 616 ps at ss into its column, twice the
        plan's 0.3 ns, and the stage-1 figure came to 2647 ps at ss on the
-       complement rails, over the 2.5 ns of half a period before any setup.
+       complement rails, over the 2.5 ns of half a period before any setup
+       (``make summary`` on the Liberty of that drawing, 2026-12-20,
+       before the redraw; that Liberty was never committed).
      - high
      - dp_clkdrv is drawn in two halves with a tie between them, as dp_mf is,
        90 sites wide, with I1 of 3/7 fingers, I2 of 4/6 and I3 of 9/18, and

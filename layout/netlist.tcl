@@ -69,6 +69,23 @@ proc dp::mos {name kind drain gate source bulk w l} {
     lappend devorder $name
 }
 
+# Precharge, keepers and output inverter of one footed domino gate with
+# the differential-controlled keeper: X precharged on CK, OUT its
+# inverter, Z the strong keeper's gate, Y the clock inverse, PBULK and
+# NBULK the bodies, WEAK and STRONG the keepers' {W L}. Devices are named
+# with SUFFIX.
+proc dp::keeper_gate {suffix x out z y pbulk nbulk weak strong} {
+    lassign $weak weak_w weak_l
+    lassign $strong strong_w strong_l
+    dp::mos MP_P$suffix  pfet     $x   CK   VPWR $pbulk 0.84 0.15
+    dp::mos MP_KW$suffix pfet_hvt $x   $out VPWR $pbulk $weak_w $weak_l
+    dp::mos MP_KS$suffix pfet     $x   $z   VPWR $pbulk $strong_w $strong_l
+    dp::mos MP_S$suffix  pfet     $z   $out $y   $pbulk 0.42 0.15
+    dp::mos MP_D$suffix  pfet     $z   $x   VPWR $pbulk 0.42 0.15
+    dp::mos MN_O$suffix  nfet     $out $x   VGND $nbulk 0.84 0.15
+    dp::mos MP_O$suffix  pfet     $out $x   VPWR $pbulk 0.84 0.15
+}
+
 # function OUTPUT EXPRESSION, in Verilog syntax over the input ports
 proc dp::function {output expression} {
     variable functions

@@ -326,7 +326,7 @@ proc hand_stage {path {first cell_rise}} {
     set wire 0.005
     set slew 0.0531329
     set total 0.0
-    set column [expr {8 * [dict get $tables "dp_mf CK"] + [dict get $tables "dp_dualrail CK"] + 0.037204}]
+    set column [expr {8 * [dict get $tables "dp_mf CK"] + [dict get $tables "dp_dualrail CK"] + 0.036648}]
     set arcs [list [list dp_clkdrv CK CLK cell_rise $column]]
     lappend arcs [list dp_mf MFY CK $first \
         [expr {[dict get $tables "dp_carry MFY"] + [dict get $tables "dp_sum MFY"] + $wire}]]
@@ -754,8 +754,8 @@ test summary-order-4 {a library without the clock driver fails} -body {
 
 test summary-order-5 {the CKD load is eight dp_carry and eight dp_sum CK pins and the wire} {
     set library $order_tt
-    set hand [expr {0.037204 + 8 * [char::input_fall_capacitance $library dp_carry CK]
-        + 8 * [char::input_fall_capacitance $library dp_sum CK]}]
+    set hand [expr {0.036648 + 8 * [char::input_capacitance $library dp_carry CK fall]
+        + 8 * [char::input_capacitance $library dp_sum CK fall]}]
     expr {abs([dict get [char::clock_order $library] ckd_load] - $hand) < 1e-9}
 } 1
 

@@ -37,7 +37,7 @@ The commands are given in the following table. Each is run from the top of the r
 | `make views`   | copies the built LEF, schematics, Liberty and Verilog models over the committed ones |
 | `make summary` | prints the datasheet's delay, capacitance, leakage, area, stage-1 timing and clock-column tables from the committed Liberty |
 | `make benches` | rewrites the five bench decks under `benches/` from `benches/decks.tcl` |
-| `make study`   | runs the keeper study on the extracted dp_carry and dp_mf (306 ngspice runs, 14 minutes on three jobs) and rewrites `reports/keeper_study.txt` |
+| `make study`   | runs the keeper study on the extracted dp_carry and dp_mf (306 ngspice runs, 11 to 14 minutes on three jobs) and rewrites `reports/keeper_study.txt` |
 | `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again, and the clock bench's order, with a hand calculation or a second simulation |
 | `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, then `signoff run signoff/datapath.toml` |
 
