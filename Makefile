@@ -32,7 +32,8 @@ TILER    := macro/tiler.tcl macro/floorplan.tcl tech/rules.tcl
 export PDK_ROOT PDK PYTHON_EXE FLOW_HOME
 
 # Targets
-.PHONY: all drawn liberty views summary compare benches study block cuts check-cuts time-block test unit signoff clean
+.PHONY: all drawn liberty views schematics sizing summary compare benches study block cuts check-cuts time-block \
+        chain chain-tt test unit signoff clean
 
 all: drawn liberty
 
@@ -63,7 +64,8 @@ liberty: $(LIBERTY)
 
 # Areas come from the LEF just built, so that a new slice needs no
 # committed LEF before its first Liberty
-$(LIBERTY) &: $(GDS) $(CELLS:%=build/lef/%.lef) $(CHAR) signoff/datapath.toml signoff/datapath.limits.toml
+$(LIBERTY) &: $(GDS) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%.spice) $(CHAR) signoff/datapath.toml \
+    signoff/datapath.limits.toml
 	@mkdir -p build/log
 	tclsh char/char.tcl -lef build/lef >build/log/char.log 2>&1 || { tail -n 40 build/log/char.log; exit 1; }
 	@grep "^characterised" build/log/char.log
@@ -76,20 +78,32 @@ benches:
 study: build/gds/dp_carry.gds build/gds/dp_mf.gds
 	tclsh benches/keeper_study.tcl
 
+# Output inverter and evaluation sizing of dp_carry: every point drawn,
+# checked, extracted and simulated at three corners
+sizing: build/gds/dp_tap.gds build/extracted/dp_sum.spice
+	tclsh benches/sizing_study.tcl
+
+build/extracted/dp_sum.spice: $(LIBERTY)
+
 # Datasheet tables of the committed Liberty
 summary:
 	tclsh char/summary.tcl
 
-# Committed copies of the built views
-# The models' delays come from the committed Liberty, so it is copied in
-# before they are written
-views: $(filter-out build/verilog/%,$(BUILT)) $(LIBERTY)
+# Committed copies of the built views, in the order that each step reads
+# them: the Liberty step extracts every slice against its committed
+# schematic, and the models' delays come from the committed Liberty. A
+# change of size in cells/NAME.tcl is carried into every view by this one
+# command.
+views: schematics
+	$(MAKE) liberty
 	@mkdir -p lib
-	cp $(filter build/lef/%,$(BUILT)) lef/
-	cp $(filter build/schematic/%,$(BUILT)) cells/
 	cp $(LIBERTY) lib/
 	$(MAKE) $(CELLS:%=build/verilog/%.v)
 	cp $(CELLS:%=build/verilog/%.v) cells/
+
+schematics: $(filter-out build/verilog/%,$(BUILT))
+	cp $(filter build/lef/%,$(BUILT)) lef/
+	cp $(filter build/schematic/%,$(BUILT)) cells/
 
 doc/rules_table.rst: tech/rules.tcl
 	tclsh tech/rules.tcl > $@
@@ -131,6 +145,20 @@ check-cuts: $(GDS) $(BLOCK).gds
 time-block: $(BLOCK).gds
 	tclsh benches/time_testblock.tcl
 
+# Eight-bit ripple-carry chains of the extracted dp_carry and of the kit's
+# fa_1 and maj3_1. The kit cells are extracted from the kit's own layout.
+CHAIN_CORNERS ?= tt ss
+KIT_CHAIN     := build/extracted/sky130_fd_sc_hd__fa_1.spice build/extracted/sky130_fd_sc_hd__maj3_1.spice
+
+$(KIT_CHAIN) &: signoff/datapath.toml
+	signoff extract signoff/datapath.toml sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__maj3_1
+
+chain: $(LIBERTY) $(KIT_CHAIN)
+	tclsh benches/chain.tcl $(CHAIN_CORNERS)
+
+chain-tt:
+	$(MAKE) chain CHAIN_CORNERS=tt
+
 # Figures of the tt Liberty that sign-off does not simulate again, against
 # a hand calculation or a second simulation
 compare: $(LIBERTY)
@@ -138,7 +166,7 @@ compare: $(LIBERTY)
 
 # Tests. tests/test_compare.tcl runs the comparisons and prints their
 # table, so make test does not run them a second time.
-test: unit check-cuts time-block signoff
+test: unit check-cuts time-block chain-tt signoff
 
 unit:
 	tclsh tests/run.tcl

@@ -316,10 +316,15 @@ proc study::end_values {results task vdd} {
 
 # Supply current of two cells held evaluated at CORNER and TEMP, one with
 # CO high and one with CO_N high, so that each weak keeper of the gate that
-# fell is off across VPWR and X
+# fell is off across VPWR and X. Every input is off, so the nodes inside
+# the pull-down stacks are set by leakage alone. ngspice's dynamic gmin
+# stepping can fail on them at ff and -40 C before its true gmin stepping
+# finds the point, and that warning fails the log check, so the operating
+# point is found by the fixed gmin ladder instead.
 proc study::leakage_deck {corner temp netlist} {
     set lines [header "leakage at [dict get $corner name], $temp C" $corner $temp]
-    lappend lines $netlist "Vck ck 0 {vdd}" "Vgnd vgnd 0 0" "Vhigh high 0 {vdd}" "Vlow low 0 0"
+    lappend lines ".option gminsteps=20" $netlist "Vck ck 0 {vdd}" "Vgnd vgnd 0 0" "Vhigh high 0 {vdd}" \
+        "Vlow low 0 0"
     foreach {name state} {co {1 0 0} co_n {0 0 0}} {
         set rails [bench::rails $state]
         set nodes [lmap pin $bench::inputs {expr {[dict get $rails $pin] ? "high" : "low"}}]

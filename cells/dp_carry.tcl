@@ -27,36 +27,42 @@ dp::function CO_N {CK & (MFZ_N & (CI_N | MFY_N))}
 # Devices
 # ---------------------------------------------------------------------------
 
-# Keeper sizes as the keeper study settled them: weak K = 0.10 in hvt,
-# strong K = 0.395, against one evaluation device of 0.84/0.15.
-set weak_w   0.42
-set weak_l   0.75
-set strong_w 0.42
-set strong_l 0.19
+# Output inverter p fingers of 0.84 um, skewed toward the rising output,
+# and the n row width, which the evaluation devices and the output
+# inverter's nfet share, as the sizing study chose them
+set p_fingers [dp::size p_fingers 2]
+set n_w       [dp::size n_w 0.84]
+
+# Keepers at the keeper study's ratios against one evaluation device
+# n_w/0.15: weak K = 0.10 in hvt, strong K = 0.395
+set weak   [dp::keeper_size 0.10 $n_w]
+set strong [dp::keeper_size 0.395 $n_w]
+lassign $weak weak_w weak_l
+lassign $strong strong_w strong_l
 
 # true rail: XA falls when MFZ or (CI and MFY)
-dp::mos MN_MFZ  nfet     XA   MFZ   VGND VNB 0.84 0.15
-dp::mos MN_CI   nfet     XA   CI    NA   VNB 0.84 0.15
-dp::mos MN_MFY  nfet     NA   MFY   VGND VNB 0.84 0.15
+dp::mos MN_MFZ  nfet     XA   MFZ   VGND VNB $n_w 0.15
+dp::mos MN_CI   nfet     XA   CI    NA   VNB $n_w 0.15
+dp::mos MN_MFY  nfet     NA   MFY   VGND VNB $n_w 0.15
 dp::mos MP_PA   pfet     XA   CK    VPWR VPB 0.84 0.15
 dp::mos MP_KWA  pfet_hvt XA   CO    VPWR VPB $weak_w $weak_l
 dp::mos MP_KSA  pfet     XA   ZA    VPWR VPB $strong_w $strong_l
 dp::mos MP_SA   pfet     ZA   CO    Y    VPB 0.42 0.15
 dp::mos MP_DA   pfet     ZA   XA    VPWR VPB 0.42 0.15
-dp::mos MN_OA   nfet     CO   XA    VGND VNB 0.84 0.15
-dp::mos MP_OA   pfet     CO   XA    VPWR VPB 0.84 0.15
+dp::mos MN_OA   nfet     CO   XA    VGND VNB $n_w 0.15
+set oa [dp::fingers MP_OA $p_fingers pfet CO XA VPWR VPB 0.84 0.15]
 
 # complement rail: XB falls when MFZ_N and (CI_N or MFY_N)
-dp::mos MN_MFZN nfet     XB   MFZ_N NB   VNB 0.84 0.15
-dp::mos MN_CIN  nfet     NB   CI_N  VGND VNB 0.84 0.15
-dp::mos MN_MFYN nfet     NB   MFY_N VGND VNB 0.84 0.15
+dp::mos MN_MFZN nfet     XB   MFZ_N NB   VNB $n_w 0.15
+dp::mos MN_CIN  nfet     NB   CI_N  VGND VNB $n_w 0.15
+dp::mos MN_MFYN nfet     NB   MFY_N VGND VNB $n_w 0.15
 dp::mos MP_PB   pfet     XB   CK    VPWR VPB 0.84 0.15
 dp::mos MP_KWB  pfet_hvt XB   CO_N  VPWR VPB $weak_w $weak_l
 dp::mos MP_KSB  pfet     XB   ZB    VPWR VPB $strong_w $strong_l
 dp::mos MP_SB   pfet     ZB   CO_N  Y    VPB 0.42 0.15
 dp::mos MP_DB   pfet     ZB   XB    VPWR VPB 0.42 0.15
-dp::mos MN_OB   nfet     CO_N XB    VGND VNB 0.84 0.15
-dp::mos MP_OB   pfet     CO_N XB    VPWR VPB 0.84 0.15
+dp::mos MN_OB   nfet     CO_N XB    VGND VNB $n_w 0.15
+set ob [dp::fingers MP_OB $p_fingers pfet CO_N XB VPWR VPB 0.84 0.15]
 
 # local clock inverter for both keeper switches
 dp::mos MN_Y    nfet     Y    CK    VGND VNB 0.42 0.15
@@ -66,21 +72,39 @@ dp::mos MP_Y    pfet     Y    CK    VPWR VPB 0.42 0.15
 # Placement
 # ---------------------------------------------------------------------------
 
-dp::begin dp_carry 32
-dp::frame
+# The width follows the fingers and keeper lengths, so the slice is begun
+# wide and closed on the least whole sites that hold its strips.
+dp::begin dp_carry 64
 
-# p row, one strip a device width
-dp::strip PA1 p [dp::first_column] {CO MP_OA VPWR MP_PA XA}
+# p row, one strip a device width. The output inverters' fingers sit at
+# the outer ends, CO and CO_N columns over their n row nodes.
+set pa1 [concat [dp::finger_items $oa CO VPWR] MP_PA XA]
+set pb1 [concat XB MP_PB [lreverse [dp::finger_items $ob CO_N VPWR]]]
+dp::strip PA1 p [dp::first_column] $pa1
 dp::strip PA2 p [dp::after PA1] {XA MP_KWA VPWR MP_KSA XA}
 dp::strip P2  p [dp::after PA2] {VPWR MP_DA ZA MP_SA Y MP_SB ZB MP_DB VPWR MP_Y Y}
 dp::strip PB2 p [dp::after P2]  {XB MP_KSB VPWR MP_KWB XB}
-dp::strip PB1 p [dp::after PB2] {XB MP_PB VPWR MP_OB CO_N}
+dp::strip PB1 p [dp::after PB2] $pb1
+
+# nodes of PA1 and PB1. NA's output gate shares the poly of the last
+# finger of PA1 and NB1's that of the first finger of PB1.
+proc nodes {items} {
+    lmap item $items {if {[string match MP_* $item]} continue; set item}
+}
+set a_nodes [nodes $pa1]
+set b_nodes [nodes $pb1]
+set co_a    [expr {$p_fingers - 1}]
+set ck_a    $p_fingers
+set xa_a    [expr {$p_fingers + 1}]
 
 # n row, on the columns of the p row, so that shared nets run straight up
-dp::strip NA  n [dp::first_column] {CO MN_OA VGND MN_MFY ~NA MN_CI XA MN_MFZ VGND}
+dp::strip NA  n [dp::x PA1 $co_a] {CO MN_OA VGND MN_MFY ~NA MN_CI XA MN_MFZ VGND}
 dp::strip NY  n [dp::x P2 4]  {VGND MN_Y Y}
 dp::strip NB2 n [dp::x PB2 0] {VGND MN_MFYN NB}
 dp::strip NB1 n [dp::x PB2 2] {XB MN_MFZN NB MN_CIN VGND MN_OB CO_N}
+
+dp::fit_width
+dp::frame
 
 # ---------------------------------------------------------------------------
 # Wiring
@@ -95,8 +119,13 @@ set p0  [dp::track p0]
 set p1  [dp::track p1]
 
 # supplies
-foreach {strip index} {PA1 1 PA2 1 P2 0 P2 4 PB2 1 PB1 1} {
+foreach {strip index} {PA2 1 P2 0 P2 4 PB2 1} {
     dp::node_rail $strip $index
+}
+foreach {strip nodes} [list PA1 $a_nodes PB1 $b_nodes] {
+    foreach index [lsearch -all -exact $nodes VPWR] {
+        dp::node_rail $strip $index
+    }
 }
 foreach {strip index} {NA 1 NA 4 NY 0 NB2 0 NB1 2} {
     dp::node_rail $strip $index
@@ -111,18 +140,18 @@ dp::gate_pin NB1 0 $gn MFZ_N
 dp::gate_pin NB1 1 $gn CI_N
 
 # clock along gp
-dp::gate_to PA1 1 $gp $gp
+dp::gate_to PA1 $ck_a $gp $gp
 dp::shared_gate NY 0 P2 4 $gp
 dp::mcon [dp::x P2 4 gate] $gp
 dp::gate_to PB1 0 $gp $gp
-dp::m1h $gp [dp::x PA1 1 gate] [dp::x PB1 0 gate]
+dp::m1h $gp [dp::x PA1 $ck_a gate] [dp::x PB1 0 gate]
 dp::pin CK [dp::x P2 4 gate] $gp
 
 # dynamic node XA: li1 bus along mid, p1 to the keeper side
 dp::join_nodes NA 3 PA2 0
-dp::shared_gate NA 0 PA1 0 $mid
-dp::node_to PA1 2 $mid
-dp::lih $mid [dp::x PA1 0 gate] [dp::x PA2 0]
+dp::shared_gate NA 0 PA1 $co_a $mid
+dp::node_to PA1 $xa_a $mid
+dp::lih $mid [dp::x PA1 $co_a gate] [dp::x PA2 0]
 dp::node_m1 PA2 0 $p1
 dp::node_m1 PA2 2 $p1
 dp::gate_to P2 0 $gp $p1
@@ -140,8 +169,25 @@ dp::gate_to P2 3 $gp $n1
 dp::node_m1 NB1 0 $n1
 dp::m1h $n1 [dp::x P2 3 gate] [dp::x NB1 0]
 
+# output inverter fingers: gates joined in poly over the p strip, outer
+# output columns to the inner one along p0
+if {$p_fingers > 1} {
+    dp::gate_strap PA1 0 $co_a
+    dp::gate_strap PB1 1 $p_fingers
+}
+foreach {strip nodes net} [list PA1 $a_nodes CO PB1 $b_nodes CO_N] {
+    set columns [lsearch -all -exact $nodes $net]
+    if {[llength $columns] < 2} {
+        continue
+    }
+    foreach index $columns {
+        dp::node_m1 $strip $index $p0
+    }
+    dp::m1h $p0 [dp::x $strip [lindex $columns 0]] [dp::x $strip [lindex $columns end]]
+}
+
 # outputs along mid, to the weak keepers and keeper switches
-dp::join_nodes NA 0 PA1 0
+dp::join_nodes NA 0 PA1 $co_a
 dp::mcon [dp::x NA 0] $mid
 dp::gate_to PA2 0 $gp $mid
 dp::gate_to P2 1 $gp $mid
@@ -174,7 +220,7 @@ dp::node_m1 NB1 1 $n0
 dp::m1h $n0 [dp::x NB2 1] [dp::x NB1 1]
 
 # inner nets named for benches
-foreach {net strip index} {XA PA1 2 XB PB1 0 ZA P2 1 ZB P2 3 Y P2 2} {
+foreach {net strip index} [list XA PA1 $xa_a XB PB1 0 ZA P2 1 ZB P2 3 Y P2 2] {
     dp::label_node $net $strip $index
 }
 

@@ -28,14 +28,14 @@ module dp_carry (
     assign CO_N = CK & (MFZ_N & (CI_N | MFY_N));
 
     specify
-        (CI => CO) = 0.146;
-        (CI_N => CO_N) = 0.153;
-        (CK => CO) = (0.152, 0.129);
-        (CK => CO_N) = (0.155, 0.131);
-        (MFY => CO) = 0.148;
-        (MFY_N => CO_N) = 0.153;
-        (MFZ => CO) = 0.125;
-        (MFZ_N => CO_N) = 0.147;
+        (CI => CO) = 0.120;
+        (CI_N => CO_N) = 0.126;
+        (CK => CO) = (0.125, 0.143);
+        (CK => CO_N) = (0.127, 0.145);
+        (MFY => CO) = 0.122;
+        (MFY_N => CO_N) = 0.126;
+        (MFZ => CO) = 0.098;
+        (MFZ_N => CO_N) = 0.120;
     endspecify
 
 endmodule

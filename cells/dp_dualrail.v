@@ -23,8 +23,8 @@ module dp_dualrail (
     assign Q_N = CK & ~D;
 
     specify
-        (CK => Q) = (0.147, 0.139);
-        (CK => Q_N) = (0.152, 0.138);
+        (CK => Q) = (0.121, 0.152);
+        (CK => Q_N) = (0.126, 0.151);
     endspecify
 
 endmodule

@@ -27,15 +27,18 @@ dp::function MFY_N {CK & ~(A ^ B)}
 # Devices
 # ---------------------------------------------------------------------------
 
-# Keepers as in dp_carry: weak K = 0.10 in hvt, strong K = 0.395, against
-# one evaluation device of 0.84/0.15.
-set weak_w   0.42
-set weak_l   0.75
-set strong_w 0.42
-set strong_l 0.19
+# Output inverter p fingers of 0.84 um, skewed toward the rising output,
+# and the n row width, which the evaluation devices, the feet and the
+# output inverters' nfets share, as the sizing study chose them
+set p_fingers [dp::size p_fingers 2]
+set n_w       [dp::size n_w 0.84]
 
-set weak   [list $weak_w $weak_l]
-set strong [list $strong_w $strong_l]
+# Keepers as in dp_carry, against one evaluation device n_w/0.15: weak
+# K = 0.10 in hvt, strong K = 0.395
+set weak   [dp::keeper_size 0.10 $n_w]
+set strong [dp::keeper_size 0.395 $n_w]
+lassign $weak weak_w weak_l
+lassign $strong strong_w strong_l
 
 # static complements and clock inverse of one half: SUFFIX A_N B_N Y
 proc mf_inverters {suffix an bn y} {
@@ -49,33 +52,33 @@ proc mf_inverters {suffix an bn y} {
 
 # MFY half: XY falls when A and B_N or A_N and B, XYN when A and B or
 # A_N and B_N. Each branch has its own foot at VGND.
-dp::keeper_gate Y  XY  MFY   ZY  Y1 VPWR VGND $weak $strong
-dp::keeper_gate YN XYN MFY_N ZYN Y1 VPWR VGND $weak $strong
+set oy  [dp::keeper_gate Y  XY  MFY   ZY  Y1 VPWR VGND $weak $strong $p_fingers $n_w]
+set oyn [dp::keeper_gate YN XYN MFY_N ZYN Y1 VPWR VGND $weak $strong $p_fingers $n_w]
 mf_inverters Y A_N1 B_N1 Y1
-dp::mos MN_FY1  nfet NY1  CK   VGND VGND 0.84 0.15
-dp::mos MN_YBN  nfet NY2  B_N1 NY1  VGND 0.84 0.15
-dp::mos MN_YA   nfet XY   A    NY2  VGND 0.84 0.15
-dp::mos MN_YAN  nfet XY   A_N1 NY3  VGND 0.84 0.15
-dp::mos MN_YB   nfet NY3  B    NY4  VGND 0.84 0.15
-dp::mos MN_FY2  nfet NY4  CK   VGND VGND 0.84 0.15
-dp::mos MN_FYN1 nfet NYN1 CK   VGND VGND 0.84 0.15
-dp::mos MN_YNAN nfet NYN2 A_N1 NYN1 VGND 0.84 0.15
-dp::mos MN_YNBN nfet XYN  B_N1 NYN2 VGND 0.84 0.15
-dp::mos MN_YNB  nfet XYN  B    NYN3 VGND 0.84 0.15
-dp::mos MN_YNA  nfet NYN3 A    NYN4 VGND 0.84 0.15
-dp::mos MN_FYN2 nfet NYN4 CK   VGND VGND 0.84 0.15
+dp::mos MN_FY1  nfet NY1  CK   VGND VGND $n_w 0.15
+dp::mos MN_YBN  nfet NY2  B_N1 NY1  VGND $n_w 0.15
+dp::mos MN_YA   nfet XY   A    NY2  VGND $n_w 0.15
+dp::mos MN_YAN  nfet XY   A_N1 NY3  VGND $n_w 0.15
+dp::mos MN_YB   nfet NY3  B    NY4  VGND $n_w 0.15
+dp::mos MN_FY2  nfet NY4  CK   VGND VGND $n_w 0.15
+dp::mos MN_FYN1 nfet NYN1 CK   VGND VGND $n_w 0.15
+dp::mos MN_YNAN nfet NYN2 A_N1 NYN1 VGND $n_w 0.15
+dp::mos MN_YNBN nfet XYN  B_N1 NYN2 VGND $n_w 0.15
+dp::mos MN_YNB  nfet XYN  B    NYN3 VGND $n_w 0.15
+dp::mos MN_YNA  nfet NYN3 A    NYN4 VGND $n_w 0.15
+dp::mos MN_FYN2 nfet NYN4 CK   VGND VGND $n_w 0.15
 
 # MFZ half: XZ falls when A and B, XZN when A_N or B_N
-dp::keeper_gate Z  XZ  MFZ   ZZ  Y2 VPWR VGND $weak $strong
-dp::keeper_gate ZN XZN MFZ_N ZZN Y2 VPWR VGND $weak $strong
+set oz  [dp::keeper_gate Z  XZ  MFZ   ZZ  Y2 VPWR VGND $weak $strong $p_fingers $n_w]
+set ozn [dp::keeper_gate ZN XZN MFZ_N ZZN Y2 VPWR VGND $weak $strong $p_fingers $n_w]
 mf_inverters Z A_N2 B_N2 Y2
-dp::mos MN_ZA   nfet XZ   A    NZ1  VGND 0.84 0.15
-dp::mos MN_ZB   nfet NZ1  B    NZ2  VGND 0.84 0.15
-dp::mos MN_FZ   nfet NZ2  CK   VGND VGND 0.84 0.15
-dp::mos MN_FZN1 nfet NZN1 CK   VGND VGND 0.84 0.15
-dp::mos MN_ZNAN nfet XZN  A_N2 NZN1 VGND 0.84 0.15
-dp::mos MN_ZNBN nfet XZN  B_N2 NZN2 VGND 0.84 0.15
-dp::mos MN_FZN2 nfet NZN2 CK   VGND VGND 0.84 0.15
+dp::mos MN_ZA   nfet XZ   A    NZ1  VGND $n_w 0.15
+dp::mos MN_ZB   nfet NZ1  B    NZ2  VGND $n_w 0.15
+dp::mos MN_FZ   nfet NZ2  CK   VGND VGND $n_w 0.15
+dp::mos MN_FZN1 nfet NZN1 CK   VGND VGND $n_w 0.15
+dp::mos MN_ZNAN nfet XZN  A_N2 NZN1 VGND $n_w 0.15
+dp::mos MN_ZNBN nfet XZN  B_N2 NZN2 VGND $n_w 0.15
+dp::mos MN_FZN2 nfet NZN2 CK   VGND VGND $n_w 0.15
 
 # ---------------------------------------------------------------------------
 # Placement
@@ -84,68 +87,135 @@ dp::mos MN_FZN2 nfet NZN2 CK   VGND VGND 0.84 0.15
 # Each half is laid out as dp_sum is: output stage and precharge at the
 # outer ends, keepers next to them, and the static inverters in the middle,
 # where the four input nets meet. The n row is one pull-down chain per gate
-# with the dynamic node in its middle and a foot at each end.
-dp::begin dp_mf 73
-dp::frame
+# with the dynamic node in its middle and a foot at each end. The width
+# follows the fingers and keeper lengths, so the slice is begun wide and
+# closed on the least whole sites that hold its strips.
+dp::begin dp_mf 128
 set c [dp::column_pitch]
 set gap [expr {[dp::rule difftap.3] + 2 * [dp::node_end]}]
 
-# the weak keeper's span from the VPWR node before it to X, which sets
-# where a keeper strip starts so that its X lies over the pull-down's X
+# half a device's span in a strip, as dp::strip steps a gate of length L
 set reach [expr {[dp::rule licon.11] + [dp::half licon.1]}]
-set kw [expr {2 * [dp::snap [expr {max($c, $weak_l / 2.0 + $reach)}] up]}]
+proc half_span {l} {
+    global c reach
+    dp::snap [expr {max($c, $l / 2.0 + $reach)}] up
+}
+
+# the weak keeper's span from the VPWR node before it to X, which sets
+# where a keeper strip starts so that its X lies over the pull-down's X.
+# dp::strip widens X where the hvtp edge would come closer than hvtp.4 to
+# the strong keeper's gate, which the span includes.
+set kw [expr {2 * [half_span $weak_l]}]
+set hvt_room [expr {[half_span $weak_l] - $weak_l / 2.0 + [half_span $strong_l] - $strong_l / 2.0}]
+set hvt_need [expr {[dp::rule hvtp.3] + [dp::rule hvtp.4]}]
+if {$hvt_room < $hvt_need - 1e-6} {
+    set kw [expr {$kw + [dp::snap [expr {$hvt_need - $hvt_room}] up]}]
+}
 
 # the ties between the halves are as wide as those of dp_end, with two
 # columns of cuts, and keep two side clearances from either half
 set tie_w [expr {3 * $dp::site - 2 * [dp::side_clearance]}]
 
-# half Y, p row
+# The clock inverse nfets keep their width, so they share the pull-down
+# strips only at n_w = 0.84. Otherwise each stands in a strip of its own
+# after the pull-down, its gate contacted on gp a poly space from that of
+# the clock inverse pfet.
+set shared [expr {$n_w == [dict get [dp::device MN_YY] w]}]
+proc clock_nfet_x {pull keep} {
+    global c
+    set pad [expr {[dp::half licon.1] + [dp::rule licon.8a]}]
+    set gate [expr {[dp::x $keep 4 gate] + 2 * $pad + [dp::rule poly.2]}]
+    dp::snap [expr {max([dp::after $pull tight], $gate - $c)}] up
+}
+
+# node and gate indices of the output inverters' innermost finger, the
+# precharge gate and X in PA1 and PA1Z
+set inner     [expr {$p_fingers - 1}]
+set precharge $p_fingers
+set x_node    [expr {$p_fingers + 1}]
+
+# half Y, p row. The fingers sit at the outer ends, the innermost output
+# column over the n row's output node.
+set pa1 [concat [dp::finger_items $oy MFY VPWR] MP_PY XY]
+set pb1 [concat XYN MP_PYN [lreverse [dp::finger_items $oyn MFY_N VPWR]]]
 set x0 [dp::first_column]
-dp::strip PA1 p $x0 {MFY MP_OY VPWR MP_PY XY}
-set vy1 [dp::snap [expr {$x0 + 2 * $c + $gap}]]
-set xy  [dp::snap [expr {$vy1 + 6 * $c}]]
+dp::strip PA1 p $x0 $pa1
+set vy1 [dp::snap [expr {[dp::x PA1 $inner] + 2 * $c + $gap}]]
+set xy  [dp::snap [expr {max($vy1 + 6 * $c, [dp::after PA1 tight] + $kw)}]]
+set vy1 [dp::snap [expr {$xy - 6 * $c}]]
 dp::strip PLY p [dp::snap [expr {$xy - $kw}]] \
     {VPWR MP_KWY XY MP_KSY VPWR MP_DY ZY MP_SY Y1 MP_YY VPWR}
-set cy [dp::snap [expr {$xy + 8 * $c + $gap}]]
-dp::strip CPY p $cy {A_N1 MP_AY VPWR MP_BY B_N1}
-set ry [dp::snap [expr {$cy + 4 * $c + $gap}]]
-dp::strip PRY p $ry {Y1 MP_SYN ZYN MP_DYN VPWR MP_KSYN XYN MP_KWYN VPWR}
-set pby [dp::after PRY tight]
-dp::strip PB1 p $pby {XYN MP_PYN VPWR MP_OYN MFY_N}
 
 # half Y, n row
-dp::strip NOY n $x0 {MFY MN_OY VGND}
-dp::strip NY n $vy1 {VGND MN_FY1 ~NY1 MN_YBN ~NY2 MN_YA XY MN_YAN ~NY3 MN_YB ~NY4 MN_FY2 VGND MN_YY Y1}
+set chain {VGND MN_FY1 ~NY1 MN_YBN ~NY2 MN_YA XY MN_YAN ~NY3 MN_YB ~NY4 MN_FY2 VGND}
+dp::strip NOY n [dp::x PA1 $inner] {MFY MN_OY VGND}
+if {$shared} {
+    dp::strip NY n $vy1 [concat $chain MN_YY Y1]
+    set ny NY
+    set y1_node {NY 7}
+} else {
+    dp::strip NY n $vy1 $chain
+    dp::strip NCY n [clock_nfet_x NY PLY] {VGND MN_YY Y1}
+    set ny NCY
+    set y1_node {NCY 1}
+}
+
+# half Y, inputs and complement gate
+set cy [dp::snap [expr {max([dp::after PLY tight], [dp::after $ny tight])}]]
+dp::strip CPY p $cy {A_N1 MP_AY VPWR MP_BY B_N1}
+set ry [dp::after CPY tight]
+dp::strip PRY p $ry {Y1 MP_SYN ZYN MP_DYN VPWR MP_KSYN XYN MP_KWYN VPWR}
+set pby [dp::after PRY tight]
+dp::strip PB1 p $pby $pb1
 dp::strip CNY n $cy {A_N1 MN_AY VGND MN_BY B_N1}
 set vy2 [dp::snap [expr {$pby - 10 * $c}]]
 dp::strip NYN n $vy2 {VGND MN_FYN1 ~NYN1 MN_YNAN ~NYN2 MN_YNBN XYN MN_YNB ~NYN3 MN_YNA ~NYN4 MN_FYN2 VGND MN_OYN MFY_N}
 
 # well and substrate ties between the halves
-set tie_l [dp::snap [expr {[dp::x PB1 2] + [dp::node_end] + 2 * [dp::side_clearance]}]]
+set tie_l [dp::snap [expr {[dp::x PB1 end] + [dp::node_end] + 2 * [dp::side_clearance]}]]
 set tie_r [dp::snap [expr {$tie_l + $tie_w}]]
 set x1 [dp::snap [expr {$tie_r + 2 * [dp::side_clearance] + [dp::node_end]}]]
 
 # half Z, p row
-dp::strip PA1Z p $x1 {MFZ MP_OZ VPWR MP_PZ XZ}
-set xz  [dp::snap [expr {$x1 + 4 * $c + $gap + $kw}]]
+set pa1z [concat [dp::finger_items $oz MFZ VPWR] MP_PZ XZ]
+set pb1z [concat XZN MP_PZN [lreverse [dp::finger_items $ozn MFZ_N VPWR]]]
+dp::strip PA1Z p $x1 $pa1z
+set xz [dp::snap [expr {[dp::after PA1Z tight] + $kw}]]
 dp::strip PLZ p [dp::snap [expr {$xz - $kw}]] \
     {VPWR MP_KWZ XZ MP_KSZ VPWR MP_DZ ZZ MP_SZ Y2 MP_YZ VPWR}
-set cz [dp::snap [expr {$xz + 8 * $c + $gap}]]
-dp::strip CPZ p $cz {A_N2 MP_AZ VPWR MP_BZ B_N2}
-set rz [dp::snap [expr {$cz + 4 * $c + $gap}]]
-dp::strip PRZ p $rz {Y2 MP_SZN ZZN MP_DZN VPWR MP_KSZN XZN MP_KWZN VPWR}
-set vz2 [dp::snap [expr {$rz + 5.5 * $c}]]
-dp::strip PB1Z p [dp::snap [expr {$vz2 + 6 * $c}]] {XZN MP_PZN VPWR MP_OZN MFZ_N}
 
 # half Z, n row
-dp::strip NOZ n $x1 {MFZ MN_OZ VGND}
-dp::strip NZ n $xz {XZ MN_ZA ~NZ1 MN_ZB ~NZ2 MN_FZ VGND MN_YZ Y2}
+dp::strip NOZ n [dp::x PA1Z $inner] {MFZ MN_OZ VGND}
+if {$shared} {
+    dp::strip NZ n $xz {XZ MN_ZA ~NZ1 MN_ZB ~NZ2 MN_FZ VGND MN_YZ Y2}
+    set nz NZ
+    set y2_node {NZ 4}
+} else {
+    dp::strip NZ n $xz {XZ MN_ZA ~NZ1 MN_ZB ~NZ2 MN_FZ VGND}
+    dp::strip NCZ n [clock_nfet_x NZ PLZ] {VGND MN_YZ Y2}
+    set nz NCZ
+    set y2_node {NCZ 1}
+}
+
+# half Z, inputs and complement gate. NZN's clock drops to gp at the weak
+# keeper gate of PRZ, so NZN starts no earlier than where the pad of its
+# A_N2 gate on gn keeps li.3 from that drop.
+set cz [dp::snap [expr {max([dp::after PLZ tight], [dp::after $nz tight])}]]
+dp::strip CPZ p $cz {A_N2 MP_AZ VPWR MP_BZ B_N2}
+set rz [dp::after CPZ tight]
+dp::strip PRZ p $rz {Y2 MP_SZN ZZN MP_DZN VPWR MP_KSZN XZN MP_KWZN VPWR}
+set a_n2 [expr {[dp::x PRZ 3 gate] + [dp::half li.1] + [dp::rule li.3] + [dp::half licon.1]}]
+set vz2 [dp::snap [expr {max($rz + 5.5 * $c, $a_n2 - 3 * $c, [dp::after PRZ tight] - 6 * $c)}] up]
+dp::strip PB1Z p [dp::snap [expr {$vz2 + 6 * $c}]] $pb1z
 dp::strip CNZ n $cz {A_N2 MN_AZ VGND MN_BZ B_N2}
 dp::strip NZN n $vz2 {VGND MN_FZN1 ~NZN1 MN_ZNAN XZN MN_ZNBN ~NZN2 MN_FZN2 VGND MN_OZN MFZ_N}
 
 # well and substrate ties
 dp::tie p $tie_l $tie_r
 dp::tie n $tie_l $tie_r
+
+dp::fit_width
+dp::frame
 
 # ---------------------------------------------------------------------------
 # Wiring
@@ -197,34 +267,58 @@ proc side_gate_to {strip index y track} {
     return $x
 }
 
+# indices of the nodes of a strip on NET
+proc net_nodes {strip net} {
+    set nets [lmap node [dict get $dp::strips $strip nodes] {dict get $node net}]
+    lsearch -all -exact $nets $net
+}
 
 # supplies
-foreach {strip index} {PA1 1 PLY 0 PLY 2 PLY 5 CPY 1 PRY 2 PRY 4 PB1 1
-                       PA1Z 1 PLZ 0 PLZ 2 PLZ 5 CPZ 1 PRZ 2 PRZ 4 PB1Z 1} {
+foreach {strip index} {PLY 0 PLY 2 PLY 5 CPY 1 PRY 2 PRY 4
+                       PLZ 0 PLZ 2 PLZ 5 CPZ 1 PRZ 2 PRZ 4} {
     dp::node_rail $strip $index
+}
+foreach strip {PA1 PB1 PA1Z PB1Z} {
+    foreach index [net_nodes $strip VPWR] {
+        dp::node_rail $strip $index
+    }
 }
 foreach {strip index} {NOY 1 NY 0 NY 6 CNY 1 NYN 0 NYN 6
                        NOZ 1 NZ 3 CNZ 1 NZN 0 NZN 4} {
     dp::node_rail $strip $index
 }
+if {!$shared} {
+    dp::node_rail NCY 0
+    dp::node_rail NCZ 0
+}
 
 # clock along gp: precharge devices, clock inverters and feet
-dp::gate_to PA1 1 $gp $gp
-dp::clock_drop NY 0 [dp::x PA1 1 gate]
+dp::gate_to PA1 $precharge $gp $gp
+dp::clock_drop NY 0 [dp::x PA1 $precharge gate]
 dp::clock_drop NY 5 [dp::x PLY 4 gate]
-dp::shared_gate NY 6 PLY 4 $gp
-dp::mcon [dp::x PLY 4 gate] $gp
+if {$shared} {
+    dp::shared_gate NY 6 PLY 4 $gp
+    dp::mcon [dp::x PLY 4 gate] $gp
+} else {
+    dp::gate_to PLY 4 $gp $gp
+    dp::gate_to NCY 0 $gp $gp
+}
 dp::clock_drop NYN 0 [dp::x PRY 0]
 dp::shared_gate NYN 5 PB1 0 $gp
 dp::mcon [dp::x PB1 0 gate] $gp
-dp::gate_to PA1Z 1 $gp $gp
+dp::gate_to PA1Z $precharge $gp $gp
 dp::clock_drop NZ 2 [dp::x PLZ 4 gate]
-dp::shared_gate NZ 3 PLZ 4 $gp
-dp::mcon [dp::x PLZ 4 gate] $gp
+if {$shared} {
+    dp::shared_gate NZ 3 PLZ 4 $gp
+    dp::mcon [dp::x PLZ 4 gate] $gp
+} else {
+    dp::gate_to PLZ 4 $gp $gp
+    dp::gate_to NCZ 0 $gp $gp
+}
 dp::clock_drop NZN 0 [dp::x PRZ 3 gate]
 dp::shared_gate NZN 3 PB1Z 0 $gp
 dp::mcon [dp::x PB1Z 0 gate] $gp
-dp::m1h $gp [dp::x PA1 1 gate] [dp::x PB1Z 0 gate]
+dp::m1h $gp [dp::x PA1 $precharge gate] [dp::x PB1Z 0 gate]
 dp::pin CK [dp::x PLY 4 gate] $gp
 
 # inputs: A along gn, B along mid in half Y and n0 beyond it, the
@@ -288,12 +382,12 @@ proc x_near {nstrip nindex pstrip pindex dstrip dindex} {
     dp::lih $xline [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-dp::shared_gate NOY 0 PA1 0 $mid
-dp::mcon [dp::x PA1 0 gate] $mid
-dp::node_m1 PA1 2 $mid
+dp::shared_gate NOY 0 PA1 $inner $mid
+dp::mcon [dp::x PA1 $inner gate] $mid
+dp::node_m1 PA1 $x_node $mid
 dp::join_nodes NY 3 PLY 1
 dp::mcon $xy $mid
-dp::m1h $mid [dp::x PA1 0 gate] $xy
+dp::m1h $mid [dp::x PA1 $inner gate] $xy
 x_near NY 3 PLY 1 PLY 2
 
 x_near NYN 3 PRY 3 PRY 1
@@ -303,12 +397,12 @@ dp::node_to PB1 0 $mid
 dp::shared_gate NYN 6 PB1 1 $mid
 dp::lih $mid [dp::x PB1 0] [dp::x PB1 1 gate]
 
-dp::shared_gate NOZ 0 PA1Z 0 $mid
-dp::mcon [dp::x PA1Z 0 gate] $mid
-dp::node_m1 PA1Z 2 $mid
+dp::shared_gate NOZ 0 PA1Z $inner $mid
+dp::mcon [dp::x PA1Z $inner gate] $mid
+dp::node_m1 PA1Z $x_node $mid
 dp::join_nodes NZ 0 PLZ 1
 dp::mcon $xz $mid
-dp::m1h $mid [dp::x PA1Z 0 gate] $xz
+dp::m1h $mid [dp::x PA1Z $inner gate] $xz
 x_near NZ 0 PLZ 1 PLZ 2
 
 side_contact PRZ 1 $xline
@@ -321,6 +415,14 @@ dp::shared_gate NZN 4 PB1Z 1 $mid
 dp::mcon [dp::x PB1Z 1 gate] $mid
 dp::m1h $mid [dp::x PRZ 3] [dp::x PB1Z 1 gate]
 
+# output inverter fingers: gates joined in poly over the p strips
+if {$p_fingers > 1} {
+    foreach {strip first last} [list PA1 0 $inner PB1 1 $p_fingers \
+                                     PA1Z 0 $inner PB1Z 1 $p_fingers] {
+        dp::gate_strap $strip $first $last
+    }
+}
+
 # keeper gates Z: li1 just under p0
 foreach {gstrip gindex nstrip nindex} {PLY 1 PLY 3 PRY 2 PRY 1 PLZ 1 PLZ 3 PRZ 2 PRZ 1} {
     dp::gate_contact $gstrip $gindex $pz
@@ -330,27 +432,30 @@ foreach {gstrip gindex nstrip nindex} {PLY 1 PLY 3 PRY 2 PRY 1 PLZ 1 PLZ 3 PRZ 2
     dp::lih $pz [expr {min($a, $b)}] [expr {max($a, $b)}]
 }
 
-# outputs along p1, to the weak keepers and keeper switches. The long
-# weak keeper gates take their pads along x, which keeps them clear of
-# the clock drop and of the X wire below.
-foreach {out nstrip pstrip pindex weak switch} {
-    MFY   {NOY 0} PA1  0 {PLY 0} {PLY 3}
-    MFY_N {NYN 7} PB1  2 {PRY 3} {PRY 0}
-    MFZ   {NOZ 0} PA1Z 0 {PLZ 0} {PLZ 3}
-    MFZ_N {NZN 5} PB1Z 2 {PRZ 3} {PRZ 0}
-} {
+# outputs along p1 from every output column, to the weak keepers and
+# keeper switches. The long weak keeper gates take their pads along x,
+# which keeps them clear of the clock drop and of the X wire below.
+foreach {out nstrip pstrip pindex weak switch} [list \
+    MFY   {NOY 0} PA1  $inner {PLY 0} {PLY 3} \
+    MFY_N {NYN 7} PB1  2      {PRY 3} {PRY 0} \
+    MFZ   {NOZ 0} PA1Z $inner {PLZ 0} {PLZ 3} \
+    MFZ_N {NZN 5} PB1Z 2      {PRZ 3} {PRZ 0} \
+] {
     lassign $nstrip nname nindex
     dp::join_nodes $nname $nindex $pstrip $pindex
-    dp::node_m1 $pstrip $pindex $p1
+    set xs [list [dp::x {*}$weak gate] [dp::x {*}$switch gate]]
+    foreach index [net_nodes $pstrip $out] {
+        dp::node_m1 $pstrip $index $p1
+        lappend xs [dp::x $pstrip $index]
+    }
     side_gate_to {*}$weak $pz $p1
     dp::gate_to {*}$switch $pz $p1
-    set xs [list [dp::x $pstrip $pindex] [dp::x {*}$weak gate] [dp::x {*}$switch gate]]
     dp::m1h $p1 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     dp::pin $out [dp::x $pstrip $pindex] $p1
 }
 
 # clock inverses along p0
-foreach {strips} {{PLY 4 NY 7 PRY 0} {PLZ 4 NZ 4 PRZ 0}} {
+foreach {strips} [list [concat PLY 4 $y1_node PRY 0] [concat PLZ 4 $y2_node PRZ 0]] {
     set xs {}
     foreach {strip index} $strips {
         dp::node_m1 $strip $index $p0

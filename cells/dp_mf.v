@@ -26,10 +26,10 @@ module dp_mf (
     assign MFY_N = CK & ~(A ^ B);
 
     specify
-        (CK => MFY) = (0.189, 0.154);
-        (CK => MFY_N) = (0.184, 0.149);
-        (CK => MFZ) = (0.171, 0.148);
-        (CK => MFZ_N) = (0.153, 0.157);
+        (CK => MFY) = (0.165, 0.168);
+        (CK => MFY_N) = (0.159, 0.163);
+        (CK => MFZ) = (0.146, 0.162);
+        (CK => MFZ_N) = (0.128, 0.170);
     endspecify
 
 endmodule

@@ -26,16 +26,16 @@ module dp_sum (
     assign S_N = CK & ((CI & MFY) | (CI_N & MFY_N));
 
     specify
-        (CI => S) = 0.141;
-        (CI => S_N) = 0.141;
-        (CI_N => S) = 0.141;
-        (CI_N => S_N) = 0.141;
-        (CK => S) = (0.153, 0.133);
-        (CK => S_N) = (0.153, 0.133);
-        (MFY => S) = 0.144;
-        (MFY => S_N) = 0.144;
-        (MFY_N => S) = 0.143;
-        (MFY_N => S_N) = 0.143;
+        (CI => S) = 0.116;
+        (CI => S_N) = 0.117;
+        (CI_N => S) = 0.117;
+        (CI_N => S_N) = 0.116;
+        (CK => S) = (0.127, 0.147);
+        (CK => S_N) = (0.127, 0.147);
+        (MFY => S) = 0.120;
+        (MFY => S_N) = 0.120;
+        (MFY_N => S) = 0.119;
+        (MFY_N => S_N) = 0.119;
     endspecify
 
 endmodule

@@ -12,6 +12,9 @@ if {[info commands char::run_decks] eq ""} {
 if {[info commands char::clock_order] eq ""} {
     source [file join $root char stage.tcl]
 }
+if {[info commands chain::carry_deck] eq ""} {
+    source [file join $root benches chain.tcl]
+}
 
 namespace eval compare {
     variable cell dp_carry
@@ -56,6 +59,39 @@ namespace eval compare {
     # moves it by half.
     variable order_band  0.15
     variable order_cells {dp_clkdrv dp_mf dp_carry dp_sum dp_dualrail}
+
+    # The carry chain bench against the Liberty's CI arcs, at the chain's
+    # own CI slew and the input capacitance of the pins on each carry net.
+    # The chain's edges are not ramps and its loads are gates rather than
+    # fixed capacitors, so the 15 % band of the clock order is used. Each
+    # row is {output related rail}.
+    variable chain_band 0.15
+    variable chain_arcs {
+        {CO   CI   co}
+        {CO_N CI_N co_n}
+    }
+
+    # The chain's precharge time against the Liberty's CK fall arcs. Bits
+    # 1 to 7 precharge with CI still high, so XA charges NA as well, and
+    # the tail from 50 % to 10 % is longer than a straight ramp. At tt the
+    # chain's CO falls 8 % after the Liberty figure. 15 % holds that, and
+    # fails CK's rise arcs taken for the fall arcs.
+    variable precharge_band 0.15
+
+    # The chain's energy per bit and cycle against a Liberty sum. The
+    # keeper's contention is inside the arcs, and the quiet rail's clocked
+    # nodes are inside CK's own energy. Two parts have no counterpart: NA
+    # charged through the high CI of bits 1 to 7 in precharge (about 2 fJ
+    # at tt), and NB, which MFZ_N finds still charged in the chain's
+    # second cycle (0.2 fJ there against the 2.9 fJ of its Liberty rise).
+    # Split into evaluation and precharge at tt, each part of the chain
+    # lies within 6 % of its terms. 10 % holds that, and fails the load's
+    # C VDD^2 (16 % of the sum) or CK's own energy (18 %) left out or
+    # counted twice.
+    variable energy_band 0.10
+
+    # side inputs that the chain raises and lowers in every cycle
+    variable chain_side_pins {MFY MFZ_N}
 }
 
 # ---------------------------------------------------------------------------
@@ -408,6 +444,190 @@ proc compare::order_rows {library folder} {
     return $rows
 }
 
+# A per-bit delay of the chain against the Liberty arc, both in ps
+proc compare::judge_chain {value reference} {
+    variable chain_band
+    compare::check_numbers $value $reference
+    if {$reference <= 0 || $value <= 0} {
+        return [list - fail]
+    }
+    set ratio [expr {$value / $reference}]
+    list $ratio [expr {abs($ratio - 1) <= $chain_band ? "pass" : "fail"}]
+}
+
+# Load of a carry net in the chain for EDGE, in pF: the pins RELATED of the
+# next dp_carry and of the dp_sum on it
+proc compare::carry_load {library related edge} {
+    variable cell
+    expr {[char::input_capacitance $library $cell $related $edge]
+        + [char::input_capacitance $library dp_sum $related $edge]}
+}
+
+# Rows of the dp_carry chain's run in FOLDER: the largest step per bit of
+# each rail against the Liberty arc into it, at the slew of CI at that bit
+# and the rise capacitance of the dp_carry and dp_sum pins on the net
+proc compare::chain_rows {library folder corner} {
+    variable cell
+    variable chain_arcs
+    set figures [chain::carry_figures [file join $folder deck.log] [dict get $corner vdd]]
+    set band "[expr {round(100 * $compare::chain_band)}] %"
+    set rows {}
+    foreach arc $chain_arcs {
+        lassign $arc output related rail
+        set load [compare::carry_load $library $related rise]
+        set slew [expr {[dict get $figures slew_${rail}_ps] / 1000.0}]
+        set table [lindex [char::edge_tables $library $cell $output $related rise] 0]
+        set reference [expr {1000 * [char::interpolate $library $table $slew $load \
+            "$cell $related to $output cell_rise"]}]
+        set value [dict get $figures delay_${rail}_ps]
+        lappend rows [list "$related rise to $output per bit, chain (ps)" $reference $value \
+            {*}[compare::judge_chain $value $reference] $band]
+    }
+    return $rows
+}
+
+# A figure of the chain against its Liberty counterpart within BAND
+proc compare::judge_ratio {value reference band} {
+    compare::check_numbers $value $reference
+    if {$reference <= 0 || $value <= 0} {
+        return [list - fail]
+    }
+    set ratio [expr {$value / $reference}]
+    list $ratio [expr {abs($ratio - 1) <= $band ? "pass" : "fail"}]
+}
+
+# The chain's precharge time against the Liberty figure, both in ps
+proc compare::judge_precharge {value reference} {
+    compare::judge_ratio $value $reference $compare::precharge_band
+}
+
+# The chain's energy per bit and cycle against the Liberty sum, both in fJ
+proc compare::judge_chain_energy {value reference} {
+    compare::judge_ratio $value $reference $compare::energy_band
+}
+
+# 20 % to 80 % slew in ns of the chain's CK, which the deck drives with
+# straight ramps from rail to rail (30 ps)
+proc compare::chain_clock_slew {} {
+    expr {($char::slew_high - $char::slew_low) * $chain::ramp}
+}
+
+# Precharge time of the chain from the Liberty, in ps, for the slower
+# rail: the CK fall arc at the chain's CK slew into the fall capacitance
+# of the carry net, and the output's fall on from 50 % to 10 % of VDD.
+# Returns {ps output}.
+proc compare::liberty_precharge {library} {
+    variable cell
+    variable clock
+    variable chain_arcs
+    set slew [compare::chain_clock_slew]
+
+    # The output is taken to fall as a straight ramp, so that its fall
+    # from 50 % to 10 % lasts 40/60 of its 80 % to 20 % transition
+    set tail [expr {($char::delay_level - $chain::fallen) / ($char::slew_high - $char::slew_low)}]
+
+    set slowest ""
+    set worst ""
+    foreach arc $chain_arcs {
+        lassign $arc output related
+        set load [compare::carry_load $library $related fall]
+        lassign [char::edge_tables $library $cell $output $clock fall] delay_table slew_table
+        set name "$cell $clock to $output"
+        set delay [char::interpolate $library $delay_table $slew $load "$name cell_fall"]
+        set transition [char::interpolate $library $slew_table $slew $load "$name fall_transition"]
+        set time [expr {1000 * ($delay + $tail * $transition)}]
+        if {$slowest eq "" || $time > $slowest} {
+            set slowest $time
+            set worst $output
+        }
+    }
+    list $slowest $worst
+}
+
+# Energy in pJ of the KIND table of the internal power of PIN related to
+# RELATED, at SLEW and LOAD between its grid points
+proc compare::arc_energy {library pin related kind slew load} {
+    variable cell
+    set group [handcalc::power_group $library $cell $pin $related]
+    set tables [char::children $group $kind]
+    if {[llength $tables] != 1} {
+        error "Liberty: $cell $related to $pin has [llength $tables] $kind tables, not one"
+    }
+    char::interpolate $library [lindex $tables 0] $slew $load "$cell $related to $pin $kind"
+}
+
+# Energy in pJ of one edge, rise or fall, of an input pin of its own
+proc compare::pin_energy {library pin edge} {
+    variable cell
+    handcalc::table_value $library [handcalc::power_group $library $cell $pin ""] ${edge}_power 0 0
+}
+
+# Liberty energy in fJ of one bit and one cycle of the chain, term by
+# term, the mean of the cycle that raises CO and the one that raises
+# CO_N. The evaluating arc is taken at the chain's CI slew of that rail
+# (FIGURES), the precharge arc at its CK slew. Returns {terms total}, a
+# term being {name fJ}.
+proc compare::liberty_chain_energy {library figures} {
+    variable clock
+    variable chain_arcs
+    variable chain_side_pins
+    set vdd [handcalc::liberty_vdd $library]
+    set clock_slew [compare::chain_clock_slew]
+    set sums [dict create]
+    foreach arc $chain_arcs {
+        lassign $arc output related rail
+        set slew [expr {[dict get $figures slew_${rail}_ps] / 1000.0}]
+        set rise_load [compare::carry_load $library $related rise]
+        set fall_load [compare::carry_load $library $related fall]
+        set terms [list \
+            "$clock pin rise"   [compare::pin_energy $library $clock rise] \
+            "$clock pin fall"   [compare::pin_energy $library $clock fall] \
+            "carry pin rise"    [compare::pin_energy $library $related rise] \
+            "carry pin fall"    [compare::pin_energy $library $related fall]]
+        foreach pin $chain_side_pins {
+            lappend terms "$pin pin rise" [compare::pin_energy $library $pin rise] \
+                "$pin pin fall" [compare::pin_energy $library $pin fall]
+        }
+        lappend terms \
+            "carry arc rise"    [compare::arc_energy $library $output $related rise_power $slew $rise_load] \
+            "$clock arc fall"   [compare::arc_energy $library $output $clock fall_power $clock_slew $fall_load] \
+            "load C x VDD^2"    [expr {$rise_load * $vdd * $vdd}]
+        foreach {name value} $terms {
+            compare::check_numbers $value
+            set share [expr {1000.0 * $value / [llength $chain_arcs]}]
+            if {[dict exists $sums $name]} {
+                set share [expr {$share + [dict get $sums $name]}]
+            }
+            dict set sums $name $share
+        }
+    }
+    set total 0.0
+    set terms {}
+    dict for {name value} $sums {
+        lappend terms [list $name $value]
+        set total [expr {$total + $value}]
+    }
+    list $terms $total
+}
+
+# Precharge row of the dp_carry chain's run in FOLDER
+proc compare::precharge_row {library folder corner} {
+    set figures [chain::carry_figures [file join $folder deck.log] [dict get $corner vdd]]
+    lassign [compare::liberty_precharge $library] reference output
+    set value [dict get $figures precharge_ps]
+    list "chain precharge, CK fall to $output 10 % (ps)" $reference $value \
+        {*}[compare::judge_precharge $value $reference] "[expr {round(100 * $compare::precharge_band)}] %"
+}
+
+# Energy row of the dp_carry chain's run in FOLDER
+proc compare::chain_energy_row {library folder corner} {
+    set figures [chain::carry_figures [file join $folder deck.log] [dict get $corner vdd]]
+    lassign [compare::liberty_chain_energy $library $figures] terms reference
+    set value [dict get $figures energy_fj]
+    list "chain energy per bit and cycle (fJ)" $reference $value \
+        {*}[compare::judge_chain_energy $value $reference] "[expr {round(100 * $compare::energy_band)}] %"
+}
+
 proc compare::energy_rows {result} {
     set band "ratio [join $handcalc::band { to }]"
     list [list "energy per cycle (pJ)" [dict get $result liberty] [dict get $result hand] \
@@ -494,6 +714,9 @@ proc compare::main {argv} {
     dict set folders order [file join ${-work} order]
     dict set tasks order [list [dict get $folders order] \
         [compare::order_deck $corner [file dirname ${-netlist}] $compare::order_cells]]
+    dict set folders chain [file join ${-work} chain]
+    dict set tasks chain [list [dict get $folders chain] [chain::carry_deck [dict get $corner name] \
+        ${-netlist} [file join [file dirname ${-netlist}] dp_sum.spice]]]
 
     set rows {}
     set problems {}
@@ -533,6 +756,21 @@ proc compare::main {argv} {
         lappend problems "clock order: $found"
     } else {
         lappend rows {*}$found
+    }
+
+    if {[catch {compare::chain_rows $library [dict get $folders chain] $corner} found]} {
+        lappend rows [list "carry chain" - - - error]
+        lappend problems "carry chain: $found"
+    } else {
+        lappend rows {*}$found
+    }
+    foreach {name what} {precharge_row "chain precharge" chain_energy_row "chain energy"} {
+        if {[catch {compare::$name $library [dict get $folders chain] $corner} found]} {
+            lappend rows [list $what - - - error]
+            lappend problems "$what: $found"
+        } else {
+            lappend rows $found
+        }
     }
 
     puts "$cell at [dict get $corner name] against ${-liberty},\

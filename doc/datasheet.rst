@@ -365,12 +365,18 @@ evaluation device (0.84/0.15).
      - 0.15
      -
      - differential pull-up of Z (P4)
-   * - MN_OA, MP_OA, MN_OB, MP_OB
-     - nfet_01v8, pfet_01v8
+   * - MN_OA, MN_OB
+     - nfet_01v8
      - 0.84
      - 0.15
      -
-     - output inverters
+     - output inverters, pull-down
+   * - MP_OA0, MP_OA1, MP_OB0, MP_OB1
+     - pfet_01v8
+     - 0.84
+     - 0.15
+     -
+     - output inverters, two pull-up fingers each
    * - MN_Y, MP_Y
      - nfet_01v8, pfet_01v8
      - 0.42
@@ -384,14 +390,23 @@ K = 0.1 for the weak keeper, drawn long in pfet_01v8_hvt, and K = 0.4 for the
 strong keeper. The ratios in the table are computed from the committed
 schematic by the test ``layout-carry-2``.
 
+Each output inverter has two pfet fingers of 0.84/0.15 against one nfet of
+0.84/0.15, so it is skewed toward the rising output, which is the evaluation
+edge that a carry chain waits for. The sizing study chose this point at the
+n row width of 0.84 um, and the evaluation devices and keepers keep their
+sizes (Sizing Study for dp_carry, Sections 5 and 6).
+
 3.3 Layout
 ----------
 
-dp_carry is 32 sites wide, 14.72 um by 4.08 um, 60.06 um\ :sup:`2` as the lvs
+dp_carry is 36 sites wide, 16.56 um by 4.08 um, 67.56 um\ :sup:`2` as the lvs
 check of ``signoff run signoff/datapath.toml`` reports it (figure
 ``dp_carry.area_um2``). The PMOS row holds five diffusion strips, because a
-strip keeps one device width. The output inverters and the clock inverter share
-one poly between the rows. Every diffusion contact of a device of W = 0.84 um
+strip keeps one device width. Each output inverter stands at an outer end of
+the PMOS row, where its two pfet fingers share the output node and their
+gates are joined in poly over the strip. The nfet of each output inverter
+shares its poly with the inner finger, and the clock inverter shares one
+poly between the rows. Every diffusion contact of a device of W = 0.84 um
 has two cuts. The inner nets XA, XB, ZA, ZB and Y are labelled on li1 in the
 top cell, so that benches can probe them.
 
@@ -423,8 +438,8 @@ The delays at the kit's grid point of 53 ps input slew and 3.4 fF load are
 given in the following table, beside the carry arc of the kit's full adder
 sky130_fd_sc_hd__fa_1 at the same point of its tt_025C_1v80 Liberty. The
 figures were printed by ``make summary`` (``char/summary.tcl``) on 2026-12-20
-from the Liberty that ``make liberty`` wrote that day and that is committed
-in ``lib/``. Delays are from 50 % to 50 %, slews from 20 % to 80 %.
+at 22:10 UTC from the Liberty in ``lib/`` that ``make views`` wrote that
+day. Delays are from 50 % to 50 %, slews from 20 % to 80 %.
 
 .. list-table:: dp_carry delays at 53 ps and 3.4 fF (ps)
    :header-rows: 1
@@ -438,73 +453,73 @@ in ``lib/``. Delays are from 50 % to 50 %, slews from 20 % to 80 %.
      - ff rise
      - ff fall
    * - CK to CO
-     - 152.3
-     - 129.1
-     - 219.7
-     - 180.1
-     - 116.9
-     - 101.2
+     - 125.2
+     - 143.0
+     - 183.9
+     - 199.5
+     - 94.2
+     - 112.2
    * - MFZ to CO
-     - 125.3
-     - 
-     - 172.3
-     - 
-     - 99.3
-     - 
+     - 98.0
+     -
+     - 135.8
+     -
+     - 76.8
+     -
    * - CI to CO
-     - 145.6
-     - 
-     - 211.5
-     - 
-     - 111.3
-     - 
-   * - MFY to CO
-     - 148.4
-     - 
-     - 217.7
-     - 
-     - 112.5
-     - 
-   * - CK to CO_N
-     - 155.3
-     - 131.2
-     - 223.4
-     - 182.7
      - 119.5
-     - 103.0
+     -
+     - 177.1
+     -
+     - 89.4
+     -
+   * - MFY to CO
+     - 122.3
+     -
+     - 183.3
+     -
+     - 90.5
+     -
+   * - CK to CO_N
+     - 126.7
+     - 145.0
+     - 185.4
+     - 201.9
+     - 95.5
+     - 113.9
    * - MFZ_N to CO_N
-     - 147.3
-     - 
-     - 212.6
-     - 
-     - 113.2
-     - 
+     - 119.9
+     -
+     - 176.5
+     -
+     - 90.0
+     -
    * - CI_N to CO_N
-     - 153.1
-     - 
-     - 223.4
-     - 
-     - 116.4
-     - 
+     - 125.6
+     -
+     - 187.2
+     -
+     - 93.1
+     -
    * - MFY_N to CO_N
-     - 153.1
-     - 
-     - 223.4
-     - 
-     - 116.4
-     - 
+     - 125.7
+     -
+     - 187.2
+     -
+     - 93.1
+     -
    * - sky130_fd_sc_hd__fa_1, CIN to COUT
      - 157.5
      - 361.3
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
 
-At tt the carry arc of dp_carry (CI to CO, 145.6 ps) is 11.9 ps faster than
+At tt the carry arc of dp_carry (CI to CO, 119.5 ps) is 38.0 ps faster than
 the rising carry of fa_1. The falling carry of fa_1 (361.3 ps) has no
 counterpart, because the complement rail of dp_carry rises instead, in
-153.1 ps. The output slews at the same point are 82 ps to 89 ps at tt.
+125.6 ps. The output slews at the same point are 45 ps to 52 ps at tt.
 
 3.6 Loads and Leakage
 ---------------------
@@ -513,7 +528,7 @@ Pin capacitances are charge over swing at 53 ps input slew. Each data input
 is measured rising and falling alone while CK is high, and again with the
 side inputs of its first arc high, where its rise switches the output, and
 the larger charge of each edge is kept. The figures in the following table
-come from the same ``make summary`` run as Section 3.5.
+were printed by the same run, ``make summary`` on 2026-12-20 at 22:10 UTC.
 
 .. list-table:: dp_carry input capacitance (fF)
    :header-rows: 1
@@ -553,12 +568,12 @@ come from the same ``make summary`` run as Section 3.5.
      - 6.70
 
 Each output may drive up to 60 fF, the largest load of the grid. The
-largest output slew of any table is 821 ps, at ss with 1.5 ns input slew and
+largest output slew of any table is 424 ps, at ss with 1.5 ns input slew and
 60 fF, so every output slew stays within the grid's input slews, as the
 characteriser requires. Leakage is given for four static states, each
 a DC operating point of the extracted netlist, in the following table from
-the same run. The ss corner is the leakiest because it is characterised at
-100 C.
+the same run (``make summary`` on 2026-12-20 at 22:10 UTC). The ss corner is
+the leakiest because it is characterised at 100 C.
 
 .. list-table:: dp_carry leakage (nW)
    :header-rows: 1
@@ -569,21 +584,21 @@ the same run. The ss corner is the leakiest because it is characterised at
      - ss
      - ff
    * - precharge, every input low
-     - 0.780
-     - 4.491
-     - 0.180
+     - 1.547
+     - 8.945
+     - 0.345
    * - evaluation, every input low
-     - 0.852
-     - 5.026
-     - 0.208
+     - 1.618
+     - 9.480
+     - 0.373
    * - evaluated, CO high (MFZ, MFY_N, CI_N)
-     - 0.864
-     - 5.107
-     - 0.222
+     - 1.248
+     - 7.335
+     - 0.304
    * - evaluated, CO_N high (MFZ_N, MFY_N, CI)
-     - 0.873
-     - 5.121
-     - 0.232
+     - 1.256
+     - 7.348
+     - 0.314
 
 3.7 Noise Margins
 -----------------
@@ -624,13 +639,13 @@ never high together. The benches are described in the following table.
        (MFZ_N) above it. The figure is the highest output in the second
        evaluation.
 
-The results of ``signoff run signoff/datapath.toml`` in the CI run of commit
-d4859c2 on a clean clone (2026-12-20, 11:38 UTC) are given in the following
-table. Every row is met at every corner.
+The results of ``signoff run signoff/datapath.toml`` on the working tree
+(2026-12-20, started 21:46 UTC) are given in the following table. Every row
+is met at every corner.
 
 .. list-table:: dp_carry specification rows
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 36 16 16 16 16
 
    * - Row
      - Limit
@@ -644,14 +659,14 @@ table. Every row is met at every corner.
      - 0
    * - hold_dp_carry_co (VDD)
      - at least 0.9
-     - 0.971
-     - 0.982
+     - 0.973
+     - 0.983
      - 0.942
    * - hold_dp_carry_co_n (VDD)
      - at least 0.9
-     - 0.917
-     - 0.914
+     - 0.926
      - 0.923
+     - 0.931
    * - glitch_dp_carry_co (VDD)
      - at most 0.1
      - 0.008
@@ -664,7 +679,7 @@ table. Every row is met at every corner.
      - 0.003
    * - sharing_dp_carry_co (VDD)
      - at most 0.1
-     - 0.006
+     - 0.007
      - 0.018
      - 0.001
    * - sharing_dp_carry_co_n (VDD)
@@ -674,10 +689,87 @@ table. Every row is met at every corner.
      - 0.003
 
 The mismatch row hold_mismatch_dp_carry_co ran 30 samples at tt and 125 C.
-The least was 0.956 VDD. The least X of CO_N is set by charge sharing at NB at
+The least was 0.948 VDD. The least X of CO_N is set by charge sharing at NB at
 the start of an evaluation, not by the keepers, and the keepers were sized by
 the keeper study, which also gives their delay penalty (Keeper Study for
 dp_carry, Sections 5, 7 and 9).
+
+3.8 Carry Chain
+---------------
+
+The carry delay per bit is measured by the chain bench (``make chain``,
+``benches/chain.tcl``) on eight extracted dp_carry in a ripple with every bit
+propagating. Each carry is loaded by the next dp_carry and one extracted
+dp_sum, as in the adder, and the figure is the largest bit-to-bit step of the
+evaluating rise over bits 1 to 7, the larger of CO and CO_N. Beside it stand
+chains of eight sky130_fd_sc_hd__fa_1 and eight sky130_fd_sc_hd__maj3_1,
+extracted by ``signoff extract`` from the PDK's own layout, with the carry on
+CIN and on C respectively, the other inputs held so that every bit
+propagates, and the SUM outputs of fa_1 unloaded. Energy is the chain
+supply's energy over one cycle (evaluation and precharge for dp_carry, one
+rise and one fall of the carry for the PDK cells) over eight bits. The
+precharge time runs from the fall of CK to the last of the 16 outputs at
+0.1 VDD. The figures of ``make chain`` at tt and ss on the committed views
+(2026-12-20, 22:39 UTC) are given in the following table, with delays in ps
+and energy in fJ per bit and cycle.
+
+.. list-table:: Carry chains of eight bits
+   :header-rows: 1
+   :widths: 10 18 16 16 16 24
+
+   * - Corner
+     - Chain
+     - Rise per bit
+     - Fall per bit
+     - Energy
+     - Precharge
+   * - tt
+     - dp_carry
+     - 132.1
+     - (precharge)
+     - 93.9
+     - 184.8
+   * - tt
+     - fa_1
+     - 194.1
+     - 379.4
+     - 69.3
+     - 
+   * - tt
+     - maj3_1
+     - 163.1
+     - 300.3
+     - 38.2
+     - 
+   * - ss
+     - dp_carry
+     - 205.9
+     - (precharge)
+     - 75.8
+     - 263.8
+   * - ss
+     - fa_1
+     - 325.0
+     - 659.5
+     - 54.8
+     - 
+   * - ss
+     - maj3_1
+     - 276.8
+     - 530.0
+     - 30.3
+     - 
+
+The target of the sizing, a carry delay per bit of at most half of fa_1's
+rise in the same chain, is not met. dp_carry takes 132.1 ps at tt against a
+target of 97.0 ps, and 205.9 ps at ss against 162.5 ps, so it is 0.68 and
+0.63 of fa_1's rise. Against fa_1's slower edge, the carry fall, it takes
+0.35 and 0.31. The sizing study drew the widest evaluation device that the
+template holds in one strip, and three output fingers gained only another
+7 % (Sizing Study for dp_carry, Sections 1 and 5). With one output finger,
+as drawn before, the chain took 175.5 ps at tt and 266.2 ps at ss in the
+sizing study's run of 2026-12-20 at 22:37 UTC. dp_carry's energy per bit is 1.4 times fa_1's at tt.
+
 
 4. dp_mf
 ========
@@ -785,6 +877,11 @@ The other devices are listed in the following table.
      - 0.84/0.15, 0.42/0.15
      - Y1, Y2
      - clock inverse for the keeper switches of each half
+   * - MN_OY, MP_OY0, MP_OY1, and so on for YN, Z and ZN
+     - 0.84/0.15
+     - MFY, MFY_N, MFZ, MFZ_N
+     - output inverters, one nfet and two pfet fingers each, skewed toward
+       the rising output as in dp_carry (Section 3.2)
 
 The strong keeper of each gate has K = 0.395 against one evaluation device,
 as the keeper study chose it on dp_carry's worst branch, two off devices in
@@ -795,9 +892,9 @@ Section 5.1 and Section 4.7 here).
 4.3 Layout
 ----------
 
-dp_mf is 73 sites wide, 33.58 um by 4.08 um, 137.01 um\ :sup:`2` as the lvs
-check reports it. The MFY half takes the left 15.6 um and the MFZ half the
-right 15.6 um, with a well and substrate tie 0.71 um wide between them.
+dp_mf is 79 sites wide, 36.34 um by 4.08 um, 148.27 um\ :sup:`2` as the lvs
+check reports it. The MFY half takes the left 16.8 um and the MFZ half the
+right 16.8 um, with a well and substrate tie 0.71 um wide between them.
 Each half is laid out as dp_sum is (Section 5.3): the output inverter and the
 precharge device of each gate at the outer end, the keepers next to them,
 and the inverters of A and B in the middle, where the four input nets meet.
@@ -844,8 +941,8 @@ characterised.
 
 The delays at the kit's grid point of 53 ps input slew and 3.4 fF load are
 given in the following table. The figures were printed by ``make summary``
-on 2026-12-20 from the Liberty that ``make liberty`` wrote that day and that
-is committed in ``lib/``.
+on 2026-12-20 at 22:10 UTC from the Liberty in ``lib/`` that ``make views``
+wrote that day.
 
 .. list-table:: dp_mf delays from CK at 53 ps and 3.4 fF (ps)
    :header-rows: 1
@@ -859,46 +956,47 @@ is committed in ``lib/``.
      - ff rise
      - ff fall
    * - MFZ
-     - 171.2
-     - 147.7
-     - 261.1
-     - 203.2
-     - 124.1
-     - 117.3
+     - 146.4
+     - 161.5
+     - 228.7
+     - 222.6
+     - 103.2
+     - 128.2
    * - MFZ_N
-     - 153.1
-     - 156.9
-     - 227.7
-     - 218.3
-     - 114.1
-     - 123.4
+     - 128.0
+     - 170.4
+     - 194.7
+     - 237.2
+     - 92.8
+     - 134.1
    * - MFY
-     - 189.2
-     - 154.3
-     - 291.9
-     - 213.4
-     - 135.0
-     - 121.9
+     - 164.7
+     - 167.8
+     - 259.3
+     - 232.3
+     - 114.3
+     - 132.5
    * - MFY_N
-     - 183.7
-     - 149.2
-     - 285.2
-     - 206.3
-     - 130.7
-     - 118.0
+     - 158.8
+     - 162.9
+     - 252.4
+     - 225.4
+     - 109.6
+     - 128.8
 
 MFY and MFY_N are the slowest, because each of their branches holds two
 inputs and a foot in series. MFZ_N, two single inputs in parallel above
 their feet, is the fastest rising output. The output slews at the same point
-are 84 ps to 90 ps at tt.
+are 45 ps to 57 ps at tt.
 
 4.6 Loads and Leakage
 ---------------------
 
-The pin capacitances of the same run are given in the following table. A
-and B each drive their inverters in both halves and three pull-down devices
-of 0.84 um. CK drives four precharge devices, seven feet and the two clock
-inverses, one in each half, so it is 3.8 times the CK pin of dp_carry.
+The pin capacitances printed by the same run (``make summary`` on 2026-12-20
+at 22:10 UTC) are given in the following table. A and B each drive their
+inverters in both halves and three pull-down devices of 0.84 um. CK drives
+four precharge devices, seven feet and the two clock inverses, one in each
+half, so it is 3.9 times the CK pin of dp_carry.
 
 .. list-table:: dp_mf input capacitance (fF)
    :header-rows: 1
@@ -909,20 +1007,20 @@ inverses, one in each half, so it is 3.8 times the CK pin of dp_carry.
      - ss
      - ff
    * - A
-     - 10.10
-     - 10.03
-     - 10.15
+     - 10.29
+     - 10.22
+     - 10.35
    * - B
-     - 10.40
-     - 10.34
-     - 10.44
+     - 10.63
+     - 10.56
+     - 10.67
    * - CK
-     - 25.55
-     - 25.13
-     - 25.90
+     - 25.73
+     - 25.31
+     - 26.08
 
 Leakage is given for four static states in the following table from the
-same run.
+same run (``make summary`` on 2026-12-20 at 22:10 UTC).
 
 .. list-table:: dp_mf leakage (nW)
    :header-rows: 1
@@ -933,21 +1031,21 @@ same run.
      - ss
      - ff
    * - precharge, A and B low
-     - 1.603
-     - 9.054
-     - 0.409
+     - 3.136
+     - 17.963
+     - 0.739
    * - evaluated, A and B low
-     - 1.751
-     - 10.242
-     - 0.469
+     - 2.517
+     - 14.696
+     - 0.634
    * - evaluated, A high, B low
-     - 1.801
-     - 10.633
-     - 0.484
+     - 2.568
+     - 15.088
+     - 0.649
    * - evaluated, A and B high
-     - 1.845
-     - 11.016
-     - 0.491
+     - 2.612
+     - 15.471
+     - 0.656
 
 4.7 Noise Margins
 -----------------
@@ -985,15 +1083,13 @@ the four states of A and B. The part is described in the following table.
        states, with A and B changing only while CK is low. The figure is the
        highest output that must stay low in the evaluation after a change.
 
-The results of ``signoff run signoff/datapath.toml`` on the committed views
-of this release (2026-12-20, 18:59 UTC, with dp_mf redrawn to the table's
-li1 spacing, Section 4.3) are given in the following table. Every row is met
-at every corner. The CI run of commit 1256cc7 (15:29 UTC), on the drawing
-before, gave the same figures.
+The results of ``signoff run signoff/datapath.toml`` on the working tree
+(2026-12-20, started 21:46 UTC) are given in the following table. Every row
+is met at every corner.
 
 .. list-table:: dp_mf specification rows
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 36 16 16 16 16
 
    * - Row
      - Limit
@@ -1037,13 +1133,13 @@ before, gave the same figures.
      - 0.000
    * - glitch_dp_mf_mfy (VDD)
      - at most 0.1
-     - 0.012
+     - 0.011
      - 0.016
      - 0.008
    * - glitch_dp_mf_mfy_n (VDD)
      - at most 0.1
      - 0.004
-     - 0.009
+     - 0.010
      - 0.002
    * - sharing_dp_mf_mfz (VDD)
      - at most 0.1
@@ -1057,12 +1153,12 @@ before, gave the same figures.
      - 0.000
    * - sharing_dp_mf_mfy (VDD)
      - at most 0.1
-     - 0.012
+     - 0.011
      - 0.016
      - 0.008
    * - sharing_dp_mf_mfy_n (VDD)
      - at most 0.1
-     - 0.004
+     - 0.003
      - 0.009
      - 0.002
 
@@ -1070,7 +1166,7 @@ MFZ_N holds 1.000 VDD because its off devices are driven by A_N2 and B_N2,
 which the inverters hold near VGND whatever noise A and B carry. The keeper
 study holds those two gates at the noise level instead, the worst branch of
 the slice, and finds the least XZN 0.944 VDD at ff with both keepers and
-0.819 VDD with the weak keeper alone (Keeper Study for dp_carry, Section
+0.818 VDD with the weak keeper alone (Keeper Study for dp_carry, Section
 5.1). The hold rows of sign-off therefore can't show a lost strong keeper in
 MFZ_N, and the planted faults cut it in dp_carry only.
 
@@ -1129,7 +1225,10 @@ Each rail has the devices of a dp_carry rail, named with A for S and B for
 S_N, and its own clock inverter (MN_YA and MP_YA for S, MN_YB and MP_YB for
 S_N), so that the clock inverse needs no wire across the slice. The
 pull-downs are listed in the following table. Every evaluation device is
-0.84/0.15, and the keepers have the sizes and ratios of dp_carry.
+0.84/0.15, and the keepers have the sizes and ratios of dp_carry. Each output
+inverter has an nfet of 0.84/0.15 and two pfet fingers of 0.84/0.15 (MP_OA0
+and MP_OA1 for S, MP_OB0 and MP_OB1 for S_N), skewed toward the rising
+output as in dp_carry (Section 3.2).
 
 .. list-table:: dp_sum pull-downs
    :header-rows: 1
@@ -1148,7 +1247,7 @@ pull-downs are listed in the following table. Every evaluation device is
 5.3 Layout
 ----------
 
-dp_sum is 34 sites wide, 15.64 um by 4.08 um, 63.81 um\ :sup:`2` as the lvs
+dp_sum is 37 sites wide, 17.02 um by 4.08 um, 69.44 um\ :sup:`2` as the lvs
 check reports it. The output inverter and precharge device of each rail
 stand at the outer ends, the keepers and the clock inverter next to them,
 and both pull-downs in one strip of the n row between them, with XS and XSN
@@ -1157,7 +1256,8 @@ MFY along n0. The two MFY_N devices stand on either side of the VGND node in
 the middle of the strip and are joined by li1 on gn, with their pin on mid.
 The long weak keepers are contacted just under p0, so that the li1 that runs
 up from their contact to p1 does not lie along their wide poly, where a
-second cut would fit.
+second cut would fit. The two pfet fingers of each output inverter share the
+output node, and their gates are joined in poly over the strip.
 
 5.4 Function Check
 ------------------
@@ -1173,8 +1273,8 @@ and CK falls, as for dp_carry (Section 3.4).
 The arcs of dp_sum are those of dp_carry (Section 3.5): every data input has
 a rising arc to each output it can raise, with the other input of its branch
 high, and CK has a rising and a falling arc to each output. The delays at
-53 ps and 3.4 fF are given in the following table from the ``make summary``
-run of Section 4.5.
+53 ps and 3.4 fF are given in the following table, printed by
+``make summary`` on 2026-12-20 at 22:10 UTC.
 
 .. list-table:: dp_sum delays at 53 ps and 3.4 fF (ps)
    :header-rows: 1
@@ -1188,86 +1288,88 @@ run of Section 4.5.
      - ff rise
      - ff fall
    * - CK to S
-     - 152.7
-     - 133.4
-     - 221.1
-     - 185.9
-     - 117.0
-     - 104.8
+     - 126.8
+     - 146.9
+     - 186.8
+     - 204.6
+     - 95.2
+     - 115.5
    * - CI to S
-     - 140.5
+     - 116.2
      -
-     - 203.7
+     - 171.7
      -
-     - 107.6
+     - 87.0
      -
    * - CI_N to S
-     - 141.3
+     - 117.0
      -
-     - 204.9
+     - 173.0
      -
-     - 108.1
+     - 87.5
      -
    * - MFY to S
-     - 144.0
+     - 119.7
      -
-     - 211.1
+     - 179.1
      -
-     - 109.3
+     - 88.7
      -
    * - MFY_N to S
-     - 143.4
+     - 119.1
      -
-     - 210.0
+     - 178.0
      -
-     - 108.8
+     - 88.2
      -
    * - CK to S_N
-     - 152.6
-     - 133.2
-     - 220.9
-     - 185.6
-     - 116.9
-     - 104.7
+     - 126.6
+     - 146.7
+     - 186.5
+     - 204.3
+     - 95.1
+     - 115.4
    * - CI to S_N
-     - 141.1
+     - 116.8
      -
-     - 204.6
+     - 172.7
      -
-     - 108.0
+     - 87.4
      -
    * - CI_N to S_N
-     - 140.7
+     - 116.4
      -
-     - 203.9
+     - 172.0
      -
-     - 107.7
+     - 87.1
      -
    * - MFY to S_N
-     - 144.0
+     - 119.7
      -
-     - 211.1
+     - 179.1
      -
-     - 109.3
+     - 88.6
      -
    * - MFY_N to S_N
-     - 143.4
+     - 119.1
      -
-     - 210.1
+     - 178.1
      -
-     - 108.8
+     - 88.2
      -
 
 The carry inputs are the fastest, because CI and CI_N sit next to X and
-arrive last in adder8. The output slews at the same point are 84 ps at tt.
+arrive last in adder8. The output slews at the same point are 44 ps to 49 ps
+at tt.
 
 5.6 Loads and Leakage
 ---------------------
 
-The pin capacitances and the leakage of the same run are given in the
-following tables. MFY is the largest data input, because it runs on n0 the
-whole length of the pull-down strip, while the two MFY_N devices stand side
-by side and are joined by a short li1.
+The pin capacitances and the leakage printed by the same run (``make
+summary`` on 2026-12-20 at 22:10 UTC) are given in the following tables. MFY
+is the largest data input, because it runs on n0 the whole length of the
+pull-down strip, while the two MFY_N devices stand side by side and are
+joined by a short li1.
 
 .. list-table:: dp_sum input capacitance (fF)
    :header-rows: 1
@@ -1292,7 +1394,7 @@ by side and are joined by a short li1.
    * - CI_N
      - 3.13
      - 3.09
-     - 3.16
+     - 3.17
    * - CK
      - 8.23
      - 8.13
@@ -1307,21 +1409,21 @@ by side and are joined by a short li1.
      - ss
      - ff
    * - precharge, every input low
-     - 0.787
-     - 4.498
-     - 0.188
+     - 1.553
+     - 8.952
+     - 0.353
    * - evaluation, every input low
-     - 0.881
-     - 5.222
-     - 0.220
+     - 1.648
+     - 9.676
+     - 0.385
    * - evaluated, S high (MFY_N, CI)
-     - 0.899
-     - 5.313
-     - 0.240
+     - 1.282
+     - 7.540
+     - 0.323
    * - evaluated, S_N high (MFY, CI)
-     - 0.899
-     - 5.313
-     - 0.240
+     - 1.282
+     - 7.540
+     - 0.323
 
 The two evaluated states leak the same, because the two rails are drawn as
 mirror images.
@@ -1341,7 +1443,7 @@ given in the following table. Every row is met at every corner.
 
 .. list-table:: dp_sum specification rows
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 36 16 16 16 16
 
    * - Row
      - Limit
@@ -1355,14 +1457,14 @@ given in the following table. Every row is met at every corner.
      - 0
    * - hold_dp_sum_s (VDD)
      - at least 0.9
-     - 0.976
-     - 0.990
-     - 0.950
+     - 0.977
+     - 0.991
+     - 0.951
    * - hold_dp_sum_s_n (VDD)
      - at least 0.9
-     - 0.976
-     - 0.989
-     - 0.950
+     - 0.977
+     - 0.990
+     - 0.951
    * - glitch_dp_sum_s (VDD)
      - at most 0.1
      - 0.001
@@ -1393,18 +1495,19 @@ small node at most, and both outputs stay below 0.01 VDD at every corner.
 
 One bit of a stage of adder8 is a dp_mf, a dp_carry and a dp_sum in one bit
 row, with a dp_tap between each pair (Section 10.1). The figures of this
-section were printed by the ``make summary`` run of Section 4.5.
+section were printed by ``make summary`` on 2026-12-20 at 22:10 UTC.
 
 6.1 Area and Devices
 --------------------
 
-The size and device count of each slice are given in the following table,
-beside the kit's full adder sky130_fd_sc_hd__fa_1. The device counts are the
-transistor lines of the committed schematics and of the kit's netlist. The
+The size and device count of each slice, as ``make summary`` printed them
+on 2026-12-20 at 22:10 UTC, are given in the following table, beside the
+kit's full adder sky130_fd_sc_hd__fa_1. The device counts are the transistor
+lines of the committed schematics and of the kit's netlist. The
 last two columns give the width that each row of devices needs when its
 strips stand at the diffusion spacing, with the side clearances and, in
 dp_mf, its tie. The p row sets the width of every slice, and the n row of
-dp_carry leaves the most room, 5.06 um.
+dp_mf leaves the most room, 7.61 um.
 
 .. list-table:: Area and devices of one bit
    :header-rows: 1
@@ -1418,31 +1521,31 @@ dp_carry leaves the most room, 5.06 um.
      - p row (um)
      - n row (um)
    * - dp_mf
-     - 33.58
-     - 137.01
-     - 59
-     - 73
-     - 31.80
+     - 36.34
+     - 148.27
+     - 63
+     - 79
+     - 34.88
      - 28.73
    * - dp_carry
-     - 14.72
-     - 60.06
-     - 22
-     - 32
-     - 13.89
+     - 16.56
+     - 67.56
+     - 24
+     - 36
+     - 15.43
      - 9.66
    * - dp_sum
-     - 15.64
-     - 63.81
-     - 26
-     - 34
-     - 14.07
+     - 17.02
+     - 69.44
+     - 28
+     - 37
+     - 15.61
      - 12.56
    * - one bit
-     - 63.94
-     - 260.88
-     - 107
-     - 139
+     - 69.92
+     - 285.27
+     - 115
+     - 152
      -
      -
    * - sky130_fd_sc_hd__fa_1
@@ -1453,9 +1556,9 @@ dp_carry leaves the most room, 5.06 um.
      -
      -
 
-One bit of the domino datapath takes 13.0 times the area and 3.8 times the
+One bit of the domino datapath takes 14.2 times the area and 4.1 times the
 devices of fa_1, with the taps between the slices left out. Each gate has
-seven devices of output stage, precharge and keeper beside its pull-down,
+eight devices of output stage, precharge and keeper beside its pull-down,
 the slices are drawn to the rule table rather than the kit minimum, and
 dp_mf repeats its inverters in each half (DR-15). The speed that this buys
 is given in Section 6.2 and, for the carry, in Section 3.5.
@@ -1473,7 +1576,7 @@ CK drives its whole column, the rise capacitance of eight dp_mf and one
 dp_dualrail with the wire of the clock bench (Section 8.5). Every other
 load is the rise capacitance of the pins that the output drives in adder8
 plus 5 fF of wire, with 5 fF of register on S. The figure was printed by
-``make summary`` on 2026-12-20 at 19:40 UTC and is given in the following
+``make summary`` on 2026-12-20 at 22:10 UTC and is given in the following
 table.
 
 .. list-table:: Stage-1 evaluation on the rising rails (ps)
@@ -1485,41 +1588,41 @@ table.
      - tt
      - ss
    * - dp_clkdrv CLK to CK
-     - 252.15
-     - 220.3
-     - 297.0
+     - 253.62
+     - 220.8
+     - 297.7
    * - dp_mf CK to MFY
      - 10.41
-     - 256.0
-     - 391.4
+     - 210.5
+     - 332.5
    * - dp_carry CI to CO, bit 0
-     - 9.47
-     - 221.2
-     - 327.2
+     - 9.46
+     - 155.2
+     - 236.2
    * - dp_carry CI to CO, bits 1 to 3
-     - 9.47
-     - 218.1 each
-     - 320.8 each
+     - 9.46
+     - 151.4 each
+     - 229.8 each
    * - dp_sum CI to S
      - 10.00
-     - 215.9
-     - 317.4
+     - 149.5
+     - 226.6
    * - total
      -
-     - 1567.7
-     - 2295.2
+     - 1190.2
+     - 1782.6
    * - margin to 2500 ps
      -
-     - 932.3
-     - 204.8
+     - 1309.8
+     - 717.4
 
-The complement rails take 1573.7 ps at tt and 2309.3 ps at ss, 190.7 ps
-under 2.5 ns. CK reaches dp_mf with a slew of 147 ps at tt and 189 ps at
-ss, so CK to MFY takes 17 ps and 33 ps more than at the grid's 53 ps. With
+The complement rails take 1202.2 ps at tt and 1805.8 ps at ss, 694.2 ps
+under 2.5 ns. CK reaches dp_mf with a slew of 147 ps at tt and 190 ps at
+ss, so CK to MFY takes 18 ps and 35 ps more than at the grid's 53 ps. With
 the plan's 0.15 ns for the setup of the register (Architecture, Section
-4.1), stage 1 at ss takes about 2.46 ns on the complement rails, 41 ps under
-half a period. It fits, with little to spare at ss, and the pipeline bench
-on the extracted macro is still to confirm it (DR-9).
+4.1), stage 1 at ss takes about 1.96 ns on the complement rails, 544 ps
+under half a period. It fits at both corners, and the pipeline bench on the
+extracted macro is still to confirm it (DR-9).
 
 7. dp_dualrail
 ==============
@@ -1593,6 +1696,11 @@ all 0.84/0.15. The other devices are listed in the following table.
      - 0.84/0.15, 0.42/0.15
      - Y
      - clock inverse for both keeper switches
+   * - MN_OQ, MP_OQ0, MP_OQ1, MN_OQN, MP_OQN0, MP_OQN1
+     - 0.84/0.15
+     - Q, Q_N
+     - output inverters, one nfet and two pfet fingers each, skewed toward
+       the rising output as in dp_carry (Section 3.2)
 
 The keepers have the sizes of dp_carry, K = 0.10 for the weak keeper and
 0.395 for the strong one against one evaluation device. Each branch has one
@@ -1602,17 +1710,19 @@ keeper study's worst branch of two off devices in parallel bounds it.
 7.3 Layout
 ----------
 
-dp_dualrail is 30 sites wide, 13.80 um by 4.08 um, 56.30 um\ :sup:`2` as
-the lvs check reports it. The output inverter and precharge device of each
-rail stand at the outer ends of the p row. Between them one strip of
-0.42 um devices holds both rails' keepers, with Y between the two keeper
-switches, the pfet of the D inverter at its left end and the pfet of the
-clock inverter at its right end. Each foot shares its poly with the
-precharge device above it. D runs along gn and D_N along p0 and n1. The gate
-of each P4 is contacted on mid, with the dynamic node, so that no li1 pad at
-gp comes near the keeper-gate wire under the narrow strip. The last break
-of the p row is the least diffusion spacing, because a break on the column
-grid would overrun 30 sites by 0.04 um.
+dp_dualrail is 34 sites wide, 15.64 um by 4.08 um, 63.81 um\ :sup:`2` as the
+lvs check reports it. The output inverter and precharge device of each rail
+stand at the outer ends of the p row, where the two pfet fingers of each
+inverter share the output node and their gates are joined in poly over the
+strip. Between them one strip of 0.42 um devices holds both rails' keepers,
+with Y between the two keeper switches, the pfet of the D inverter at its left
+end and the pfet of the clock inverter at its right end. Each foot shares its
+poly with the precharge device above it. D runs along gn and D_N along p0 and
+n1. The gate of each P4 is contacted on mid, with the dynamic node, so that no
+li1 pad at gp comes near the keeper-gate wire under the narrow strip. The last
+break of the p row is the least diffusion spacing. It was chosen when the
+slice was 30 sites wide, where a break on the column grid overran the width by
+0.04 um.
 
 7.4 Function Check
 ------------------
@@ -1628,8 +1738,8 @@ falls.
 Q rises through the arc from CK when CK rises with D already high, and Q_N
 when D is low. Both fall through the arc from CK when CK falls. D has no arc
 and no setup or hold in the Liberty, for the reason given for A and B of
-dp_mf (Section 4.5). The figures at 53 ps and 3.4 fF from the ``make
-summary`` run of Section 4.5 are given in the following table.
+dp_mf (Section 4.5). The figures at 53 ps and 3.4 fF printed by ``make
+summary`` on 2026-12-20 at 22:10 UTC are given in the following table.
 
 .. list-table:: dp_dualrail delays from CK at 53 ps and 3.4 fF (ps)
    :header-rows: 1
@@ -1643,25 +1753,27 @@ summary`` run of Section 4.5 are given in the following table.
      - ff rise
      - ff fall
    * - Q
-     - 146.5
-     - 138.6
-     - 214.1
-     - 192.1
-     - 111.2
-     - 109.6
+     - 120.6
+     - 152.2
+     - 180.2
+     - 211.2
+     - 89.2
+     - 120.3
    * - Q_N
-     - 152.3
-     - 138.3
-     - 224.5
-     - 192.3
-     - 114.6
-     - 108.8
+     - 125.6
+     - 151.4
+     - 189.7
+     - 210.6
+     - 91.8
+     - 119.2
 
-Q_N rises about 6 ps after Q at tt, and both are faster than the MF
+Q_N rises about 5 ps after Q at tt, and both are faster than the MF
 outputs of dp_mf, whose branches hold two inputs in series above the foot.
-The output slews at the same point are 84 ps to 86 ps at tt. The pin capacitances and the leakage of the same
-run are given in the following tables. CK drives two precharge devices, two
-feet and the clock inverter, 1.56 times the CK pin of dp_carry.
+The output slews at the same point are 44 ps to 50 ps at tt. The pin
+capacitances and the leakage printed by the same run (``make summary`` on
+2026-12-20 at 22:10 UTC) are given in the following tables. CK drives two
+precharge devices, two feet and the clock inverter, 1.56 times the CK pin of
+dp_carry.
 
 .. list-table:: dp_dualrail input capacitance (fF)
    :header-rows: 1
@@ -1689,17 +1801,17 @@ feet and the clock inverter, 1.56 times the CK pin of dp_carry.
      - ss
      - ff
    * - precharge, D low
-     - 0.785
-     - 4.503
-     - 0.186
+     - 1.552
+     - 8.957
+     - 0.351
    * - evaluated, D low
-     - 0.868
-     - 5.110
-     - 0.226
+     - 1.251
+     - 7.337
+     - 0.308
    * - evaluated, D high
-     - 0.890
-     - 5.301
-     - 0.230
+     - 1.274
+     - 7.529
+     - 0.313
 
 7.6 Noise Margins
 -----------------
@@ -1717,7 +1829,7 @@ are given in the following table.
 
 .. list-table:: dp_dualrail specification rows
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 36 16 16 16 16
 
    * - Row
      - Limit
@@ -1732,8 +1844,8 @@ are given in the following table.
    * - hold_dp_dualrail_q (VDD)
      - at least 0.9
      - 0.987
-     - 0.995
-     - 0.972
+     - 0.996
+     - 0.973
    * - hold_dp_dualrail_q_n (VDD)
      - at least 0.9
      - 1.000
@@ -1742,23 +1854,23 @@ are given in the following table.
    * - glitch_dp_dualrail_q (VDD)
      - at most 0.1
      - 0.003
-     - 0.012
-     - 0.002
+     - 0.011
+     - 0.003
    * - glitch_dp_dualrail_q_n (VDD)
      - at most 0.1
-     - 0.002
-     - 0.002
-     - 0.001
+     - 0.003
+     - 0.004
+     - 0.003
    * - sharing_dp_dualrail_q (VDD)
      - at most 0.1
-     - 0.002
+     - 0.003
      - 0.010
-     - 0.001
+     - 0.003
    * - sharing_dp_dualrail_q_n (VDD)
      - at most 0.1
-     - 0.002
-     - 0.002
-     - 0.001
+     - 0.003
+     - 0.004
+     - 0.003
 
 Every row is met at every corner. Q_N holds 1.000 VDD for the reason that
 MFZ_N of dp_mf does: its off device is driven by D_N, which the inverter
@@ -1913,8 +2025,8 @@ the top row and 4.08 um of met2 for each of the eight bit rows (36.6 fF at
 the sky130hd platform's 0.215 fF/um and 0.136 fF/um). The sum reads the
 wire from the bench's own figures, so that the two can't drift apart. The loads and the
 resulting edges, at a CLK slew of 48 ps, were printed by ``make summary``
-on 2026-12-20 at 19:40 UTC from the committed Liberty and are given in the
-following table.
+on 2026-12-20 at 22:10 UTC from the Liberty in ``lib/`` and are given in
+the following table.
 
 .. list-table:: dp_clkdrv column loads and edges at 48 ps CLK slew (fF, ps)
    :header-rows: 1
@@ -1929,11 +2041,11 @@ following table.
      - Fall slew
    * - tt
      - CK
-     - 250.7
-     - 217.8
-     - 145.9
-     - 221.7
-     - 104.1
+     - 252.1
+     - 218.3
+     - 146.7
+     - 222.1
+     - 104.6
    * - tt
      - CKD
      - 155.8
@@ -1943,11 +2055,11 @@ following table.
      - 134.1
    * - ss
      - CK
-     - 247.1
-     - 294.2
-     - 188.2
-     - 319.2
-     - 154.0
+     - 248.5
+     - 294.9
+     - 189.2
+     - 319.9
+     - 154.7
    * - ss
      - CKD
      - 154.7
@@ -1957,11 +2069,11 @@ following table.
      - 190.4
    * - ff
      - CK
-     - 253.8
-     - 177.9
-     - 125.0
-     - 168.6
-     - 77.5
+     - 255.3
+     - 178.4
+     - 125.7
+     - 168.9
+     - 77.8
    * - ff
      - CKD
      - 156.8
@@ -1971,7 +2083,7 @@ following table.
      - 104.5
 
 The CLK pin takes 13.9 fF at tt, so CLK must come from a clock buffer of
-its own outside the macro. CK rises 218 ps after CLK falls at tt and 294 ps
+its own outside the macro. CK rises 218 ps after CLK falls at tt and 295 ps
 at ss, within the 0.3 ns that the plan allows the driver at ss
 (Architecture, Section 4.1), and the stage-1 figure of Section 6.2 takes
 this arc at its real load.
@@ -2016,8 +2128,8 @@ nfet still conducting and CKD's precharge pfet already on, because a
 footless gate starts to precharge once CKD falls below VDD less the pfet's
 threshold and an MF device stops once its gate falls below the nfet's
 threshold, each about a quarter of VDD from the 50 % point, which is about
-0.42 of a 20 % to 80 % slew. At ss the Liberty gives 70 ps for the fall
-slew of MFY into its fanout (4.9 fF, at CK's slew of 154 ps) and 190 ps for
+0.42 of a 20 % to 80 % slew. At ss the Liberty gives 73 ps for the fall
+slew of MFY into its fanout (4.9 fF, at CK's slew of 155 ps) and 190 ps for
 CKD's fall into its column, so the two edges take about 110 ps between
 their 50 % points and the thresholds. The other 40 ps are kept for mismatch
 between the two clock paths of the driver and for the resistance of the
@@ -2037,33 +2149,33 @@ the bench prints there, are given in the following table.
      - ff
    * - mf_fall_ps
      -
-     - 411.5
-     - 596.4
-     - 311.5
+     - 426.5
+     - 617.7
+     - 323.2
    * - ckd_fall_ps
      -
      - 725.7
-     - 1065.8
+     - 1065.9
      - 536.8
    * - order_ps (row clock_order)
      - at least 150
-     - 314.1
-     - 469.4
-     - 225.3
+     - 299.2
+     - 448.2
+     - 213.6
    * - valid_ps
      -
-     - 890.3
-     - 1308.7
-     - 658.7
+     - 904.2
+     - 1328.3
+     - 669.6
 
-The order is met at every corner, and it is least at ff, 75 ps over the
+The order is met at every corner, and it is least at ff, 64 ps over the
 margin. At tt the latest footed output is MFY of row 3 and the earliest
 CKD fall is at row 7, next to the driver. The ladder of the columns moves
-each by less than 1 ps, so the order is set by the driver and the gates,
-not by the rows. The footless outputs stay valid for at least 659 ps after CLK
+each by about 2 ps at most, so the order is set by the driver and the gates,
+not by the rows. The footless outputs stay valid for at least 670 ps after CLK
 rises, at ff, which is the hold margin that the registers of adder8 will
-be set against. One run of the bench at tt took 69 s of ngspice analysis
-for its 6 ns.
+be set against. In the sign-off run, on the 8-core machine shared with
+other runs, the bench at tt took 196 s of ngspice analysis for its 6 ns.
 
 The bench is compared with a sum of Liberty delays at tt by ``make
 compare`` (Section 11.6): CLK to CKD's fall at the CKD column load, less CLK
@@ -2155,7 +2267,7 @@ in the LEF. The rows of the test block are given in the following table.
 The tiler measures the tie distance of every row before it places anything.
 The ties are the slices of class CORE WELLTAP, which are dp_tap and dp_end,
 and the ties drawn inside a logic slice, whose centres the build writes into
-the slice model ``build/model/NAME.tcl``, at 16.61 um from the left edge of
+the slice model ``build/model/NAME.tcl``, at 18.15 um from the left edge of
 dp_mf and 15.51 um from the left edge of dp_clkdrv. Neighbouring tie centres may stand at most 28 um apart, and each row
 end at most 14 um from the nearest tie centre, so that every device lies
 within 15 um of a tie (LU.2, LU.3). A floorplan that breaks either limit is
@@ -2163,12 +2275,12 @@ refused with the row and the gap. On the 0.46 um site grid the widest legal
 tap spacing is 27.60 um, and the next, 28.06 um, is refused, as the tests
 floorplan-ties-1 and floorplan-ties-2 show. floorplan-inner-1 to
 floorplan-inner-9 do the same for a tie inside a slice. In the test block
-the gaps of every bit row are 17.30 um, 17.43 um, 15.64 um and 16.79 um, and the
-widest, 17.43 um, lies between the tie of dp_mf and the dp_tap after it, as
-the tiler prints and the test floorplan-ties-8 finds. In the clock row the
-widest gap is 26.35 um, between the tie of dp_clkdrv and the dp_tap after
-it. Without the dp_tap between dp_carry and dp_sum the gap would be
-31.51 um, which the test floorplan-ties-9 refuses.
+the gaps of every bit row are 18.84 um, 18.65 um, 17.48 um and 18.17 um,
+and the widest, 18.84 um, lies between the dp_end at the row's left end and
+the tie of dp_mf, as the tiler prints and the test floorplan-ties-8 finds. In
+the clock row the widest gap is 26.35 um, between the tie of dp_clkdrv and
+the dp_tap after it. Without the dp_tap between dp_carry and dp_sum the gap
+would be 34.73 um, which the test floorplan-ties-9 refuses.
 
 10.2 Power, Pins and Routing
 ----------------------------
@@ -2199,11 +2311,12 @@ alike.
 10.3 Sign-off of the Block
 --------------------------
 
-The routed check of ``signoff run signoff/datapath.toml`` passes on the block.
-Every slice is used as now drawn, Magic's full rules and the KLayout deck of
-the PDK find no violation, and LVS matches 529 devices. The block holds 33
-instances (figure ``routed_instances``) on a die of 72.22 um by 23.12 um, the
-DIEAREA of the DEF that ``make block`` writes. The router leaves no
+The routed check of ``signoff run signoff/datapath.toml`` on the working
+tree (2026-12-20, started 21:46 UTC) passes on the block. Every slice is used
+as now drawn, Magic's full rules and the KLayout deck of the PDK find no
+violation, and LVS matches 563 devices. The block holds 33 instances (figure
+``routed_instances``) on a die of 78.20 um by 23.12 um, the DIEAREA of the
+DEF that ``make block`` writes. The router leaves no
 violation, on two threads with its fixed seed, in about 1.5 minutes.
 
 10.4 Single Cuts
@@ -2217,7 +2330,8 @@ fits inside both shapes with their enclosures and keeps the table's spacing
 from every other cut and from the gate or diffusion it must avoid. The build
 writes ``reports/cuts.csv``, and ``make check-cuts``, which ``make test``
 runs, fails when any slice or the block has a single cut with room for two.
-The counts of the report are given in the following table.
+The counts of the report that the build of the sign-off run of Section 10.3
+wrote (2026-12-20, 21:50 UTC) are given in the following table.
 
 .. list-table:: Single cuts (``reports/cuts.csv``)
    :header-rows: 1
@@ -2230,7 +2344,7 @@ The counts of the report are given in the following table.
      - Could hold two
    * - dp_carry
      - licon
-     - 49
+     - 51
      - 33
      - 0
    * - dp_carry
@@ -2240,7 +2354,7 @@ The counts of the report are given in the following table.
      - 0
    * - dp_mf
      - licon
-     - 114
+     - 118
      - 81
      - 0
    * - dp_mf
@@ -2250,7 +2364,7 @@ The counts of the report are given in the following table.
      - 0
    * - dp_sum
      - licon
-     - 53
+     - 55
      - 38
      - 0
    * - dp_sum
@@ -2260,7 +2374,7 @@ The counts of the report are given in the following table.
      - 0
    * - dp_dualrail
      - licon
-     - 45
+     - 47
      - 31
      - 0
    * - dp_dualrail
@@ -2290,29 +2404,29 @@ The counts of the report are given in the following table.
      - 0, 0
    * - testblock
      - licon
-     - 1082
+     - 1116
      - 688
      - 0
    * - testblock
      - mcon
-     - 596
-     - 590
+     - 600
+     - 594
      - 0
    * - testblock
      - via
-     - 152
+     - 155
      - 8
      - 0
    * - testblock
      - via2
-     - 136
+     - 150
      - 0
      - 0
 
 The licon count of dp_carry agrees with a count from its description, which
-the test cuts-slices-1 compares with the counter's output. The 16
+the test cuts-slices-1 compares with the counter's output. The 18
 diffusion nodes of the 0.84 um devices have two cuts each, and the 14 nodes of
-the 0.42 um devices and the 19 gate contacts have one each, which makes 49
+the 0.42 um devices and the 19 gate contacts have one each, which makes 51
 connections of which 33 are single. The single mcons of the slices sit on li1
 pads one cut wide. The 8 single vias of the block lie on the mfz nets, two
 on each, one at the MFZ pad of dp_carry and one at the MFZ bar of dp_mf.
@@ -2352,8 +2466,9 @@ every bit kills, and F + 1 + 0, where bit 0 generates. ``make time-block``
 (``benches/time_testblock.tcl``) runs both, fails when any of the 40 output
 levels or the four delays is wrong or when the deck's block instance does
 not list the netlist's ports, and prints the figures. The run of
-2026-12-20 at 19:01 UTC, on the 8-core machine shared with a sign-off run,
-on the block as committed, gave the figures in the following table.
+2026-12-20 at 22:13 UTC, on the 8-core machine after the sign-off run of
+Section 10.3 had finished, on the block that its build had routed, gave the
+figures in the following table.
 
 .. list-table:: Timed transient of the test block (tt)
    :header-rows: 1
@@ -2362,21 +2477,21 @@ on the block as committed, gave the figures in the following table.
    * - Figure
      - Value
    * - Devices, extracted capacitors
-     - 529, 3419
+     - 563, 3423
    * - Simulated time, time step, largest step
      - 22.5 ns, 2 ps, 10 ps
    * - Extraction
-     - 1.6 s
+     - 1.2 s
    * - ngspice, wall
-     - 49.9 s
+     - 45.3 s
    * - of which the transient analysis
-     - 36.9 s
+     - 30.5 s
    * - CLK to CO, four-bit ripple (cycle 1)
-     - 1358.1 ps
+     - 1030.4 ps
    * - CLK to CO_N, four-bit ripple (cycle 2)
-     - 1195.4 ps
+     - 948.3 ps
    * - CLK to S_N3 (cycle 1), CLK to S3 (cycle 2)
-     - 1344.6 ps, 1203.1 ps
+     - 1024.0 ps, 950.3 ps
 
 The delays run from CLK falling, through dp_clkdrv, dp_mf or dp_dualrail,
 four carries and the sum, to 0.9 V. Each output drives its block pin only.
@@ -2555,10 +2670,10 @@ within 1 % of the rebuilt one.
 -------------
 
 ``make views`` ran the 51 ngspice decks of dp_carry, dp_sum, dp_mf,
-dp_dualrail and dp_clkdrv at three corners in 305.6 s on 8 jobs on
-2026-12-20 at 18:50 UTC, on the 8-core machine of Section 10.5 shared with
-other runs, against 271.1 s for the 33 decks of the first three slices in
-the CI run of commit 1256cc7. Most of it is the 5 ps step limit of the
+dp_dualrail and dp_clkdrv at three corners in 713.6 s on 8 jobs on
+2026-12-20, finishing at 21:41 UTC, on the 8-core machine of Section 10.5
+shared with other runs, against 271.1 s for the 33 decks of the first three
+slices in the CI run of commit 1256cc7. Most of it is the 5 ps step limit of the
 tables with loads up to 8.8 fF, and the decks of dp_mf are the longest,
 with four outputs and the largest netlist. CI prints the time of its own run
 after the step minutes, and the whole build step includes it.
@@ -2571,8 +2686,8 @@ compared at the grid point of 53 ps and 3.4 fF at tt with a hand calculation
 or a second simulation. ``make compare`` (``char/compare.tcl`` with
 ``char/handcalc.tcl``) runs the comparisons and fails on any figure outside
 its band. The tests of ``tests/test_compare.tcl``, which ``make test`` runs,
-make the same run and print its table. The run of 2026-12-20 19:41 on the
-committed Liberty gave the figures in the following table.
+make the same run and print its table. The run of 2026-12-20 at 22:40 UTC
+on the Liberty in ``lib/`` gave the figures in the following table.
 
 .. list-table:: Liberty figures against a second method (tt)
    :header-rows: 1
@@ -2584,9 +2699,9 @@ committed Liberty gave the figures in the following table.
      - Ratio
      - Band
    * - Energy of one cycle (pJ)
-     - 0.0795
-     - 0.0676
-     - 0.851
+     - 0.0842
+     - 0.0722
+     - 0.858
      - 0.7 to 1.4
    * - CK pin fall energy (pJ)
      - 0.0187
@@ -2595,32 +2710,32 @@ committed Liberty gave the figures in the following table.
      - 0.7 to 1.4
    * - CK pin rise energy, share of its fall
      - -0.0019
-     - 
+     -
      - -0.104
      - below 0.2
    * - Leakage, CO high (nW)
-     - 0.8645
-     - 0.8645
+     - 1.2478
+     - 1.2478
      - 1.000
      - 10 %
    * - CK rise to CO, delay (ps)
-     - 152.3
-     - 152.3
+     - 125.2
+     - 125.3
      - 1.000
      - 5 % or 2 ps
    * - CK fall to CO, delay (ps)
-     - 129.1
-     - 129.1
+     - 143.0
+     - 143.0
      - 1.000
      - 5 % or 2 ps
    * - CK rise to CO_N, delay (ps)
-     - 155.3
-     - 155.3
-     - 1.000
+     - 126.7
+     - 126.6
+     - 0.999
      - 5 % or 2 ps
    * - CK fall to CO_N, delay (ps)
-     - 131.2
-     - 131.2
+     - 145.0
+     - 145.0
      - 1.000
      - 5 % or 2 ps
 
@@ -2662,7 +2777,7 @@ column load plus the slowest footed output's fall from CK at CK's slew, CLK
 to CKD's fall at the CKD column load, and their difference. The band is
 15 %, because the sum lumps each column without its resistance and reads
 the footed outputs at CK's slew at the driver. The same run of 2026-12-20
-at 19:41 UTC gave the figures in the following table.
+at 22:40 UTC gave the figures in the following table.
 
 .. list-table:: Clock bench against the Liberty sum (tt, ps)
    :header-rows: 1
@@ -2674,9 +2789,9 @@ at 19:41 UTC gave the figures in the following table.
      - Ratio
      - Band
    * - CLK rise to the last footed fall
-     - 401.2
-     - 411.5
-     - 1.026
+     - 415.4
+     - 426.5
+     - 1.027
      - 15 %
    * - CLK rise to the first CKD fall
      - 735.4
@@ -2684,11 +2799,59 @@ at 19:41 UTC gave the figures in the following table.
      - 0.987
      - 15 %
    * - clock order
-     - 334.2
-     - 314.1
-     - 0.940
+     - 319.9
+     - 299.2
+     - 0.935
      - 15 %
 
 CKD's rise taken for its fall makes the Liberty order negative, and the
 comparison fails (test real-order-2). Twice or half the order lies outside
 the band.
+
+``make compare`` also runs the carry chain bench of ``benches/chain.tcl`` at
+tt, eight extracted dp_carry in a ripple with each carry loaded by the next
+dp_carry and a dp_sum, and sets the largest step per bit of each rail beside
+the Liberty's arc from CI (CI_N), read at the chain's own CI slew and at the
+rise capacitance of the dp_carry and dp_sum pins on the carry net. The band
+is 15 %, as for the clock order, because the chain's edges are not ramps and
+its loads are gates rather than fixed capacitors. The chain's precharge time
+is set beside the Liberty's CK fall arc at the chain's CK slew of 30 ps and
+the fall capacitance of the carry net, plus 40/60 of the arc's fall
+transition for the way from 0.5 VDD to 0.1 VDD on a linear ramp, the larger
+of CO and CO_N. Its energy per bit and cycle is set beside the sum of the
+Liberty energies that one bit spends in a cycle: CK's own rise and fall
+energy, the carry pin's and the side inputs' own energies, the evaluating
+arc and the CK fall arc, and the load's C·VDD², which the Liberty energies
+leave out. The band of the energy is 10 %, which fails if the load's charge
+or CK's own energy is left out or counted twice. ``make compare`` on
+2026-12-20 at 22:40 UTC gave the figures in the following table.
+
+.. list-table:: Carry chain against the Liberty (tt)
+   :header-rows: 1
+   :widths: 40 15 15 12 18
+
+   * - Figure
+     - Liberty
+     - Chain
+     - Ratio
+     - Band
+   * - CI rise to CO, per bit (ps)
+     - 123.9
+     - 126.0
+     - 1.017
+     - 15 %
+   * - CI_N rise to CO_N, per bit (ps)
+     - 131.7
+     - 132.1
+     - 1.003
+     - 15 %
+   * - Precharge, CK fall to CO_N at 0.1 VDD (ps)
+     - 171.2
+     - 184.8
+     - 1.079
+     - 15 %
+   * - Energy per bit and cycle (fJ)
+     - 92.79
+     - 93.93
+     - 1.012
+     - 10 %

@@ -401,3 +401,68 @@ findings in the following table.
        simulates the energies of the clock arcs of dp_mf, dp_dualrail and
        dp_clkdrv at every corner, and the tests char-static-11, char-load-1
        and char-invert-2.
+
+7. Findings of the Sizing Study
+===============================
+
+Drawing every point of the sizing study (Sizing Study for dp_carry) and
+carrying the chosen size into the views raised the findings in the
+following table. The figures quoted in DR-6, DR-10 to DR-12 and DR-14 are
+those of the keeper study's run of 2026-12-20 at 18:47 UTC on dp_carry with
+one output finger. Its rerun on the resized slice at 22:37 UTC (Keeper Study
+for dp_carry, Section 2) moved the glitch figures of DR-12 by up to 0.11 VDD
+and the others by at most 0.01 VDD or 0.4 ps, and left every conclusion as it
+was.
+
+.. list-table:: Findings DR-19 to DR-21
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-19
+     - A slice whose device sizes change could not be carried through
+       ``make views``. The Liberty step extracts every slice with
+       ``signoff extract`` against its committed schematic in ``cells/``,
+       which still held the old sizes, so it stopped on an LVS mismatch
+       before the new schematic was copied in. Changing one keeper length
+       in ``cells/dp_carry.tcl`` and running ``make views`` showed it.
+     - medium
+     - ``make views`` copies the built LEF and schematics first (target
+       ``schematics``), then builds the Liberty, copies it, and writes the
+       Verilog models from it. The Liberty also depends on the committed
+       schematics, so a copied schematic makes it again.
+     - The tests flow-views-1, which holds the order of the commands of
+       ``make views``, and flow-size-1 to flow-size-3, which change the
+       strong keeper's length in a scratch copy and show that the old order
+       fails to extract and the new one carries the length into
+       ``cells/dp_carry.spice`` and the extracted netlist.
+   * - DR-20
+     - With the strong keepers of dp_carry drawn at L = 0.5 um, two poly
+       licons of dp_carry, and so eight of the routed test block, came out
+       with one cut and room for two, which ``make check-cuts`` reports. A
+       gate contact was always drawn with one cut, though the poly of a long
+       gate and its li1 run to a track can hold a second one.
+     - medium
+     - Once a slice is wired, each gate contact takes a second cut one cut
+       pitch away where the poly and li1 already drawn enclose both and the
+       new cut keeps the rule table's spacings to diffusion and to every
+       other licon (``dp::double_gate_contacts`` in
+       ``layout/wiring.tcl``).
+     - The tests layout-second-1 to layout-second-11, layout-covers-1,
+       layout-covers-2 and layout-magic-5, and the cut count of every point
+       of the sizing study.
+   * - DR-21
+     - At the sweep point of three p fingers and a 0.42 um n row, the strong
+       keeper of dp_carry grew to L = 0.38 um beside a weak keeper in
+       pfet_01v8_hvt, and Magic's DRC found the standard pfet 0.335 um from
+       the hvt gate, under the 0.36 um that hvtp.3 and hvtp.4 need
+       together. The strip generator placed gates by their lengths alone.
+     - medium
+     - ``dp::strip`` widens the node between an hvt gate and a standard pfet
+       gate until their gates lie hvtp.3 plus hvtp.4 apart.
+     - The drc check of every point of the sizing study and of every slice
+       as committed.

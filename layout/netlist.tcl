@@ -69,12 +69,80 @@ proc dp::mos {name kind drain gate source bulk w l} {
     lappend devorder $name
 }
 
+# Size NAME of the slice being drawn: DEFAULT, or the value that the
+# variable DP_SIZES of the environment (a Tcl dict) gives, so that a
+# sizing sweep can draw each point from the one description
+proc dp::size {name default} {
+    if {![info exists ::env(DP_SIZES)] || $::env(DP_SIZES) eq ""} {
+        return $default
+    }
+    set sizes $::env(DP_SIZES)
+    if {[catch {dict size $sizes}]} {
+        error "DP_SIZES '$sizes' is not a list of names and values"
+    }
+    if {![dict exists $sizes $name]} {
+        return $default
+    }
+    set value [dict get $sizes $name]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "DP_SIZES: $name '$value' is not a positive number"
+    }
+    return $value
+}
+
+# COUNT parallel fingers NAME0, NAME1, ... of one device, each W wide; a
+# single finger keeps the name NAME
+proc dp::fingers {name count kind drain gate source bulk w l} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "device $name: finger count '$count' is not a positive integer"
+    }
+    if {$count == 1} {
+        dp::mos $name $kind $drain $gate $source $bulk $w $l
+        return [list $name]
+    }
+    set names {}
+    for {set i 0} {$i < $count} {incr i} {
+        dp::mos $name$i $kind $drain $gate $source $bulk $w $l
+        lappend names $name$i
+    }
+    return $names
+}
+
+# Strip items of the fingers NAMES between OUT and SUPPLY, ending on
+# SUPPLY: an odd count starts on OUT, an even one on SUPPLY
+proc dp::finger_items {names out supply} {
+    set node [expr {[llength $names] % 2 ? $out : $supply}]
+    set items [list $node]
+    foreach name $names {
+        set node [expr {$node eq $out ? $supply : $out}]
+        lappend items $name $node
+    }
+    return $items
+}
+
+# Keeper {W L} of ratio K = (W/L) keeper / (W/L) evaluation against one
+# evaluation device W_EVAL/0.15: W held at 0.42 and L on the device
+# generator's 0.01 um step, or W widened where L would fall under 0.15
+proc dp::keeper_size {k w_eval} {
+    foreach value [list $k $w_eval] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "keeper size: '$value' is not a positive number"
+        }
+    }
+    set l [expr {round(0.42 * 0.15 / ($k * $w_eval) * 100) / 100.0}]
+    if {$l >= 0.15} {
+        return [list 0.42 $l]
+    }
+    return [list [expr {ceil($k * $w_eval * 100 - 1e-6) / 100.0}] 0.15]
+}
+
 # Precharge, keepers and output inverter of one footed domino gate with
 # the differential-controlled keeper: X precharged on CK, OUT its
 # inverter, Z the strong keeper's gate, Y the clock inverse, PBULK and
-# NBULK the bodies, WEAK and STRONG the keepers' {W L}. Devices are named
-# with SUFFIX.
-proc dp::keeper_gate {suffix x out z y pbulk nbulk weak strong} {
+# NBULK the bodies, WEAK and STRONG the keepers' {W L}. The output
+# inverter has P_FINGERS pfet fingers of 0.84 um and an nfet N_W wide.
+# Devices are named with SUFFIX; returns the names of the pfet fingers.
+proc dp::keeper_gate {suffix x out z y pbulk nbulk weak strong {p_fingers 1} {n_w 0.84}} {
     lassign $weak weak_w weak_l
     lassign $strong strong_w strong_l
     dp::mos MP_P$suffix  pfet     $x   CK   VPWR $pbulk 0.84 0.15
@@ -82,8 +150,8 @@ proc dp::keeper_gate {suffix x out z y pbulk nbulk weak strong} {
     dp::mos MP_KS$suffix pfet     $x   $z   VPWR $pbulk $strong_w $strong_l
     dp::mos MP_S$suffix  pfet     $z   $out $y   $pbulk 0.42 0.15
     dp::mos MP_D$suffix  pfet     $z   $x   VPWR $pbulk 0.42 0.15
-    dp::mos MN_O$suffix  nfet     $out $x   VGND $nbulk 0.84 0.15
-    dp::mos MP_O$suffix  pfet     $out $x   VPWR $pbulk 0.84 0.15
+    dp::mos MN_O$suffix  nfet     $out $x   VGND $nbulk $n_w 0.15
+    dp::fingers MP_O$suffix $p_fingers pfet $out $x VPWR $pbulk 0.84 0.15
 }
 
 # function OUTPUT EXPRESSION, in Verilog syntax over the input ports

@@ -80,13 +80,29 @@ proc dp::strip {name row x0 items} {
     set xs [list [dp::snap $x0]]
     set gates {}
     set x $x0
+    set previous ""
     foreach dev $devs {
+        set kind [dict get [dp::device $dev] kind]
         set l [dict get [dp::device $dev] l]
         set step [dp::snap [expr {max($pitch, $l / 2.0 + $reach)}] up]
+
+        # an hvt gate beside a standard one: the node between them is
+        # widened until the hvtp edge keeps its spacing to the other gate
+        if {$previous ne "" && $row eq "p" && ($kind eq "pfet_hvt") != ($previous eq "pfet_hvt")} {
+            set gap [expr {$x - $edge + $step - $l / 2.0}]
+            set need [expr {[dp::rule hvtp.3] + [dp::rule hvtp.4]}]
+            if {$gap < $need - 1e-6} {
+                set x [dp::snap [expr {$x + $need - $gap}] up]
+                lset xs end $x
+            }
+        }
+
         set x [expr {$x + $step}]
         lappend gates [dp::snap $x]
+        set edge [expr {[dp::snap $x] + $l / 2.0}]
         set x [expr {$x + $step}]
         lappend xs [dp::snap $x]
+        set previous $kind
     }
     if {$row eq "n"} {
         set y1 $ndiff_bottom
@@ -126,12 +142,8 @@ proc dp::strip {name row x0 items} {
         set net [string trimleft $node ~]
         set entry [dict create net $net x $xc contacted 0]
         if {[string index $node 0] ne "~"} {
-            # cuts stay centred on the column, so li1 and met1 keep to it
-            set room_l [expr {$i == 0 ? $left + [dp::rule licon.5c] : $left + [dp::rule licon.11]}]
-            set room_r [expr {$i == [llength $nodes] - 1 ? $right - [dp::rule licon.5c] : $right - [dp::rule licon.11]}]
-            set reach [expr {min($xc - $room_l, $room_r - $xc)}]
-            set room_l [expr {$xc - $reach}]
-            set room_r [expr {$xc + $reach}]
+            lassign [dp::node_room $xc $left $right [expr {$i == 0}] \
+                [expr {$i == [llength $nodes] - 1}]] room_l room_r
             set cuts [dp::cut_fill $contact $room_l [expr {$y1 + [dp::rule licon.5a]}] \
                 $room_r [expr {$y2 - [dp::rule licon.5a]}] [dp::rule licon.1] [dp::rule licon.2]]
             set cx [lindex $cuts 0]
@@ -167,6 +179,25 @@ proc dp::strip {name row x0 items} {
 # diffusion past the centre of a strip's end node: half a cut and licon.5c
 proc dp::node_end {} {
     return [expr {[dp::half licon.1] + [dp::rule licon.5c]}]
+}
+
+# x range for the cuts of a node on column XC whose diffusion runs from
+# LEFT to RIGHT, licon.5c inside a strip end and licon.11 from a gate. It is
+# kept centred on the column, so that li1 and met1 keep to it and clear by
+# li.3 the li1 of a gate run up beside the diffusion.
+proc dp::node_room {xc left right first last} {
+    foreach value [list $xc $left $right] {
+        if {![string is double -strict $value]} {
+            error "node room: '$value' is not a length"
+        }
+    }
+    if {$xc <= $left || $xc >= $right} {
+        error "node room: column $xc is outside its diffusion $left to $right"
+    }
+    set room_l [expr {$left + [dp::rule [expr {$first ? "licon.5c" : "licon.11"}]]}]
+    set room_r [expr {$right - [dp::rule [expr {$last ? "licon.5c" : "licon.11"}]]}]
+    set reach [expr {min($xc - $room_l, $room_r - $xc)}]
+    return [list [expr {$xc - $reach}] [expr {$xc + $reach}]]
 }
 
 # x of the first node column of a slice

@@ -11,6 +11,7 @@ namespace eval dp {
     variable strips   [dict create]
     variable drawn    {}
     variable ties     [dict create]
+    variable painted  [dict create]
 
     # Template, in um from the cell's bottom edge in orientation N
     variable rail_half     0.24
@@ -149,16 +150,37 @@ proc dp::area {x1 y1 x2 y2} {
     set ya [dp::snap [expr {min($y1, $y2)}]]
     set yb [dp::snap [expr {max($y1, $y2)}]]
     dp::magic box values ${xa}um ${ya}um ${xb}um ${yb}um
+    return [list $xa $ya $xb $yb]
 }
 
+# Every rectangle painted is kept by layer, so that the second cuts of the
+# finished slice can be placed against the shapes drawn so far
 proc dp::draw {layer x1 y1 x2 y2} {
-    dp::area $x1 $y1 $x2 $y2
+    variable painted
+    dict lappend painted $layer [dp::area $x1 $y1 $x2 $y2]
     dp::magic paint $layer
 }
 
+# A kept rectangle that an erase reaches is dropped whole. That can only
+# cost a second cut, never place one on a shape that is gone.
 proc dp::clear {layer x1 y1 x2 y2} {
-    dp::area $x1 $y1 $x2 $y2
+    variable painted
+    set box [dp::area $x1 $y1 $x2 $y2]
     dp::magic erase $layer
+    if {[dict exists $painted $layer]} {
+        dict set painted $layer [lmap rect [dict get $painted $layer] {
+            if {[dp::overlaps [list $rect] $box]} continue
+            set rect
+        }]
+    }
+}
+
+proc dp::painted {layer} {
+    variable painted
+    if {![dict exists $painted $layer]} {
+        return {}
+    }
+    return [dict get $painted $layer]
 }
 
 # a square cut of TYPE centred on x, y
@@ -210,11 +232,13 @@ proc dp::begin {name sites} {
     variable strips
     variable drawn
     variable ties
+    variable painted
     set dp::sites $sites
     set width [dp::snap [expr {$sites * $site}]]
     set strips [dict create]
     set drawn {}
     set ties [dict create]
+    set painted [dict create]
     dp::check_template
     # a first load from inside a proc leaves Magic's box tool unusable
     uplevel #0 [list cellname create $name]
@@ -262,6 +286,26 @@ proc dp::frame {} {
     }
 }
 
+# close a slice begun wide on the least whole sites that hold its strips
+proc dp::fit_width {} {
+    variable strips
+    variable site
+    variable width
+    if {![dict size $strips]} {
+        error "fit width: no strips drawn"
+    }
+    set right 0.0
+    dict for {name info} $strips {
+        set right [expr {max($right, [dict get $info right])}]
+    }
+    set sites [expr {int(ceil(($right + [dp::side_clearance]) / $site - 1e-6))}]
+    if {$sites > $dp::sites} {
+        error "fit width: strips need $sites sites, begun with $dp::sites"
+    }
+    set dp::sites $sites
+    set width [dp::snap [expr {$sites * $site}]]
+}
+
 # least distance from a cell edge to diffusion, so that the implant that Magic
 # grows around it keeps half the implant spacing from the edge
 proc dp::side_clearance {} {
@@ -275,6 +319,7 @@ proc dp::finish {class} {
     foreach name $dp::devorder {
         if {$name ni $drawn} {error "device $name is in the netlist but not drawn"}
     }
+    dp::double_gate_contacts
     # with units in microns Magic reads these boxes in microns
     property FIXED_BBOX "0 0 $width $height"
     property LEFclass $class

@@ -121,6 +121,170 @@ proc dp::join_nodes {nstrip nindex pstrip pindex} {
 }
 
 # ---------------------------------------------------------------------------
+# Second cuts
+# ---------------------------------------------------------------------------
+
+# Boxes are {x1 y1 x2 y2} in um, low corner first
+proc dp::check_box {box} {
+    if {[catch {llength $box} count] || $count != 4} {
+        error "'$box' is not a box"
+    }
+    foreach value $box {
+        if {![string is double -strict $value]} {
+            error "'$box' is not a box"
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "'$box' is not a box"
+    }
+    return $box
+}
+
+proc dp::grow {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+# whether any of RECTS shares area with BOX
+proc dp::overlaps {rects box} {
+    lassign $box x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect u1 v1 u2 v2
+        if {$u1 < $x2 - 1e-6 && $u2 > $x1 + 1e-6 && $v1 < $y2 - 1e-6 && $v2 > $y1 + 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# whether the union of RECTS covers BOX, tried at the middle of every cell
+# of the grid that the rectangle edges cut BOX into. BOX is first shrunk by
+# 1e-6 um, so that an enclosure met exactly is not lost to rounding.
+proc dp::covers {rects box} {
+    lassign [dp::grow $box -1e-6 -1e-6] x1 y1 x2 y2
+    set near {}
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    foreach rect $rects {
+        if {![dp::overlaps [list $rect] $box]} continue
+        lappend near $rect
+        lassign $rect u1 v1 u2 v2
+        foreach x [list $u1 $u2] {
+            if {$x > $x1 && $x < $x2} {lappend xs $x}
+        }
+        foreach y [list $v1 $v2] {
+            if {$y > $y1 && $y < $y2} {lappend ys $y}
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x [expr {([lindex $xs $i-1] + [lindex $xs $i]) / 2.0}]
+        for {set j 1} {$j < [llength $ys]} {incr j} {
+            set y [expr {([lindex $ys $j-1] + [lindex $ys $j]) / 2.0}]
+            set inside 0
+            foreach rect $near {
+                lassign $rect u1 v1 u2 v2
+                if {$x > $u1 && $x < $u2 && $y > $v1 && $y < $v2} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# whether RECTS enclose BOX by ALL_ROUND, and by ONE_WAY on both sides
+# along x or along y
+proc dp::encloses {rects box all_round one_way} {
+    expr {[dp::covers $rects [dp::grow $box $one_way $all_round]]
+        || [dp::covers $rects [dp::grow $box $all_round $one_way]]}
+}
+
+# A poly licon CUT gets its second one cut pitch away along +y, -y, +x or
+# -x, where POLY and LI enclose both cuts as the table asks and the new cut
+# keeps its clearance to each rectangle list of KEEP, given with its rule.
+# Returns the new cut, or an empty list where none fits.
+proc dp::second_cut {cut poly li keep} {
+    dp::check_box $cut
+    foreach rect [concat $poly $li] {
+        dp::check_box $rect
+    }
+    lassign $cut x1 y1 x2 y2
+    set step [expr {[dp::rule licon.1] + [dp::rule licon.2]}]
+    foreach {dx dy} {0 1 0 -1 1 0 -1 0} {
+        set second [lmap value [list $x1 $y1 $x2 $y2] offset [list $dx $dy $dx $dy] {
+            dp::snap [expr {$value + $offset * $step}]
+        }]
+        lassign $second u1 v1 u2 v2
+        set pair [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
+            [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+        if {![dp::encloses $poly $pair [dp::rule licon.8] [dp::rule licon.8a]]
+                || ![dp::encloses $li $pair 0 [dp::rule li.5]]} {
+            continue
+        }
+        set clear 1
+        foreach {rects rule} $keep {
+            set space [dp::rule $rule]
+            if {[dp::overlaps $rects [dp::grow $second $space $space]]} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $second
+        }
+    }
+    return {}
+}
+
+# Runs on the wired slice, because the li1 that can hold a second cut is
+# mostly the run to a track, drawn after the contact. A contact with a poly
+# licon already at the least spacing is taken to have its pair.
+proc dp::double_gate_contacts {} {
+    variable strips
+    set diffusion {}
+    set pplus {}
+    dict for {name strip} $strips {
+        set rect [list [dict get $strip left] [dict get $strip y1] \
+            [dict get $strip right] [dict get $strip y2]]
+        lappend diffusion $rect
+        if {[dict get $strip row] eq "p"} {
+            lappend pplus $rect
+        }
+    }
+    foreach layer {ndiff pdiff nsubdiff psubdiff} {
+        lappend diffusion {*}[dp::painted $layer]
+    }
+    foreach layer {pdiff psubdiff} {
+        lappend pplus {*}[dp::painted $layer]
+    }
+    set licons {}
+    foreach layer {polycont ndiffc pdiffc nsubdiffcont psubdiffcont} {
+        lappend licons {*}[dp::painted $layer]
+    }
+    set poly [dp::painted poly]
+    set li [dp::painted locali]
+    set near [expr {[dp::rule licon.2] + $dp::grid}]
+
+    foreach cut [dp::painted polycont] {
+        set others [lsearch -all -inline -exact -not [dp::painted polycont] $cut]
+        if {[dp::overlaps $others [dp::grow $cut $near $near]]} continue
+        set second [dp::second_cut $cut $poly $li \
+            [list $diffusion licon.14 $pplus licon.9 $licons licon.2]]
+        if {[llength $second]} {
+            dp::draw polycont {*}$second
+            lappend licons $second
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Straight wires
 # ---------------------------------------------------------------------------
 
@@ -138,4 +302,44 @@ proc dp::lih {y x1 x2} {
 proc dp::liv {x y1 y2} {
     set b [dp::half li.1]
     dp::draw locali [expr {$x - $b}] $y1 [expr {$x + $b}] $y2
+}
+
+# ---------------------------------------------------------------------------
+# Fingers
+# ---------------------------------------------------------------------------
+
+# poly bar joining gates FIRST to LAST of a strip past the diffusion edge
+# away from the tracks (the top of a p strip), so that the li1 of the nodes
+# between the fingers can still run to the rail and to the tracks
+proc dp::gate_strap {strip first last} {
+    variable strips
+    set row [dict get $strips $strip row]
+    set gates [lrange [dict get $strips $strip gates] $first $last]
+    if {[llength $gates] < 2} {
+        error "gate strap $strip: gates $first to $last are fewer than two"
+    }
+    set nets [lsort -unique [lmap gate $gates {dict get $gate net}]]
+    if {[llength $nets] != 1} {
+        error "gate strap $strip: gates of nets $nets"
+    }
+    set left [lindex $gates 0]
+    set right [lindex $gates end]
+    set x1 [expr {[dict get $left x] - [dict get $left l] / 2.0}]
+    set x2 [expr {[dict get $right x] + [dict get $right l] / 2.0}]
+    set width [dp::rule poly.1a]
+    if {$row eq "p"} {
+        set y1 [expr {[dict get $strips $strip y2] + [dp::rule poly.4]}]
+        set y2 [expr {$y1 + $width}]
+        set reach [dict get $strips $strip y2]
+    } else {
+        set y2 [expr {[dict get $strips $strip y1] - [dp::rule poly.4]}]
+        set y1 [expr {$y2 - $width}]
+        set reach [dict get $strips $strip y1]
+    }
+    dp::draw poly $x1 $y1 $x2 $y2
+    foreach gate $gates {
+        set x [dict get $gate x]
+        set half [expr {[dict get $gate l] / 2.0}]
+        dp::draw poly [expr {$x - $half}] [expr {min($y1, $reach)}] [expr {$x + $half}] [expr {max($y2, $reach)}]
+    }
 }

@@ -401,6 +401,174 @@ test order-rows-1 {a clock bench log without the order fails} -body {
 } -returnCodes error -match glob -result {*measure order_ps failed}
 
 # ---------------------------------------------------------------------------
+# Carry chain
+# ---------------------------------------------------------------------------
+
+test chain-judge-1 {a chain delay 14.9 % over the Liberty arc passes} {
+    lindex [compare::judge_chain 114.9 100] 1
+} pass
+
+test chain-judge-2 {a chain delay 15.1 % over the Liberty arc fails} {
+    lindex [compare::judge_chain 115.1 100] 1
+} fail
+
+test chain-judge-3 {a chain delay 14.9 % under the Liberty arc passes} {
+    lindex [compare::judge_chain 85.1 100] 1
+} pass
+
+test chain-judge-4 {a chain delay 15.1 % under the Liberty arc fails} {
+    lindex [compare::judge_chain 84.9 100] 1
+} fail
+
+test chain-judge-5 {a chain delay of zero fails} {
+    compare::judge_chain 0 100
+} {- fail}
+
+test chain-judge-6 {a chain delay that is not a number is an error} -body {
+    compare::judge_chain nan 100
+} -returnCodes error -result {'nan' is not a number}
+
+test chain-rows-1 {a chain log without a measure fails} -body {
+    set text [regsub -line {^rise2_6 .*$} [slurp tests/cases/chain_carry.txt] {}]
+    compare::chain_rows [handcalc::read_liberty lib/datapath_tt.lib] [log_folder chain_missing $text] $tt
+} -returnCodes error -match glob -result {*chain_missing/deck.log: no measure rise2_6}
+
+test chain-rows-2 {a Liberty without the CI_N arc fails} -body {
+    set text [slurp lib/datapath_tt.lib]
+    set path [spit no_ci_n.lib [string map {{related_pin : "CI_N";} {related_pin : "MFY_N";}} $text]]
+    compare::chain_rows [handcalc::read_liberty $path] [log_folder chain_no_arc \
+        [slurp tests/cases/chain_carry.txt]] $tt
+} -returnCodes error -result {Liberty: dp_carry has no rising arc from CI_N to CO_N}
+
+# ---------------------------------------------------------------------------
+# Carry chain: precharge and energy
+# ---------------------------------------------------------------------------
+
+set chain_lib tests/cases/compare_chain_lib.txt
+
+# a copy of the made-up chain library with MAP applied to its text
+proc edited_chain_lib {name map} {
+    global chain_lib
+    spit $name [string map $map [slurp $chain_lib]]
+}
+
+test precharge-judge-1 {a precharge 14.9 % over the Liberty figure passes} {
+    lindex [compare::judge_precharge 114.9 100] 1
+} pass
+
+test precharge-judge-2 {a precharge 15.1 % over the Liberty figure fails} {
+    lindex [compare::judge_precharge 115.1 100] 1
+} fail
+
+test precharge-judge-3 {a precharge 14.9 % under the Liberty figure passes} {
+    lindex [compare::judge_precharge 85.1 100] 1
+} pass
+
+test precharge-judge-4 {a precharge 15.1 % under the Liberty figure fails} {
+    lindex [compare::judge_precharge 84.9 100] 1
+} fail
+
+test precharge-judge-5 {a missing precharge is an error} -body {
+    compare::judge_precharge "" 100
+} -returnCodes error -result {'' is not a number}
+
+test precharge-slew-1 {the chain's CK ramp of 50 ps is a 30 ps slew} {
+    format %.4f [compare::chain_clock_slew]
+} 0.0300
+
+# CK fall arc at 30 ps into the fall capacitance of the carry net, plus
+# 40/60 of the fall transition: CO 151 + 30 ps, CO_N 142.2 + 30.6 ps
+test precharge-liberty-1 {CO is taken where it is the slower rail} {
+    lassign [compare::liberty_precharge [handcalc::read_liberty $chain_lib]] time output
+    list [format %.2f $time] $output
+} {181.00 CO}
+
+test precharge-liberty-2 {CO_N is taken where it is the slower rail} {
+    set path [edited_chain_lib slow_co_n.lib {{"0.119, 0.155", "0.164, 0.2"} {"0.139, 0.175", "0.184, 0.22"}}]
+    lassign [compare::liberty_precharge [handcalc::read_liberty $path]] time output
+    list [format %.2f $time] $output
+} {192.80 CO_N}
+
+test precharge-liberty-3 {a Liberty without the CK fall arc to CO_N fails} -body {
+    regsub {cell_fall( \(delay_grid\) \{\s*values \("0\.119)} [slurp $chain_lib] {cell_rise\1} text
+    set path [spit no_ck_co_n.lib $text]
+    compare::liberty_precharge [handcalc::read_liberty $path]
+} -returnCodes error -result {Liberty: dp_carry has no falling arc from CK to CO_N}
+
+test precharge-liberty-4 {a Liberty without dp_sum's CI fall capacitance fails} -body {
+    set path [edited_chain_lib no_sum_fall.lib {{fall_capacitance : 0.0027;} {}}]
+    compare::liberty_precharge [handcalc::read_liberty $path]
+} -returnCodes error -result {Liberty: pin (CI) has no fall_capacitance}
+
+test precharge-row-1 {the stand-in chain's precharge against the made-up Liberty} {
+    set row [compare::precharge_row [handcalc::read_liberty $chain_lib] \
+        [log_folder precharge_good [slurp tests/cases/chain_carry.txt]] $tt]
+    list [lindex $row 0] [format %.2f [lindex $row 1]] [format %.2f [lindex $row 2]] [lindex $row 4] [lindex $row 5]
+} {{chain precharge, CK fall to CO 10 % (ps)} 181.00 170.79 pass {15 %}}
+
+test precharge-row-2 {a chain log without CK's fall fails} -body {
+    set text [regsub -line {^ckfall2 .*$} [slurp tests/cases/chain_carry.txt] {}]
+    compare::precharge_row [handcalc::read_liberty $chain_lib] [log_folder precharge_no_ck $text] $tt
+} -returnCodes error -match glob -result {*precharge_no_ck/deck.log: no measure ckfall2}
+
+test chain-energy-judge-1 {an energy 9.9 % over the Liberty sum passes} {
+    lindex [compare::judge_chain_energy 109.9 100] 1
+} pass
+
+test chain-energy-judge-2 {an energy 10.1 % over the Liberty sum fails} {
+    lindex [compare::judge_chain_energy 110.1 100] 1
+} fail
+
+test chain-energy-judge-3 {an energy 9.9 % under the Liberty sum passes} {
+    lindex [compare::judge_chain_energy 90.1 100] 1
+} pass
+
+test chain-energy-judge-4 {an energy 10.1 % under the Liberty sum fails} {
+    lindex [compare::judge_chain_energy 89.9 100] 1
+} fail
+
+test chain-energy-judge-5 {a missing energy is an error} -body {
+    compare::judge_chain_energy "" 100
+} -returnCodes error -result {'' is not a number}
+
+# Mean of the CO and CO_N cycles in fJ. The arcs rise at the stand-in's CI
+# slews of 93.9 and 100.0 ps into 4.4 and 4.7 fF, and CK's arcs fall at
+# 30 ps into 4.0 and 4.3 fF.
+test chain-energy-liberty-1 {the cycle sums pin, arc and load terms of both rails} {
+    lassign [compare::liberty_chain_energy [handcalc::read_liberty $chain_lib] \
+        [chain::carry_figures tests/cases/chain_carry.txt 1.8]] terms total
+    list [lmap term $terms {format %.4f [lindex $term 1]}] [format %.4f $total]
+} {{-2.0000 18.6000 0.4000 0.5000 -0.2000 0.1000 3.0000 0.9000 31.7446 27.2150 14.7420} 95.0016}
+
+test chain-energy-liberty-2 {a Liberty without CK's own energy fails} -body {
+    set path [edited_chain_lib no_ck_energy.lib {{fall_power (scalar) { values ("0.0186"); }} {}}]
+    compare::liberty_chain_energy [handcalc::read_liberty $path] \
+        [chain::carry_figures tests/cases/chain_carry.txt 1.8]
+} -returnCodes error -result {Liberty: internal_power has 0 fall_power groups, not one}
+
+test chain-energy-liberty-3 {a garbled arc energy fails} -body {
+    set path [edited_chain_lib garbled_chain_energy.lib {{"0.0296, 0.0341"} {"0.0296, 0.03x1"}}]
+    compare::liberty_chain_energy [handcalc::read_liberty $path] \
+        [chain::carry_figures tests/cases/chain_carry.txt 1.8]
+} -returnCodes error -result {Liberty: rise_power value '0.03x1' is not a number}
+
+test chain-energy-liberty-4 {a CI slew off the grid fails} -body {
+    set figures [dict replace [chain::carry_figures tests/cases/chain_carry.txt 1.8] slew_co_n_ps 150.0]
+    compare::liberty_chain_energy [handcalc::read_liberty $chain_lib] $figures
+} -returnCodes error -result {Liberty: 0.15 is off the grid of dp_carry CI_N to CO_N rise_power, input slew (0.01, 0.1)}
+
+test chain-energy-row-1 {the stand-in chain's energy against the made-up Liberty} {
+    set row [compare::chain_energy_row [handcalc::read_liberty $chain_lib] \
+        [log_folder chain_energy_good [slurp tests/cases/chain_carry.txt]] $tt]
+    list [lindex $row 0] [format %.2f [lindex $row 1]] [format %.2f [lindex $row 2]] [lindex $row 4] [lindex $row 5]
+} {{chain energy per bit and cycle (fJ)} 95.00 90.14 pass {10 %}}
+
+test chain-energy-row-2 {a chain log without the second cycle's charge fails} -body {
+    set text [regsub -line {^charge2 .*$} [slurp tests/cases/chain_carry.txt] {}]
+    compare::chain_energy_row [handcalc::read_liberty $chain_lib] [log_folder chain_no_charge $text] $tt
+} -returnCodes error -match glob -result {*chain_no_charge/deck.log: no measure charge2}
+
+# ---------------------------------------------------------------------------
 # Real runs at tt
 # ---------------------------------------------------------------------------
 
@@ -428,7 +596,7 @@ proc real_verdicts {prefix} {
 
 test real-1 {the run at tt exits 0 with every figure passing} {
     list [lindex [outcome] 0] [regexp -line -inline {^\d+ figures: .*$} [lindex [outcome] 1]]
-} {0 {{15 figures: 15 pass, 0 fail, 0 not compared}}}
+} {0 {{19 figures: 19 pass, 0 fail, 0 not compared}}}
 
 test real-energy-1 {the hand calculation agrees with the Liberty cycle} {
     real_verdicts "energy per cycle"
@@ -501,5 +669,73 @@ test real-order-2 {the real Liberty with CKD's rise taken for its fall fails the
     outcome
     verdicts [compare::order_rows [handcalc::read_liberty $path] [file join $real order]]
 } {pass fail fail}
+
+test real-chain-1 {the carry chain agrees with the Liberty CI arcs on both rails} {
+    concat [real_verdicts "CI rise to CO per bit"] [real_verdicts "CI_N rise to CO_N per bit"]
+} {pass pass}
+
+test real-chain-2 {the real chain against twice and half the Liberty arcs fails} {
+    outcome
+    set verdicts {}
+    foreach row [compare::chain_rows [handcalc::read_liberty lib/datapath_tt.lib] [file join $real chain] $tt] {
+        lassign $row figure reference value
+        lappend verdicts [lindex [compare::judge_chain $value [expr {2 * $reference}]] 1] \
+            [lindex [compare::judge_chain $value [expr {$reference / 2}]] 1]
+    }
+    return $verdicts
+} {fail fail fail fail}
+
+test real-chain-3 {the chain's precharge and energy agree with the Liberty} {
+    list [real_verdicts "chain precharge"] [real_verdicts "chain energy"]
+} {pass pass}
+
+test real-chain-4 {the real chain against twice and half the Liberty figures fails} {
+    outcome
+    set library [handcalc::read_liberty lib/datapath_tt.lib]
+    set verdicts {}
+    foreach row [list [compare::precharge_row $library [file join $real chain] $tt] \
+            [compare::chain_energy_row $library [file join $real chain] $tt]] judge {judge_precharge judge_chain_energy} {
+        lassign $row figure reference value
+        lappend verdicts [lindex [compare::$judge $value [expr {2 * $reference}]] 1] \
+            [lindex [compare::$judge $value [expr {$reference / 2}]] 1]
+    }
+    return $verdicts
+} {fail fail fail fail}
+
+test real-chain-5 {the real Liberty with CK's rise arcs taken for its fall fails the precharge} {
+    set text [slurp lib/datapath_tt.lib]
+    set from [string first "cell (dp_carry) \{" $text]
+    foreach output {CO CO_N} {
+        set start [string first "pin ($output) \{" $text $from]
+        set end [string first "internal_power" $text $start]
+        set swapped [string map {cell_rise cell_fall cell_fall cell_rise
+            rise_transition fall_transition fall_transition rise_transition} [string range $text $start $end]]
+        set text [string replace $text $start $end $swapped]
+    }
+    set path [spit swapped_precharge.lib $text]
+    outcome
+    lindex [compare::precharge_row [handcalc::read_liberty $path] [file join $real chain] $tt] 4
+} fail
+
+test real-chain-6 {the real Liberty sum without the load's charge or CK's energy, or with either twice, fails} {
+    outcome
+    set figures [chain::carry_figures [file join $real chain deck.log] 1.8]
+    set value [dict get $figures energy_fj]
+    lassign [compare::liberty_chain_energy [handcalc::read_liberty lib/datapath_tt.lib] $figures] terms total
+    set load 0.0
+    set clock 0.0
+    foreach term $terms {
+        lassign $term name energy
+        if {$name eq "load C x VDD^2"} {
+            set load [expr {$load + $energy}]
+        } elseif {$name in {"CK pin rise" "CK pin fall"}} {
+            set clock [expr {$clock + $energy}]
+        }
+    }
+    lmap sum [list $total [expr {$total - $load}] [expr {$total + $load}] \
+            [expr {$total - $clock}] [expr {$total + $clock}]] {
+        lindex [compare::judge_chain_energy $value $sum] 1
+    }
+} {pass fail fail fail fail}
 
 cleanupTests

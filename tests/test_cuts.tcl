@@ -216,12 +216,15 @@ proc build_slice {work cell} {
 #
 # dp_carry: a diffusion node that carries contacts is one connection. The
 # devices of W = 0.84 um give two cuts, those of W = 0.42 um one, as a second
-# needs 0.61 um. Contacted nodes by strip:
-#   PA1 3, PB1 3, NA 4 (NA is left bare), NB2 2, NB1 4   W 0.84   16 double
+# needs 0.61 um. With two output fingers, PA1 holds VPWR, CO, VPWR and XA,
+# and PB1 holds XB, VPWR, CO_N and VPWR. Contacted nodes by strip:
+#   PA1 4, PB1 4, NA 4 (NA is left bare), NB2 2, NB1 4   W 0.84   18 double
 #   PA2 3, P2 6, PB2 3, NY 2                             W 0.42   14 single
 # Each of the 19 gate contacts (6 gate pins, 10 gate_to, 3 shared gates) is
-# one cut on a poly pad too small for two, so 30 + 19 = 49 connections and
-# 14 + 19 = 33 single, with none that could hold two.
+# one cut on a poly pad too small for two, and the second finger of each
+# output inverter is reached by a poly strap with no contact of its own, so
+# 32 + 19 = 51 connections and 14 + 19 = 33 single, with none that could
+# hold two.
 test cuts-slices-1 {licon counts of the built slices match the hand count} -body {
     set work [file join $scratch slices]
     file delete -force $work
@@ -232,6 +235,6 @@ test cuts-slices-1 {licon counts of the built slices match the hand count} -body
         string cat $cell = [file join $work build gds $cell.gds]
     }]] status output
     list $built $status $output [lmap cell {dp_carry dp_tap dp_end} { counts $cell licon }]
-} -result {{1 1 1} 0 {} {{49 33 0} {2 0 0} {2 0 0}}}
+} -result {{1 1 1} 0 {} {{51 33 0} {2 0 0} {2 0 0}}}
 
 cleanupTests

@@ -69,12 +69,12 @@ test floorplan-ties-8 {the test block keeps every row within the tie distance} {
     set slices [block_slices]
     list [llength [dict get [fp::place $plan $slices] placements]] \
         [lmap row [dict get $plan rows] { fp::check_ties $slices $row row }]
-} {33 {17.430 17.430 17.430 17.430 26.350}}
+} {33 {18.840 18.840 18.840 18.840 26.350}}
 
 test floorplan-ties-9 {a test block row without the tap between dp_carry and dp_sum is refused} -body {
     fp::check_ties [block_slices] \
         {{"" dp_end} {"" dp_mf} {"" dp_tap} {"" dp_carry} {"" dp_sum} {"" dp_end}} "row 0"
-} -returnCodes error -result {row 0: 31.510 um between ties at 35.420 um and 66.930 um, over the 28.0 um tie distance}
+} -returnCodes error -result {row 0: 34.730 um between ties at 38.180 um and 72.910 um, over the 28.0 um tie distance}
 
 # ---------------------------------------------------------------------------
 # Placement
@@ -159,7 +159,7 @@ test floorplan-input-9 {a LEF cut off inside a macro is refused} -body {
 
 testConstraint openroad [expr {[auto_execok openroad] ne ""}]
 
-# Two dp_carry slices between ends put the ties 30.82 um apart, which the
+# Two dp_carry slices between ends put the ties 34.5 um apart, which the
 # tiler must refuse before it places anything.
 test floorplan-tiler-1 {the tiler refuses a floorplan past the tie distance} -constraints openroad -body {
     set plan [write_case wide.fp [join {
@@ -175,7 +175,7 @@ test floorplan-tiler-1 {the tiler refuses a floorplan past the tie distance} -co
             TRACKS=[file join $platform make_tracks.tcl] MODELS=[file normalize build/model] \
             openroad -exit -no_splash -threads 1 macro/tiler.tcl 2>@1
     } output]
-    list $status [regexp {30\.820 um between ties at 0\.690 um and 31\.510 um, over the 28\.0 um tie distance} $output] \
+    list $status [regexp {34\.500 um between ties at 0\.690 um and 35\.190 um, over the 28\.0 um tie distance} $output] \
         [file exists [file join $scratch tiled testblock.odb]]
 } -result {1 1 0}
 

@@ -392,7 +392,7 @@ test study-late-4 {the interpolation meets the table at a grid point and between
     set table [arc_table $library dp_carry CO CI cell_rise]
     list [char::interpolate $library $table 0.0230506 0.00130294] \
         [format %.6f [char::interpolate $library $table 0.0230506 [expr {(0.00130294 + 0.0033953) / 2}]]]
-} {0.119534 0.126958}
+} {0.0997678 0.103997}
 
 test study-late-5 {a point off the Liberty grid fails} -body {
     char::interpolate $library [arc_table $library dp_carry CO CI cell_rise] 0.005 $late_load

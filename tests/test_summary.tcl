@@ -686,9 +686,9 @@ test summary-slice-2 {a model wider than the LEF fails} -body {
     char::slice_figures $slices_lef $slices_spice $slice_model case_slice_wide
 } -returnCodes error -result {tests/cases/summary_model.tcl: width 5.520 um, but tests/cases/summary_slices.lef gives 9.20 um}
 
-test summary-slice-3 {the committed dp_carry is 14.72 um by 4.08 um with 22 devices} {
+test summary-slice-3 {the committed dp_carry is 16.56 um by 4.08 um with 24 devices} {
     list {*}[char::lef_size lef/dp_carry.lef dp_carry] [char::device_count cells/dp_carry.spice dp_carry]
-} {14.720 4.080 22}
+} {16.560 4.080 24}
 
 test summary-slice-4 {the area table of a tree with no LEF of dp_mf fails} -body {
     char::area_lines $scratch

@@ -23,8 +23,10 @@ The parts built so far are listed in the following table.
 | characteriser | `char/char.tcl`   | Liberty of the slices at tt, ss and ff from ngspice runs        |
 | domino benches | `benches/decks.tcl` | cascade, hold, glitch and charge-sharing decks of dp_carry, dp_mf, dp_sum and dp_dualrail, and the clock-order deck of dp_clkdrv, run by sign-off |
 | keeper study | `benches/keeper_study.tcl` | keeper sweeps of the extracted dp_carry and the worst branch of dp_mf, written to `reports/keeper_study.txt` |
+| chain bench | `benches/chain.tcl` | eight-bit ripple carry chains of the extracted dp_carry and of the kit's fa_1 and maj3_1 |
+| sizing study | `benches/sizing_study.tcl` | output inverter and evaluation sizing of dp_carry, every point drawn, extracted and simulated, written to `reports/sizing_study.txt` |
 
-The datasheet (`doc/datasheet.rst`), the keeper study (`doc/keeper_study.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
+The datasheet (`doc/datasheet.rst`), the keeper study (`doc/keeper_study.rst`), the sizing study (`doc/sizing_study.rst`) and the design review (`doc/design_review.rst`) are kept in `doc/`.
 
 ## 2. Building and Testing
 
@@ -34,12 +36,14 @@ The commands are given in the following table. Each is run from the top of the r
 |----------------|---------------------------------------------------------------------------------|
 | `make`         | builds every view under `build/`, the routed test block, `reports/cuts.csv` and the Liberty |
 | `make liberty` | extracts the slices with `signoff extract` and characterises them (`char/char.tcl`) into `build/lib/` |
-| `make views`   | copies the built LEF, schematics, Liberty and Verilog models over the committed ones |
+| `make views`   | copies the built LEF and schematics over the committed ones, then builds the Liberty from them and copies it and the Verilog models; after a change of size in `cells/NAME.tcl` this one command carries it into every committed view |
 | `make summary` | prints the datasheet's delay, capacitance, leakage, area, stage-1 timing and clock-column tables from the committed Liberty |
 | `make benches` | rewrites the five bench decks under `benches/` from `benches/decks.tcl` |
 | `make study`   | runs the keeper study on the extracted dp_carry and dp_mf (306 ngspice runs, 11 to 14 minutes on three jobs) and rewrites `reports/keeper_study.txt` |
+| `make chain`   | runs the carry chains at tt and ss (`CHAIN_CORNERS` sets the corners) and prints the carry delay per bit, energy per bit and precharge time beside fa_1 and maj3_1 |
+| `make sizing`  | runs the sizing study of dp_carry (117 ngspice runs, about 12 minutes on eight jobs) and rewrites `reports/sizing_study.txt` |
 | `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again, and the clock bench's order, with a hand calculation or a second simulation |
-| `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, then `signoff run signoff/datapath.toml` |
+| `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, `make chain` at tt, then `signoff run signoff/datapath.toml` |
 
 Sign-off is the installed `signoff` command, and the last line of its output is the verdict. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`. Its reports are written to `build/signoff/`.
 
