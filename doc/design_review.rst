@@ -414,7 +414,7 @@ for dp_carry, Section 2) moved the glitch figures of DR-12 by up to 0.11 VDD
 and the others by at most 0.01 VDD or 0.4 ps, and left every conclusion as it
 was.
 
-.. list-table:: Findings DR-19 to DR-21
+.. list-table:: Findings DR-19 to DR-22
    :header-rows: 1
    :widths: 6 34 8 26 26
 
@@ -466,3 +466,19 @@ was.
        gate until their gates lie hvtp.3 plus hvtp.4 apart.
      - The drc check of every point of the sizing study and of every slice
        as committed.
+   * - DR-22
+     - ``tech/cuts.py`` gave a poly licon room for a second cut when the cut
+       kept licon.14 to diffusion, though licon.9 keeps it further from
+       diffusion and tap under the p+ implant. With dp_carry's keepers at
+       W = 0.50 um to 0.53 um and L of 0.33 um or more, it reported two gate
+       contacts with room where the generator, which knows licon.9, had
+       rightly drawn one cut, and ``make check-cuts`` failed. A scratch
+       drawing with the second cut forced in failed Magic's DRC on licon.9.
+     - medium
+     - The cut count reads the p+ implant and keeps licon.9 to p+ diffusion
+       and p+ tap and licon.14 to every other diffusion and tap when it looks
+       for room beside a poly licon. The counts of every committed slice and
+       of the test block are unchanged.
+     - The tests cuts-implant-1 to cuts-implant-14, which draw a gate contact
+       just inside and at each rule beside p+ and n+ diffusion and tap, in
+       both orders, and cuts-input-10.

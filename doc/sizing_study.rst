@@ -24,7 +24,8 @@ drives. The study sweeps two sizes, listed in the following table.
      - Devices
    * - p fingers
      - 1, 2, 3 (0.84, 1.68, 2.52 um)
-     - output inverter pfets MP_OA and MP_OB, fingers of 0.84/0.15
+     - output inverter pfets of 0.84/0.15 (MP_OA, or MP_OA0 to MP_OA2 with
+       more than one finger, and MP_OB likewise)
    * - n row width
      - 0.42, 0.63, 0.84 um
      - evaluation devices and the output inverter nfets MN_OA and MN_OB
@@ -38,18 +39,18 @@ sweep does not draw.
 At each point the keepers are rescaled to the keeper study's ratios against
 one evaluation device of the n row width, weak K = 0.10 in pfet_01v8_hvt and
 strong K = 0.395, with W = 0.42 um and L on the device generator's 0.01 um
-step (`dp::keeper_size` in `layout/netlist.tcl`). The precharge devices, the
+step (``dp::keeper_size`` in ``layout/netlist.tcl``). The precharge devices, the
 keeper switches and the local clock inverter keep their sizes.
 
 2. Method
 =========
 
-Every point is drawn from `cells/dp_carry.tcl` by Magic, with the sizes given
+Every point is drawn from ``cells/dp_carry.tcl`` by Magic, with the sizes given
 through the environment variable DP_SIZES, checked by the sign-off groups drc,
-lvs, lef, abutment and original, extracted by `signoff extract`, and counted
-by `tech/cuts.py`. No netlist is edited, so the diffusion and wiring
-parasitics of each point are those of its own layout. `benches/sizing_study.tcl`
-runs the whole sweep (`make sizing`) and writes `reports/sizing_study.txt`.
+lvs, lef, abutment and original, extracted by ``signoff extract``, and counted
+by ``tech/cuts.py``. No netlist is edited, so the diffusion and wiring
+parasitics of each point are those of its own layout. ``benches/sizing_study.tcl``
+runs the whole sweep (``make sizing``) and writes ``reports/sizing_study.txt``.
 
 The figures of each point are taken at tt, ss and ff from the following
 benches.
@@ -61,7 +62,7 @@ benches.
    * - Figure
      - Bench
    * - Carry delay per bit
-     - the chain bench (`benches/chain.tcl`): eight dp_carry in a ripple with
+     - the chain bench (``benches/chain.tcl``): eight dp_carry in a ripple with
        every bit propagating, each carry loaded by the next dp_carry and a
        dp_sum, the largest bit-to-bit step of the evaluating rise, the larger
        of CO and CO_N
@@ -72,10 +73,10 @@ benches.
      - the same chain, from CK falling to the last of its 16 outputs at
        0.1 VDD
    * - Hold
-     - the hold bench of the locked rows (125 C, off inputs at `noise` times
+     - the hold bench of the locked rows (125 C, off inputs at ``noise`` times
        VDD), the least X of CO and CO_N
    * - Glitch
-     - the glitch bench of the locked rows (`glitch_peak`, `glitch_base_ps`),
+     - the glitch bench of the locked rows (``glitch_peak``, ``glitch_base_ps``),
        the higher output of CO and CO_N
    * - Sharing
      - the charge-sharing bench of the locked rows, the higher output
@@ -445,8 +446,8 @@ and by 23 % at ss, for 4 % more energy per bit and 12 % more area. Three p
 fingers gain another 7 % of delay at tt for 7 % more energy and 8 % more area,
 and their delay-energy product at ss is 0.4 % higher. Every point with the
 0.42 um n row misses the hold margin at ff, where the least X falls to
-0.914 VDD to 0.915 VDD.
-The drawing it replaces missed the hold margin at tt by 0.003 VDD.
+0.914 VDD to 0.915 VDD. The drawing it replaces missed the hold margin at tt
+by 0.003 VDD.
 
 The n row width is the stronger of the two sizes, and the widest that the
 template draws in one strip was chosen. The weak keeper alone still falls to
@@ -460,9 +461,10 @@ The output inverters of dp_mf, dp_sum and dp_dualrail take the same sizes
 by the same rule: two p fingers of 0.84 um against an nfet of 0.84 um, with
 the evaluation devices and the clocked feet at 0.84 um, so that their keepers
 keep their sizes. Each of the three slices was drawn at all nine points of
-the sweep, and every point passes the five sign-off groups with no single cut
-that has room for two, so a later choice can be drawn by changing the
-defaults of ``p_fingers`` and ``n_w`` in the slice description. Only dp_carry
+the sweep by ``sizing::draw`` on 2026-12-20 between 21:10 and 21:35 UTC, and
+every point passed the five sign-off groups with no single cut that had room
+for two, so a later choice can be drawn by changing the defaults of
+``p_fingers`` and ``n_w`` in the slice description. Only dp_carry
 was simulated at every point, because only the carry chain sets the delay
 per bit. The three slices are signed off at the chosen size by
 ``signoff run signoff/datapath.toml`` with every locked row, and their

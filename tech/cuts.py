@@ -27,6 +27,7 @@ LAYERS = {
     "met2":  (69, 20),
     "via2":  (69, 44),
     "met3":  (70, 20),
+    "psdm":  (94, 20),
 }
 
 # Cut size and spacing
@@ -54,16 +55,19 @@ ABOVE = {
     "via2":  ("met3", "m3.4", None),
 }
 
-# Licon clearance to other layers, by the conductor below
+# Licon clearance to other layers, by the conductor below. A poly licon keeps
+# licon.14 to every diffusion and tap and licon.9 to those under psdm, tap
+# included as in the kit's Magic deck.
 CLEARANCE = {
-    "diff": ("licon.11", ["poly"]),
-    "tap":  ("licon.11", ["poly"]),
-    "poly": ("licon.14", ["diff", "tap"]),
+    "diff": [("licon.11", ["poly"])],
+    "tap":  [("licon.11", ["poly"])],
+    "poly": [("licon.14", ["diff", "tap"]),
+             ("licon.9",  ["pplus"])],
 }
 
 
 def needed_rules():
-    rules = {rule for rule, _ in CLEARANCE.values()}
+    rules = {rule for clearances in CLEARANCE.values() for rule, _ in clearances}
     for layer in CUTS:
         rules.update(CUTS[layer], ABOVE[layer][1:])
         for enclosures in BELOW[layer].values():
@@ -140,6 +144,7 @@ def read_layers(path):
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
         layers[name] = region.transformed(db.ICplxTrans(2.0)).merged()
+    layers["pplus"] = (layers["diff"] + layers["tap"]) & layers["psdm"]
     return layout.dbu, layers
 
 
@@ -201,8 +206,7 @@ def could_hold_two(layer, cut, kind, bottom, top, layers, units):
 
         others = layers[layer] - db.Region(cut)
         blocked = near(others, space, width, height)
-        if kind in CLEARANCE:
-            rule, keep = CLEARANCE[kind]
+        for rule, keep in CLEARANCE.get(kind, []):
             for name in keep:
                 blocked += near(layers[name], units[rule], width, height)
         if not (free - blocked).is_empty():

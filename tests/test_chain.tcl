@@ -15,6 +15,12 @@ set carry     build/extracted/dp_carry.spice
 set sum       build/extracted/dp_sum.spice
 set fa        build/extracted/sky130_fd_sc_hd__fa_1.spice
 
+# The kit chains read the PDK cells as signoff extract writes them, which
+# make does for the chain bench; a fresh build has not run it yet.
+if {![file isfile $fa] || ![file isfile build/extracted/sky130_fd_sc_hd__maj3_1.spice]} {
+    exec make build/extracted/sky130_fd_sc_hd__fa_1.spice >@stdout 2>@stderr
+}
+
 proc slurp {path} {
     set channel [open $path]
     set text [read $channel]

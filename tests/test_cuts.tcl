@@ -12,6 +12,20 @@ if {![info exists ::env(PDK)]} {set ::env(PDK) sky130A}
 
 exec $python tests/cases/cuts_layouts.py $scratch 2>@1
 
+# Poly licon cases are drawn by Magic, so that psdm and nsdm are its own.
+# Returns the names of the cases written.
+proc draw_implant_cases {} {
+    global scratch
+    set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic $::env(PDK).magicrc]
+    set script [file normalize tests/cases/cuts_implant.tcl]
+    set here [pwd]
+    cd $scratch
+    catch {exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1} log
+    cd $here
+    lmap {line name} [regexp -all -inline -line {^wrote (\S+)$} $log] { set name }
+}
+set implant_cases [draw_implant_cases]
+
 proc gds {name} {
     global scratch
     return [file join $scratch $name.gds]
@@ -94,6 +108,69 @@ test cuts-room-8 {a gate 0.005 um nearer takes the room} {
 test cuts-double-1 {a two-cut contact is one connection and not single} {
     count_case via_double via
 } {0 {1 0 0} {}}
+
+# ---------------------------------------------------------------------------
+# Poly licon beside p+ and n+
+# ---------------------------------------------------------------------------
+
+# Distances are from the pair that the poly and li1 pads can hold to the
+# diffusion or tap below or above it.
+
+test cuts-implant-1 {Magic writes every poly licon case} {
+    set implant_cases
+} {pdiff_inside pdiff_outside ndiff_same ndiff_inside ndiff_outside ptap_inside ntap_same p_in_below p_in_above n_in_above n_in_below both_out_below both_out_above}
+
+test cuts-implant-2 {p+ diffusion 0.005 um inside licon.9 holds one} {
+    count_case pdiff_inside licon --check
+} {0 {1 1 0} {}}
+
+test cuts-implant-3 {p+ diffusion at the table's licon.9 leaves room} {
+    count_case pdiff_outside licon --check
+} {1 {1 1 1} {pdiff_outside: licon at 0.0850 0.0850 has one cut and room for two}}
+
+test cuts-implant-4 {n+ diffusion as near as in cuts-implant-2 leaves room by licon.14} {
+    count_case ndiff_same licon --check
+} {1 {1 1 1} {ndiff_same: licon at 0.0850 0.0850 has one cut and room for two}}
+
+test cuts-implant-5 {n+ diffusion 0.005 um inside licon.14 holds one} {
+    count_case ndiff_inside licon --check
+} {0 {1 1 0} {}}
+
+test cuts-implant-6 {n+ diffusion at the table's licon.14 leaves room} {
+    count_case ndiff_outside licon --check
+} {1 {1 1 1} {ndiff_outside: licon at 0.0850 0.0850 has one cut and room for two}}
+
+test cuts-implant-7 {p+ tap 0.005 um inside licon.9 holds one} {
+    count_case ptap_inside licon --check
+} {0 {1 1 0} {}}
+
+test cuts-implant-8 {n+ tap as near leaves room by licon.14} {
+    count_case ntap_same licon --check
+} {1 {1 1 1} {ntap_same: licon at 0.0850 0.0850 has one cut and room for two}}
+
+test cuts-implant-9 {p+ inside licon.9 below and n+ at licon.14 above hold one} {
+    count_case p_in_below licon --check
+} {0 {1 1 0} {}}
+
+test cuts-implant-10 {p+ inside licon.9 above and n+ at licon.14 below hold one} {
+    count_case p_in_above licon --check
+} {0 {1 1 0} {}}
+
+test cuts-implant-11 {p+ at licon.9 below and n+ inside licon.14 above hold one} {
+    count_case n_in_above licon --check
+} {0 {1 1 0} {}}
+
+test cuts-implant-12 {p+ at licon.9 above and n+ inside licon.14 below hold one} {
+    count_case n_in_below licon --check
+} {0 {1 1 0} {}}
+
+test cuts-implant-13 {p+ at licon.9 below and n+ at licon.14 above leave room} {
+    count_case both_out_below licon --check
+} {1 {1 1 1} {both_out_below: licon at 0.0850 0.0850 has one cut and room for two}}
+
+test cuts-implant-14 {p+ at licon.9 above and n+ at licon.14 below leave room} {
+    count_case both_out_above licon --check
+} {1 {1 1 1} {both_out_above: licon at 0.0850 0.0850 has one cut and room for two}}
 
 # ---------------------------------------------------------------------------
 # Report and check
@@ -192,6 +269,12 @@ test cuts-input-8 {a rule table without via2.2 exits 2} -body {
 test cuts-input-9 {a garbled rule line exits 2} -body {
     failing -script [stand_in rules_garbled {puts "licon.1 width wide"}] a=[gds via_long]
 } -match glob -result {2 1 0 {*unparsed line 'licon.1 width wide'}}
+
+test cuts-input-10 {a rule table without licon.9 exits 2} -body {
+    set lines [split [string trim [exec tclsh tech/rules.tcl values]] \n]
+    set kept [lsearch -all -inline -not -glob $lines {licon.9 *}]
+    failing -script [stand_in rules_no_licon9 "puts {[join $kept \n]}"] a=[gds via_long]
+} -match glob -result {2 1 0 {*has no licon.9}}
 
 # ---------------------------------------------------------------------------
 # Slices against a hand count

@@ -41,7 +41,7 @@ The commands are given in the following table. Each is run from the top of the r
 | `make benches` | rewrites the five bench decks under `benches/` from `benches/decks.tcl` |
 | `make study`   | runs the keeper study on the extracted dp_carry and dp_mf (306 ngspice runs, 11 to 14 minutes on three jobs) and rewrites `reports/keeper_study.txt` |
 | `make chain`   | runs the carry chains at tt and ss (`CHAIN_CORNERS` sets the corners) and prints the carry delay per bit, energy per bit and precharge time beside fa_1 and maj3_1 |
-| `make sizing`  | runs the sizing study of dp_carry (117 ngspice runs, about 12 minutes on eight jobs) and rewrites `reports/sizing_study.txt` |
+| `make sizing`  | runs the sizing study of dp_carry (117 ngspice runs, 12 to 15 minutes on eight jobs) and rewrites `reports/sizing_study.txt` |
 | `make compare` | compares the figures of the tt Liberty that sign-off does not simulate again, and the clock bench's order, with a hand calculation or a second simulation |
 | `make test`    | runs the project's tests (`tclsh tests/run.tcl`, which include the comparisons of `make compare`), `make check-cuts`, `make time-block`, `make chain` at tt, then `signoff run signoff/datapath.toml` |
 
