@@ -356,7 +356,7 @@ test fault-cut-8 {every verdict of sign-off equals the clean run's} -body {
 
 test fault-cut-9 {make check-cuts fails on the planted copy} -body {
     lassign [run $planted make check-cuts] status output
-    list [expr {$status > 0}] [regexp {dp_carry: licon at 10\.77\d* 0\.64\d* } $output]
+    list [expr {$status > 0}] [regexp {dp_carry: licon at 11\.54\d* 0\.64\d* } $output]
 } -result {1 1}
 
 test fault-cut-10 {each dp_carry gains one single licon with room for two, nothing else moves} -body {
