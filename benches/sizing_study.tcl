@@ -92,12 +92,12 @@ proc sizing::draw {folder sizes {cell dp_carry}} {
         set ::env(DP_SIZES) $sizes
         set ::env(CELL) $cell
         if {[catch {exec magic -dnull -noconsole -rcfile $rc layout/build.tcl </dev/null >build.log 2>@1}]
-                || ![regexp -line "^built $cell\$" [read_file build.log]]} {
+                || ![regexp -line "^built $cell\$" [char::slurp build.log "Magic log"]]} {
             error "$folder: Magic did not draw $cell (build.log)"
         }
         unset ::env(DP_SIZES)
         catch {exec signoff run point.toml --only drc,lvs,lef,abutment,original >signoff.log 2>@1}
-        set verdict [lindex [split [string trim [read_file signoff.log]] \n] end]
+        set verdict [lindex [split [string trim [char::slurp signoff.log "sign-off log"]] \n] end]
         if {[catch {exec signoff extract point.toml $cell >extract.log 2>@1}]} {
             error "$folder: signoff extract failed (extract.log)"
         }
@@ -105,23 +105,13 @@ proc sizing::draw {folder sizes {cell dp_carry}} {
                 $cell=build/gds/$cell.gds >cuts.log 2>@1}]} {
             error "$folder: the cut count failed (cuts.log)"
         }
-        set room [cut_room [read_file cuts.csv]]
-        set width [lef_width [read_file build/lef/$cell.lef]]
+        set room [cut_room [char::slurp cuts.csv "cut count"]]
+        lassign [char::lef_size build/lef/$cell.lef $cell] width height
     } finally {
         catch {unset ::env(DP_SIZES)}
         cd $here
     }
-    dict create width $width area [expr {$width * 4.08}] verdict $verdict room $room
-}
-
-proc sizing::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
+    dict create width $width area [expr {$width * $height}] verdict $verdict room $room
 }
 
 # Single cuts with room for two, summed over the layers of a cuts.csv
@@ -145,14 +135,6 @@ proc sizing::cut_room {text} {
     return $total
 }
 
-proc sizing::lef_width {text} {
-    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-            || ![string is double -strict $width]} {
-        error "no SIZE in the LEF"
-    }
-    return $width
-}
-
 # ---------------------------------------------------------------------------
 # Simulations
 # ---------------------------------------------------------------------------
@@ -163,7 +145,7 @@ proc sizing::tasks {name folder corners} {
     variable limits
     variable sum
     set netlist [file join $folder build extracted dp_carry.spice]
-    set text [read_file $netlist]
+    set text [char::slurp $netlist "extracted netlist"]
     set held [study::row_params $limits hold_dp_carry_co]
     set glitch [study::row_params $limits glitch_dp_carry_co]
     set hot [dict get $held temp]

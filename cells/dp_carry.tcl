@@ -86,13 +86,8 @@ dp::strip P2  p [dp::after PA2] {VPWR MP_DA ZA MP_SA Y MP_SB ZB MP_DB VPWR MP_Y 
 dp::strip PB2 p [dp::after P2]  {XB MP_KSB VPWR MP_KWB XB}
 dp::strip PB1 p [dp::after PB2] $pb1
 
-# nodes of PA1 and PB1. NA's output gate shares the poly of the last
-# finger of PA1 and NB1's that of the first finger of PB1.
-proc nodes {items} {
-    lmap item $items {if {[string match MP_* $item]} continue; set item}
-}
-set a_nodes [nodes $pa1]
-set b_nodes [nodes $pb1]
+# indices in PA1. NA's output gate shares the poly of the last finger of
+# PA1 and NB1's that of the first finger of PB1.
 set co_a    [expr {$p_fingers - 1}]
 set ck_a    $p_fingers
 set xa_a    [expr {$p_fingers + 1}]
@@ -122,8 +117,8 @@ set p1  [dp::track p1]
 foreach {strip index} {PA2 1 P2 0 P2 4 PB2 1} {
     dp::node_rail $strip $index
 }
-foreach {strip nodes} [list PA1 $a_nodes PB1 $b_nodes] {
-    foreach index [lsearch -all -exact $nodes VPWR] {
+foreach strip {PA1 PB1} {
+    foreach index [dp::net_nodes $strip VPWR] {
         dp::node_rail $strip $index
     }
 }
@@ -175,16 +170,8 @@ if {$p_fingers > 1} {
     dp::gate_strap PA1 0 $co_a
     dp::gate_strap PB1 1 $p_fingers
 }
-foreach {strip nodes net} [list PA1 $a_nodes CO PB1 $b_nodes CO_N] {
-    set columns [lsearch -all -exact $nodes $net]
-    if {[llength $columns] < 2} {
-        continue
-    }
-    foreach index $columns {
-        dp::node_m1 $strip $index $p0
-    }
-    dp::m1h $p0 [dp::x $strip [lindex $columns 0]] [dp::x $strip [lindex $columns end]]
-}
+dp::join_columns PA1 CO $p0
+dp::join_columns PB1 CO_N $p0
 
 # outputs along mid, to the weak keepers and keeper switches
 dp::join_nodes NA 0 PA1 $co_a

@@ -76,13 +76,8 @@ dp::strip PK p [dp::after PA] {D_N MP_ID VPWR MP_KWQ XQ MP_KSQ VPWR MP_DQ ZQ MP_
 # sites by 0.04 um, so this one is the least break.
 dp::strip PB p [dp::after PK tight] $pb
 
-# nodes of PA and PB. MN_OQ shares the poly of the last finger of PA and
+# indices in PA. MN_OQ shares the poly of the last finger of PA and
 # MN_OQN that of the first finger of PB.
-proc nodes {items} {
-    lmap item $items {if {[string match MP_* $item]} continue; set item}
-}
-set a_nodes [nodes $pa]
-set b_nodes [nodes $pb]
 set q_a     [expr {$p_fingers - 1}]
 set ck_a    $p_fingers
 set xq_a    [expr {$p_fingers + 1}]
@@ -115,8 +110,8 @@ set pz  [dp::under_p $weak_w]
 foreach {strip index} {PK 1 PK 3 PK 7 PK 9} {
     dp::node_rail $strip $index
 }
-foreach {strip nodes} [list PA $a_nodes PB $b_nodes] {
-    foreach index [lsearch -all -exact $nodes VPWR] {
+foreach strip {PA PB} {
+    foreach index [dp::net_nodes $strip VPWR] {
         dp::node_rail $strip $index
     }
 }
@@ -201,16 +196,8 @@ if {$p_fingers > 1} {
     dp::gate_strap PA 0 $q_a
     dp::gate_strap PB 1 $p_fingers
 }
-foreach {strip nodes net} [list PA $a_nodes Q PB $b_nodes Q_N] {
-    set columns [lsearch -all -exact $nodes $net]
-    if {[llength $columns] < 2} {
-        continue
-    }
-    foreach index $columns {
-        dp::node_m1 $strip $index $p0
-    }
-    dp::m1h $p0 [dp::x $strip [lindex $columns 0]] [dp::x $strip [lindex $columns end]]
-}
+dp::join_columns PA Q $p0
+dp::join_columns PB Q_N $p0
 
 # keeper gates ZQ and ZQN: li1 just under the p strip
 foreach {gate node} {2 4 7 6} {

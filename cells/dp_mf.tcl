@@ -267,19 +267,13 @@ proc side_gate_to {strip index y track} {
     return $x
 }
 
-# indices of the nodes of a strip on NET
-proc net_nodes {strip net} {
-    set nets [lmap node [dict get $dp::strips $strip nodes] {dict get $node net}]
-    lsearch -all -exact $nets $net
-}
-
 # supplies
 foreach {strip index} {PLY 0 PLY 2 PLY 5 CPY 1 PRY 2 PRY 4
                        PLZ 0 PLZ 2 PLZ 5 CPZ 1 PRZ 2 PRZ 4} {
     dp::node_rail $strip $index
 }
 foreach strip {PA1 PB1 PA1Z PB1Z} {
-    foreach index [net_nodes $strip VPWR] {
+    foreach index [dp::net_nodes $strip VPWR] {
         dp::node_rail $strip $index
     }
 }
@@ -444,7 +438,7 @@ foreach {out nstrip pstrip pindex weak switch} [list \
     lassign $nstrip nname nindex
     dp::join_nodes $nname $nindex $pstrip $pindex
     set xs [list [dp::x {*}$weak gate] [dp::x {*}$switch gate]]
-    foreach index [net_nodes $pstrip $out] {
+    foreach index [dp::net_nodes $pstrip $out] {
         dp::node_m1 $pstrip $index $p1
         lappend xs [dp::x $pstrip $index]
     }

@@ -97,13 +97,8 @@ set strong_step [expr {[dp::x PL 4 gate] - [dp::x PL 4]}]
 dp::strip PR  p [expr {$xsn - 2 * $strong_step - $widening}] {VPWR MP_KSB XSN MP_KWB VPWR MP_DB ZSN MP_SB YSN MP_YB VPWR}
 dp::strip PB1 p [dp::after PR] $pb1
 
-# nodes of PA1 and PB1. NOA's gate shares the poly of the last finger of
+# indices in PA1. NOA's gate shares the poly of the last finger of
 # PA1 and NOB's that of the first finger of PB1.
-proc nodes {items} {
-    lmap item $items {if {[string match MP_* $item]} continue; set item}
-}
-set a_nodes [nodes $pa1]
-set b_nodes [nodes $pb1]
 set s_a     [expr {$p_fingers - 1}]
 set ck_a    $p_fingers
 set xs_a    [expr {$p_fingers + 1}]
@@ -138,8 +133,8 @@ set pz  [dp::under_p $weak_w]
 foreach {strip index} {PL 0 PL 3 PL 5 PR 0 PR 2 PR 5} {
     dp::node_rail $strip $index
 }
-foreach {strip nodes} [list PA1 $a_nodes PB1 $b_nodes] {
-    foreach index [lsearch -all -exact $nodes VPWR] {
+foreach strip {PA1 PB1} {
+    foreach index [dp::net_nodes $strip VPWR] {
         dp::node_rail $strip $index
     }
 }
@@ -214,7 +209,7 @@ if {$p_fingers > 1} {
 
 # S along p1 from its outer columns, to the weak keeper and the keeper
 # switch
-set s_columns [lsearch -all -exact $a_nodes S]
+set s_columns [dp::net_nodes PA1 S]
 dp::join_nodes NOA 0 PA1 $s_a
 foreach index $s_columns {
     dp::node_m1 PA1 $index $p1
@@ -225,7 +220,7 @@ dp::m1h $p1 [dp::x PA1 [lindex $s_columns 0]] [dp::x PL 3 gate]
 dp::pin S [dp::x PA1 $s_a] $p1
 
 # S_N along p1, to its outer columns
-set sn_columns [lsearch -all -exact $b_nodes S_N]
+set sn_columns [dp::net_nodes PB1 S_N]
 dp::join_nodes NOB 1 PB1 2
 foreach index $sn_columns {
     dp::node_m1 PB1 $index $p1

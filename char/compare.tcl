@@ -415,15 +415,19 @@ proc compare::order_deck {corner folder cells} {
     join [concat $deck [lrange $lines 1 end]] \n
 }
 
-# A time of the bench against the Liberty sum, both in ps
-proc compare::judge_order {value reference} {
-    variable order_band
+# A figure against its counterpart within BAND, as a share of it
+proc compare::judge_ratio {value reference band} {
     compare::check_numbers $value $reference
     if {$reference <= 0 || $value <= 0} {
         return [list - fail]
     }
     set ratio [expr {$value / $reference}]
-    list $ratio [expr {abs($ratio - 1) <= $order_band ? "pass" : "fail"}]
+    list $ratio [expr {abs($ratio - 1) <= $band ? "pass" : "fail"}]
+}
+
+# A time of the bench against the Liberty sum, both in ps
+proc compare::judge_order {value reference} {
+    compare::judge_ratio $value $reference $compare::order_band
 }
 
 # Rows of the clock bench's run in FOLDER against the Liberty sum
@@ -446,13 +450,7 @@ proc compare::order_rows {library folder} {
 
 # A per-bit delay of the chain against the Liberty arc, both in ps
 proc compare::judge_chain {value reference} {
-    variable chain_band
-    compare::check_numbers $value $reference
-    if {$reference <= 0 || $value <= 0} {
-        return [list - fail]
-    }
-    set ratio [expr {$value / $reference}]
-    list $ratio [expr {abs($ratio - 1) <= $chain_band ? "pass" : "fail"}]
+    compare::judge_ratio $value $reference $compare::chain_band
 }
 
 # Load of a carry net in the chain for EDGE, in pF: the pins RELATED of the
@@ -484,16 +482,6 @@ proc compare::chain_rows {library folder corner} {
             {*}[compare::judge_chain $value $reference] $band]
     }
     return $rows
-}
-
-# A figure of the chain against its Liberty counterpart within BAND
-proc compare::judge_ratio {value reference band} {
-    compare::check_numbers $value $reference
-    if {$reference <= 0 || $value <= 0} {
-        return [list - fail]
-    }
-    set ratio [expr {$value / $reference}]
-    list $ratio [expr {abs($ratio - 1) <= $band ? "pass" : "fail"}]
 }
 
 # The chain's precharge time against the Liberty figure, both in ps

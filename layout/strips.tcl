@@ -228,6 +228,13 @@ proc dp::after {strip {spacing grid}} {
     }
 }
 
+# indices of the nodes of a drawn strip on NET
+proc dp::net_nodes {strip net} {
+    variable strips
+    set nets [lmap node [dict get $strips $strip nodes] {dict get $node net}]
+    lsearch -all -exact $nets $net
+}
+
 # x of node K (or gate K with -gate) of a strip
 proc dp::x {strip index {what node}} {
     variable strips

@@ -343,3 +343,16 @@ proc dp::gate_strap {strip first last} {
         dp::draw poly [expr {$x - $half}] [expr {min($y1, $reach)}] [expr {$x + $half}] [expr {max($y2, $reach)}]
     }
 }
+
+# every node of a strip on NET onto met1 at track y, joined there; a net
+# with one node is left alone
+proc dp::join_columns {strip net y} {
+    set columns [dp::net_nodes $strip $net]
+    if {[llength $columns] < 2} {
+        return
+    }
+    foreach index $columns {
+        dp::node_m1 $strip $index $y
+    }
+    dp::m1h $y [dp::x $strip [lindex $columns 0]] [dp::x $strip [lindex $columns end]]
+}

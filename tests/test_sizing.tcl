@@ -123,14 +123,6 @@ test sizing-cuts-3 {a cut report with no row fails} -body {
     sizing::cut_room "design,layer,connections,single,could_hold_two\n"
 } -returnCodes error -result {cuts.csv holds no row}
 
-test sizing-lef-1 {the width is read from the LEF size} {
-    sizing::lef_width "MACRO dp_carry\n  SIZE 16.560 BY 4.080 ;\nEND dp_carry\n"
-} 16.560
-
-test sizing-lef-2 {a LEF with no size fails} -body {
-    sizing::lef_width "MACRO dp_carry\nEND dp_carry\n"
-} -returnCodes error -result {no SIZE in the LEF}
-
 test sizing-points-1 {the sweep holds nine points, each with both sizes} {
     set points [sizing::points]
     list [expr {[llength $points] / 2}] [dict get $points p2_n0.84]
