@@ -443,7 +443,8 @@ was.
    * - DR-20
      - With the strong keepers of dp_carry drawn at L = 0.5 um, two poly
        licons of dp_carry, and so eight of the routed test block, came out
-       with one cut and room for two, which ``make check-cuts`` reports. A
+       with one cut and room for two, which ``make check-cuts`` reports
+       (``tech/cuts.py`` on a scratch drawing, 2026-12-20, before the fix). A
        gate contact was always drawn with one cut, though the poly of a long
        gate and its li1 run to a track can hold a second one.
      - medium
@@ -460,7 +461,9 @@ was.
        keeper of dp_carry grew to L = 0.38 um beside a weak keeper in
        pfet_01v8_hvt, and Magic's DRC found the standard pfet 0.335 um from
        the hvt gate, under the 0.36 um that hvtp.3 and hvtp.4 need
-       together. The strip generator placed gates by their lengths alone.
+       together (the sizing study's first drawing of that point, 2026-12-20
+       at 21:10 UTC). The strip generator placed gates by their lengths
+       alone.
      - medium
      - ``dp::strip`` widens the node between an hvt gate and a standard pfet
        gate until their gates lie hvtp.3 plus hvtp.4 apart.
@@ -473,7 +476,8 @@ was.
        W = 0.50 um to 0.53 um and L of 0.33 um or more, it reported two gate
        contacts with room where the generator, which knows licon.9, had
        rightly drawn one cut, and ``make check-cuts`` failed. A scratch
-       drawing with the second cut forced in failed Magic's DRC on licon.9.
+       drawing with the second cut forced in failed Magic's DRC on licon.9
+       (both on 2026-12-20, before the fix).
      - medium
      - The cut count reads the p+ implant and keeps licon.9 to p+ diffusion
        and p+ tap and licon.14 to every other diffusion and tap when it looks
