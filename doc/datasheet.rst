@@ -708,8 +708,13 @@ CIN and on C respectively, the other inputs held so that every bit
 propagates, and the SUM outputs of fa_1 unloaded. Energy is the chain
 supply's energy over one cycle (evaluation and precharge for dp_carry, one
 rise and one fall of the carry for the PDK cells) over eight bits. The
-precharge time runs from the fall of CK to the last of the 16 outputs at
-0.1 VDD. The figures of ``make chain`` at tt and ss on the committed views
+precharge time runs from CK falling through 0.5 VDD to the last of the 16
+outputs at 0.1 VDD. The bench drives the CK pin of every dp_carry and dp_sum
+from an ideal ramp of 30 ps from 20 % to 80 % of VDD. That edge is sharper
+than the CKD edge of dp_clkdrv, which clocks these slices in adder8
+(Section 8.5), and on CKD the precharge takes longer than the table gives.
+The bench has not been run on a CKD edge, so no precharge time is given for
+it. The figures of ``make chain`` at tt and ss on the committed views
 (2026-12-20, 22:39 UTC) are given in the following table, with delays in ps
 and energy in fJ per bit and cycle.
 
@@ -2815,8 +2820,8 @@ the Liberty's arc from CI (CI_N), read at the chain's own CI slew and at the
 rise capacitance of the dp_carry and dp_sum pins on the carry net. The band
 is 15 %, as for the clock order, because the chain's edges are not ramps and
 its loads are gates rather than fixed capacitors. The chain's precharge time
-is set beside the Liberty's CK fall arc at the chain's CK slew of 30 ps and
-the fall capacitance of the carry net, plus 40/60 of the arc's fall
+is set beside the Liberty's CK fall arc at the chain's CK slew (Section 3.8)
+and the fall capacitance of the carry net, plus 40/60 of the arc's fall
 transition for the way from 0.5 VDD to 0.1 VDD on a linear ramp, the larger
 of CO and CO_N. Its energy per bit and cycle is set beside the sum of the
 Liberty energies that one bit spends in a cycle: CK's own rise and fall

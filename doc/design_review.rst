@@ -406,15 +406,16 @@ findings in the following table.
 ===============================
 
 Drawing every point of the sizing study (Sizing Study for dp_carry) and
-carrying the chosen size into the views raised the findings in the
-following table. The figures quoted in DR-6, DR-10 to DR-12 and DR-14 are
+carrying the chosen size into the views raised the findings DR-19 to DR-22
+in the following table, and DR-23 was raised on the datasheet's account of
+the carry chain. The figures quoted in DR-6, DR-10 to DR-12 and DR-14 are
 those of the keeper study's run of 2026-12-20 at 18:47 UTC on dp_carry with
 one output finger. Its rerun on the resized slice at 22:37 UTC (Keeper Study
 for dp_carry, Section 2) moved the glitch figures of DR-12 by up to 0.11 VDD
 and the others by at most 0.01 VDD or 0.4 ps, and left every conclusion as it
 was.
 
-.. list-table:: Findings DR-19 to DR-22
+.. list-table:: Findings DR-19 to DR-23
    :header-rows: 1
    :widths: 6 34 8 26 26
 
@@ -486,3 +487,9 @@ was.
      - The tests cuts-implant-1 to cuts-implant-14, which draw a gate contact
        just inside and at each rule beside p+ and n+ diffusion and tap, in
        both orders, and cuts-input-10.
+   * - DR-23
+     - The datasheet gave the chain's precharge time without its CK edge, a
+       30 ps ramp, sharper than CKD's (Section 8.5).
+     - low
+     - Datasheet Section 3.8 names the edge.
+     - No test, as the fix is to a document.
