@@ -494,8 +494,8 @@ proc compare::judge_chain_energy {value reference} {
     compare::judge_ratio $value $reference $compare::energy_band
 }
 
-# 20 % to 80 % slew in ns of the chain's CK, 30 ps, which the deck drives
-# with straight ramps of 50 ps from rail to rail
+# 20 % to 80 % slew in ns of the chain's CK, which the deck drives with
+# straight ramps of chain::ramp from rail to rail
 proc compare::chain_clock_slew {} {
     expr {($char::slew_high - $char::slew_low) * $chain::ramp}
 }

@@ -488,8 +488,8 @@ was.
        just inside and at each rule beside p+ and n+ diffusion and tap, in
        both orders, and cuts-input-10.
    * - DR-23
-     - The datasheet gave the chain's precharge time without its CK edge, a
-       30 ps ramp, sharper than CKD's (Section 8.5).
+     - The datasheet gave the chain's precharge time without its CK edge,
+       which is sharper than CKD's (Section 8.5).
      - low
      - Datasheet Section 3.8 names the edge.
      - No test, as the fix is to a document.
